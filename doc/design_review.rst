@@ -1,0 +1,148 @@
+.. ============================================================================
+.. design_review.rst  KLARO design review findings and their tests
+.. ============================================================================
+
+KLARO design review
+===================
+
+1. Findings
+-----------
+
+The plan in the KLARO architecture was reviewed before design by readers who
+had no part in it, each hunting one kind of failure, and later by a second
+reading of the plan alone. Every finding below was worked as a concrete case
+against the plan. The table gives the failing case, its severity, the fix that
+was built, and the test or run that covers it. Status "done" means the test or
+run exists and was run in this repository; "planned" means it is not built yet
+and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A one-clk start pulse fed to synchronisers clocked by rings of 50 to
+       140 ns is missed, so a counter never starts and busy hangs. Code latched
+       from clk can catch a carry half done.
+     - high
+     - The busy level crosses into the ring domains. Each ring domain returns
+       a stopped level, and code is latched only after both are synchronised
+       into clk.
+     - logic bench, 1000 starts at 7 and 21 MHz in both orders (done)
+   * - R2
+     - With a CTAT tail the slowest rings are hot. At ss, 1.08 V, 100 C the
+       conversion took 13 to 15 us, and the latency was 131 cycles where 134
+       are needed.
+     - high
+     - Ring frequency at Ve = 0 of at least 11.5 MHz at 100 C at every corner,
+       about 22 MHz typical, and 134 ring cycles plus 4 clk in the budget.
+     - timing bench at the balance point at 0 and 100 C at every corner (done)
+   * - R3
+     - The VBE at the bias amplifier's input is 0.58 to 0.61 V at 100 C, so
+       an NMOS-input amplifier's tail leaves saturation at ss, 1.08 V, 100 C.
+     - medium
+     - Long input devices near weak inversion. The loop bench prints the tail
+       margin.
+     - loop bench, pm_deg and tail_margin_mv at 0 and 100 C (done)
+   * - R4
+     - Branch-current balance leaves out ring mismatch, so the untrimmed sigma
+       and the residual after trim are misjudged.
+     - medium
+     - Untrimmed and residual offsets are taken at ring-frequency balance.
+       The pair's share is printed apart.
+     - trim bench, 30 samples (done)
+   * - R5
+     - Two unknown start phases move a code by up to 2 counts at one input,
+       and the drift reached 4 counts at ff_hot.
+     - high
+     - Counter_n starts after counter_p, so one random phase remains and the
+       spread is at most 1 count away from balance.
+     - logic bench at ratios 0.45, 0.7 and 2.2; drift bench prints
+       ratio_change_counts (done)
+   * - R6
+     - A winner stopped at its own MSB and a loser stopped through a
+       synchroniser count unequal extra cycles, which can give the wrong sign
+       near Ve = 0.
+     - medium
+     - The OR of both MSBs stops both counters through identical two-stage
+       synchronisers.
+     - logic bench at ratios 1 +- 0.005 and 0.42; conv at every corner (done)
+   * - R7
+     - At Ve = -60 mV the fast rail must keep the pair saturated while the
+       slow rail, 40 to 50 mV lower, must still drive the restorer.
+     - medium
+     - Ring and restorer devices use long channels with a lower V_T than the
+       pair. The window is shown from the project's V_T against L table.
+     - core_dc run at ss_cold and ff_hot (done)
+   * - R8
+     - en low mid-conversion hangs busy, and a start right after en converts
+       with a half-settled tail.
+     - medium
+     - ready after 500 clk, abort on en or rst_n, 16 us watchdog with fault.
+     - logic bench cases (done); abort deck, a transistor run with en
+       dropped mid-conversion (done, run by hand at tt)
+   * - R9
+     - A settling time measured from the end of a slow ramp is negative when
+       the bias settled earlier, and meets a lone max only by its sign.
+     - high
+     - settle_us counts from supply or en settled to the last exit from the
+       1 % band, and is 0 when already inside.
+     - unit tests of the settling measurement (done)
+   * - R10
+     - The CPU budget left out start-up runs, the agree bench, the model and
+       the planted faults.
+     - medium
+     - Budget of 200 core-minutes including faults. Faults aim at short
+       benches.
+     - CPU time of each bench in the README (done)
+   * - R11
+     - The bias leaves a bow of about 1.6 counts with its extreme near 50 C,
+       which a drift bench at 0 and 100 C alone cannot see.
+     - high
+     - Drift is the spread of the codes at 0, 50 and 100 C.
+     - drift bench at three temperatures at every corner (done)
+   * - R12
+     - A 4 uA steering DAC gave a 0.78 mV step and a +-12 mV range, and a
+       single-conversion trim could land a code off.
+     - low
+     - DAC of 2 uA, and the production trim averages several conversions for
+       each code.
+     - trim bench code and residual per sample; trim script tests with
+       quantized counts (done)
+   * - D1
+     - A start soon after valid finds busy low for only 20 to 40 ns, shorter
+       than a ring_p period, so the counters keep their old values and the
+       old code returns. A time-out leaves partial counts the same way.
+     - high
+     - At valid or time-out a clk-domain flop clears every ring-domain flop.
+       busy stays high and start is ignored until both synchronised stopped
+       levels read low.
+     - logic bench, start right after valid and right after a time-out (done)
+   * - D2
+     - Counter_n starts about two of its own edges late, a fixed offset of
+       about 1 mV that the trim must cancel and that the trim-range row,
+       a sigma, cannot see.
+     - medium
+     - Counter_n is preset to the two edges lost in its start synchroniser.
+     - logic bench, mean code at ratio 1 within 0.5 count of 0 (done)
+   * - D3
+     - The tail's temperature slope depends on beta times R. The locked
+       corners pair slow transistors with high resistors, which nearly
+       cancels, so slow transistors with low resistors are not seen.
+     - medium
+     - Drift and timing are run once at ss with bcs passives and at ff with
+       wcs passives before the corners count as closed.
+     - crossing runs (planned)
+   * - D4
+     - The extracted-layout drift row reads the schematic drift figure, and no
+       configuration checks the drawn core.
+     - medium
+     - A configuration of kind analog for klaro_core with DRC, LVS and
+       extraction. The extracted row is judged only from a drift run on the
+       extracted core.
+     - layout and analog configuration (planned)

@@ -1,0 +1,69 @@
+.. ============================================================================
+.. failures.rst  KLARO design failures, causes and fixes
+.. ============================================================================
+
+KLARO design failures
+=====================
+
+1. Notes
+--------
+
+Each design failure met while building KLARO is kept here as what was seen,
+its cause and its fix. Figures are from the schematic unless stated.
+
+1.1 Wide PMOS with one finger carries almost no current
+    *Seen:* the 80 um tail replica with one finger gave 1 uA at 0.49 V of gate
+    drive where 40 uA was expected. *Cause:* the kit's PMOS model collapses
+    above about 15 um per finger. *Fix:* every wide PMOS has fingers of 10 um
+    or less (the tail uses ng=16 in the core and ng=8 in the replica).
+
+1.2 Temperature lost in a control-loop sweep
+    *Seen:* a sweep that set ``option temp`` before ``alterparam`` and
+    ``reset`` gave the same current at every temperature. *Cause:* ``reset``
+    reloads the circuit at the deck's temperature. *Fix:* the temperature is
+    set after ``reset``.
+
+1.3 Bias amplifier tail out of saturation when hot
+    *Seen:* with the amplifier tail mirrored from the beta multiplier's
+    strong-inversion diode, V_DSsat reached 0.32 V at 100 C and the margin was
+    52 mV at tt. *Cause:* the diode runs far into strong inversion. *Fix:* a
+    separate tail branch in moderate inversion (V_DSsat 0.13 V).
+
+1.4 Bias amplifier input pair in triode at ss, 1.08 V, 0 C
+    *Seen:* the input device ran at V_DS 85 mV against a V_DSsat of 114 mV,
+    loop gain fell to 34 dB and the VBE/R error reached -4.7 mV. *Cause:* the
+    high cold VBE together with the large V_SG of the PMOS sources. *Fix:*
+    wider PMOS sources (ng=2) and a narrower pair, which gives +58 mV of margin
+    and under 1 mV of error.
+
+1.5 Low phase margin of the VBE/R loop
+    *Seen:* 40 to 46 deg, with a second pole near 8 MHz from the mirror and
+    the resistor node. *Fix:* a smaller mirror load, smaller inputs and a
+    3.8 pF cap_cmim on the amplifier output, which gives 72 to 80 deg. A
+    series rppd zero was tried and dropped, because voltage injection read
+    93 deg where double injection read 76 deg.
+
+1.6 Bias without start-up
+    *Seen:* with both start-up devices removed the bias stayed at zero
+    current for about 10 us after en and started at 15.8 us through leakage.
+    *Fix:* each loop keeps its start-up device.
+
+1.7 Counter_n preset alone leaves the code at -1 at balance
+    *Seen:* with counter_n preset to 2, every code at exactly equal ring
+    periods was -1, and at f_p/f_n = 1.005 some codes had the wrong sign.
+    *Cause:* when ring_n ends the window, count_p is cut inside its own cycle
+    and reads low by half a count to one count. *Fix:* the controller adds one
+    count when count_n ends at exactly 130 and count_p does not. The counting
+    model of the trim bench does the same.
+
+1.8 A ``>`` in an ngspice ``let`` is an output redirect
+    *Seen:* a code decoder written as ``(l0 > half)`` printed "ambiguous
+    output redirect", voided the conversion bench and left a stray file named
+    ``half)``. *Fix:* comparisons in control code use ``gt`` and ``lt``.
+
+1.9 Pair currents at zero in the trim bench's operating point
+    *Seen:* the first trim bench found the pair's balance nowhere, because
+    both pair devices carried 55 pA. *Cause:* en came from a ramp that starts
+    at 0 V, so the operating point had the bias disabled. Device currents of
+    the kit's OSDI models are also not saved along a DC sweep. *Fix:* en is
+    high for the operating points, which are taken one input at a time.

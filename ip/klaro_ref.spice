@@ -1,0 +1,93 @@
+* ============================================================================
+* klaro_ref.spice  CTAT tail bias with start-up and enable
+* ============================================================================
+* The slope of I_T over temperature is tuned by the widths of xdiff_sink
+* (k_B) and xdiff_source (k_A) and by the length of xbeta_res (R_B).
+* PMOS fingers stay at 10 um or less because the kit's PMOS model loses
+* most of its current above about 15 um per finger.
+
+.subckt klaro_ref vbp en vdd vss
+
+* ----------------------------------------------------------------------------
+* Enable inverter
+* ----------------------------------------------------------------------------
+xen_n         en_n  en    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ static logic, minimum length
+xen_p         en_n  en    vdd   vdd   sg13_lv_pmos w=1u    l=0.13u      $ static logic, minimum length
+
+* ----------------------------------------------------------------------------
+* Beta multiplier, I_B 2.8 uA
+* ----------------------------------------------------------------------------
+xbeta_diode   vbn   vbn   vss   vss   sg13_lv_nmos w=1u    l=4u         $ square law, gm/ID 7.4 at L 4 um, 2.8 uA, gm/ID table
+xbeta_source  vpb   vbn   nbs   vss   sg13_lv_nmos w=4u    l=4u         $ K = 4, gm/ID 13 at L 4 um, 2.8 uA, gm/ID table
+xbeta_res     nbs   vss   vss   rppd               w=0.5u  l=100u       $ R_B 51 kohm, 0.14 V at 2.8 uA
+xbeta_mirror  vbn   vpb   vdd   vdd   sg13_lv_pmos w=4u    l=2u         $ gm/ID 10 at L 2 um, 2.8 uA, gm/ID table
+xbeta_load    vpb   vpb   vdd   vdd   sg13_lv_pmos w=4u    l=2u         $ same density as xbeta_mirror
+
+* ----------------------------------------------------------------------------
+* VBE over R_A, I_A 5.0 uA
+* ----------------------------------------------------------------------------
+xbjt_source   vbe   vpa   vdd   vdd   sg13_lv_pmos w=12u   l=2u ng=2    $ gm/ID 12 at L 2 um, 5.0 uA, gm/ID table
+xbjt          vbe   vbe   vss   vss   npn13G2                           $ diode, VBE 0.71 V at 5 uA, 27 C
+xres_source   vr    vpa   vdd   vdd   sg13_lv_pmos w=12u   l=2u ng=2    $ same as xbjt_source
+xres_a1       vr    ra1   vss   rppd               w=0.5u  l=70u        $ R_A 143 kohm in four segments
+xres_a2       ra1   ra2   vss   rppd               w=0.5u  l=70u        $ R_A segment
+xres_a3       ra2   ra3   vss   rppd               w=0.5u  l=70u        $ R_A segment
+xres_a4       ra3   vss   vss   rppd               w=0.5u  l=70u        $ R_A segment
+
+* ----------------------------------------------------------------------------
+* Amplifier holding vr at VBE
+* ----------------------------------------------------------------------------
+* The input common mode is VBE, 0.75 V cold and 0.58 V hot. The pair runs
+* near weak inversion with a long channel so that its drains keep headroom
+* at ss, 1.08 V, 0 C and the tail stays saturated at ss, 1.08 V, 100 C.
+xamp_in_r     vmir  vr    vtail vss   sg13_lv_nmos w=2u    l=4u         $ gm/ID 16 at L 4 um, 0.79 uA, gm/ID table
+xamp_in_be    vamp  vbe   vtail vss   sg13_lv_nmos w=2u    l=4u         $ pair with xamp_in_r
+xamp_load_d   vmir  vmir  vdd   vdd   sg13_lv_pmos w=1u    l=1u         $ gm/ID 13 at L 1 um, 0.79 uA, small for a high mirror pole
+xamp_load     vamp  vmir  vdd   vdd   sg13_lv_pmos w=1u    l=1u         $ pair with xamp_load_d
+xamp_tail     vtail vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ gm/ID 20 at L 4 um, 1.6 uA, V_DSsat 0.13 V
+xtail_diode   vtb   vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ same density as xamp_tail
+xtail_source  vtb   vpb   vdd   vdd   sg13_lv_pmos w=2u    l=2u         $ half of I_B, gm/ID 10 at L 2 um, gm/ID table
+
+* Loop-gain injection point. This 0 V source is a short in every analysis
+* except the loop testbench, which sets its AC magnitude with alter, because
+* a testbench cannot break a node inside the block.
+vinject       vamp  vpa   0
+
+xamp_comp     vamp  vdd   cap_cmim                 w=50u   l=50u        $ 3.8 pF, unity gain 2.5 to 5.5 MHz
+
+* ----------------------------------------------------------------------------
+* Difference k_A I_A - k_B I_B and output
+* ----------------------------------------------------------------------------
+xdiff_source  vdiff vpa   vdd   vdd   sg13_lv_pmos w=17u   l=2u ng=2    $ k_A 1.42, 7.0 uA, gm/ID 12 at L 2 um, gm/ID table
+xdiff_sink    vdiff vbn   vss   vss   sg13_lv_nmos w=1.2u  l=4u         $ k_B 1.2, 3.3 uA, same density as xbeta_diode
+xdiff_diode   vdiff vdiff vss   vss   sg13_lv_nmos w=2.5u  l=4u         $ gm/ID 9.7 at L 4 um, 3.7 uA, gm/ID table
+xout_sink     vbp   vdiff vss   vss   sg13_lv_nmos w=2.5u  l=4u         $ pair with xdiff_diode
+xout_diode    vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u    l=2u         $ core tail is 10 times wider, gm/ID 11 at L 2 um, 4 uA
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* Each loop has a sense inverter with a weak pull-up. Once the loop runs the
+* sense device holds its node low, and only the pull-up current remains.
+xstart_a_weak vsa   en_n  vdd   vdd   sg13_lv_pmos w=0.15u l=30u        $ 0.19 uA at 1.2 V
+xstart_a_sens vsa   vr    vss   vss   sg13_lv_nmos w=1u    l=1u         $ trips near V_T 0.25 V, far below VBE
+xstart_a      vamp  vsa   vss   vss   sg13_lv_nmos w=0.5u  l=1u         $ pulls the PMOS gate line down
+xstart_b_weak vsb   en_n  vdd   vdd   sg13_lv_pmos w=0.15u l=30u        $ 0.19 uA at 1.2 V
+xstart_b_sens vsb   vbn   vss   vss   sg13_lv_nmos w=2u    l=1u         $ 8 times the density of xbeta_diode
+xstart_b      vpb   vsb   vss   vss   sg13_lv_nmos w=0.5u  l=1u         $ pulls the PMOS gate line down
+
+* ----------------------------------------------------------------------------
+* Disable, en low
+* ----------------------------------------------------------------------------
+xoff_amp      vamp  en    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u      $ switch
+xoff_mirror   vmir  en    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u      $ switch
+xoff_beta_p   vpb   en    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u      $ switch
+xoff_out      vbp   en    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u      $ switch
+xoff_beta_n   vbn   en_n  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ switch
+xoff_bjt      vbe   en_n  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ switch
+xoff_tail     vtb   en_n  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ switch
+xoff_diff     vdiff en_n  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ switch
+xoff_start_a  vsa   en_n  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ switch
+xoff_start_b  vsb   en_n  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ switch
+
+.ends klaro_ref

@@ -1,0 +1,65 @@
+* KLARO conversions at Ve = -60, 0 and +50 mV
+* ============================================================================
+* conv.spice  whole-circuit conversions across the input range
+* ============================================================================
+.include $ROOT/tb/harness.spice
+.include $ROOT/ip/klaro.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* ready rises about 10 us after rst_n, so the first start is at 12 us and
+* the next two follow every 9 us. Vin moves 1 us before each start.
+vvin   vin_src   0 pwl(0 0.19 20u 0.19 20.1u 0.25 29u 0.25 29.1u 0.30)
+vstart start_src 0 pulse(0 {vdd} 12.002u 100p 100p 19.8n 9u 3)
+
+.control
+set num_threads=1
+save v(vdd) v(start) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+tran 2n 39.5u
+
+* ----------------------------------------------------------------------------
+* Codes at each valid
+* ----------------------------------------------------------------------------
+meas tran supply find v(vdd) at=11u
+let half = supply / 2
+let codes = vector(3)
+let times = vector(3)
+let k = 0
+while k < 3
+  let n = k + 1
+  meas tran t_start when v(start)=$&half rise=$&n
+  meas tran t_valid when v(valid)=$&half rise=$&n
+  let t_read = t_valid + 1e-8
+  meas tran l0 find v(code0) at=$&t_read
+  meas tran l1 find v(code1) at=$&t_read
+  meas tran l2 find v(code2) at=$&t_read
+  meas tran l3 find v(code3) at=$&t_read
+  meas tran l4 find v(code4) at=$&t_read
+  meas tran l5 find v(code5) at=$&t_read
+  meas tran l6 find v(code6) at=$&t_read
+  meas tran l7 find v(code7) at=$&t_read
+  let codes[k] = (l0 gt half) + 2*(l1 gt half) + 4*(l2 gt half) + 8*(l3 gt half) + 16*(l4 gt half) + 32*(l5 gt half) + 64*(l6 gt half) - 128*(l7 gt half)
+  let times[k] = (t_valid - t_start) * 1e6
+  let k = k + 1
+end
+
+let count_m60 = codes[0]
+let count_0 = codes[1]
+let count_p50 = codes[2]
+let step_low = count_0 - count_m60
+let step_high = count_p50 - count_0
+let step_min = step_low
+if step_high lt step_low
+  let step_min = step_high
+end
+let span_counts = count_p50 - count_m60
+let time_us = vecmax(times)
+echo "count_m60 = $&count_m60"
+echo "count_0 = $&count_0"
+echo "count_p50 = $&count_p50"
+echo "step_min = $&step_min"
+echo "span_counts = $&span_counts"
+echo "time_us = $&time_us"
+.endc
+.end

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+# ============================================================================
+# drift.py  code drift at Ve = +50 mV over temperature
+# ============================================================================
+"""Command bench of the drift row: one whole-circuit conversion at each of
+0, 50 and 100 C, each in its own ngspice session, because the controller's
+Icarus simulation can run only once in a session.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPERATURES = (0, 50, 100)
+POINT_DECK = ROOT / "tb" / "drift_point.spice"
+
+
+def inline(path):
+    """A deck's text with its $ROOT includes written out, as signoff does for decks."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        found = re.match(r"\.include\s+(\S+)", line, re.I)
+        lines.extend(inline(Path(found[1])) if found else [line])
+    return lines
+
+
+def deck(header, netlist, temperature):
+    body = inline(POINT_DECK)
+    return "\n".join([body[0], f".include {header}", f".include {netlist}", f".temp {temperature}", *body[1:]]) + "\n"
+
+
+def run(folder, header, netlist, temperature):
+    path = folder / f"drift_{temperature}c.sp"
+    path.write_text(deck(header, netlist, temperature))
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    path.with_suffix(".log").write_text(done.stdout + done.stderr)
+    return parse_point(done.stdout, done.returncode)
+
+
+def parse_point(text, returncode=0):
+    """(code, ratio_counts) of one run. An error, a failed measure or a missing figure fails."""
+    if returncode != 0:
+        raise RuntimeError(f"ngspice exited with {returncode}")
+    if re.search(r"(?im)^\s*error\b|failed!|timestep too small|can not be reused", text):
+        raise RuntimeError("ngspice reported an error or a failed measure")
+    code = re.findall(r"(?m)^code = (-?\d+)$", text)
+    ratio = re.findall(r"(?m)^ratio_counts = (\S+)$", text)
+    if len(code) != 1 or len(ratio) != 1:
+        raise RuntimeError(f"expected one code and one ratio_counts line, got {len(code)} and {len(ratio)}")
+    return int(code[0]), float(ratio[0])
+
+
+def spread(values):
+    return max(values) - min(values)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    points = [run(folder, header, netlist, temperature) for temperature in TEMPERATURES]
+    for temperature, (code, ratio) in zip(TEMPERATURES, points):
+        print(f"code_{temperature}c = {code}")
+        print(f"ratio_{temperature}c = {ratio:.3f}")
+    print(f"count_change = {spread([code for code, _ in points])}")
+    print(f"ratio_change_counts = {spread([ratio for _, ratio in points]):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"drift: {error}", file=sys.stderr)
+        sys.exit(1)

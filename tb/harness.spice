@@ -1,0 +1,49 @@
+* ============================================================================
+* harness.spice  KLARO whole-circuit test fixture
+* ============================================================================
+* The deck that includes this file drives vin_src and start_src, and may
+* set the parameters below again after the include.
+
+* A whole-circuit run at reltol 1e-3 takes half the CPU time of one at 1e-4,
+* and both rings see the same timestep control, so their ratio holds.
+.option reltol=1e-3
+
+.param trim_code = 16
+.param t_en = 1.2u  t_rst = 1.5u  t_en_off = 1
+
+* ----------------------------------------------------------------------------
+* Supply and clock
+* ----------------------------------------------------------------------------
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vclk    clk_src 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+xrclk   clk_src clk 0 rppd w=1u l=1.9u          $ 500 ohm driver
+
+* ----------------------------------------------------------------------------
+* Control pins
+* ----------------------------------------------------------------------------
+ven     en_src  0 pwl(0 0 {t_en} 0 {t_en+100p} {vdd} {t_en_off} {vdd} {t_en_off+100p} 0)
+vrst    rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
+xren    en_src  en    0 rppd w=1u l=1.9u
+xrrst   rst_src rst_n 0 rppd w=1u l=1.9u
+xrstart start_src start 0 rppd w=1u l=1.9u
+
+vtrim0  trim0 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+vtrim1  trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim2  trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vtrim3  trim3 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vtrim4  trim4 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
+
+* ----------------------------------------------------------------------------
+* Analog inputs
+* ----------------------------------------------------------------------------
+* The feedback divider's output impedance is about 20 kohm and the
+* reference's about 5 kohm.
+vref_src vref_src 0 0.25
+xrvin    vin_src  vin  0 rppd w=0.5u l=38.5u    $ 20 kohm
+xrvref   vref_src vref 0 rppd w=0.5u l=9.6u     $ 5 kohm
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+xklaro vin vref en clk rst_n start trim0 trim1 trim2 trim3 trim4
++ code0 code1 code2 code3 code4 code5 code6 code7 valid busy ready fault vdd 0 klaro

@@ -1,0 +1,537 @@
+// ============================================================================
+// klaro_ctrl_tb.sv  self-checking testbench of klaro_ctrl
+// ============================================================================
+`timescale 1ps / 1ps
+
+// ============================================================================
+// Free-running ring clock
+// ============================================================================
+// The period is read every half cycle. A phase shift is inserted once at the
+// end of a low phase, and a hold stops the clock low at the same point.
+module ring_clock (
+    output logic clock
+);
+
+    int unsigned period  = 45455;
+    int unsigned shift   = 0;
+    bit          running = 1'b0;
+    bit          hold    = 1'b0;
+    bit          held    = 1'b0;
+
+    initial begin
+        clock = 1'b0;
+        wait (running);
+        forever begin
+            if (hold) begin
+                held = 1'b1;
+                wait (!hold);
+                held = 1'b0;
+            end
+            clock = 1'b1;
+            #(period / 2);
+            clock = 1'b0;
+            #(period - period / 2);
+            if (shift != 0) begin
+                #(shift);
+                shift = 0;
+            end
+        end
+    end
+
+endmodule
+
+// ============================================================================
+// Testbench
+// ============================================================================
+module klaro_ctrl_tb;
+
+    localparam int unsigned CLK_HALF     = 10000;
+    localparam int unsigned PERIOD_7MHZ  = 142857;
+    localparam int unsigned PERIOD_21MHZ = 47619;
+    localparam int unsigned PERIOD_22MHZ = 45455;
+    localparam int          SPREAD_RUNS  = 200;
+    localparam int          R1_RUNS      = 1000;
+    localparam int          MAX_PRINTED  = 40;
+    localparam int          MAX_FAILURES = 200;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       en;
+    logic       start;
+    logic       clk_p;
+    logic       clk_n;
+    logic [7:0] code;
+    logic       valid;
+    logic       busy;
+    logic       ready;
+    logic       fault;
+
+    int  failures       = 0;
+    int  unknown        = 0;
+    int  printed        = 0;
+    int  valid_count    = 0;
+    bit  reset_released = 1'b0;
+    int  seed;
+
+    klaro_ctrl dut (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .en    (en),
+        .start (start),
+        .clk_p (clk_p),
+        .clk_n (clk_n),
+        .code  (code),
+        .valid (valid),
+        .busy  (busy),
+        .ready (ready),
+        .fault (fault)
+    );
+
+    ring_clock ring_p (.clock(clk_p));
+    ring_clock ring_n (.clock(clk_n));
+
+    always #(CLK_HALF) clk = ~clk;
+
+    // ========================================================================
+    // Monitors
+    // ========================================================================
+    logic [11:0] outputs;
+    int          enabled_cycles = 0;
+    logic        ready_seen     = 1'b0;
+
+    assign outputs = {fault, ready, busy, valid, code};
+
+    always @(negedge clk) begin
+        if (valid === 1'b1) valid_count++;
+
+        if (reset_released)
+            for (int i = 0; i < 12; i++)
+                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
+
+        if (rst_n !== 1'b1 || en !== 1'b1) enabled_cycles = 0;
+        else                               enabled_cycles++;
+        if (reset_released && ready === 1'b1 && ready_seen === 1'b0 && enabled_cycles < 500)
+            miss("R8", $sformatf("ready after only %0d cycles", enabled_cycles));
+        ready_seen = ready;
+    end
+
+    // ========================================================================
+    // Helpers
+    // ========================================================================
+    // A broken design would otherwise wait out every time limit
+    task automatic miss(input string label, input string detail);
+        failures++;
+        if (printed < MAX_PRINTED)
+            $display("miss  %-4s %s (at %0t ps)", label, detail, $time);
+        printed++;
+        if (failures >= MAX_FAILURES) begin
+            $display("stopped after %0d misses", failures);
+            finish_run();
+        end
+    endtask
+
+    task automatic finish_run();
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown);
+        $finish;
+    endtask
+
+    function automatic real ideal_code(input int unsigned period_p, input int unsigned period_n);
+        if (period_p < period_n)      return  128.0 * (1.0 - real'(period_p) / real'(period_n));
+        else if (period_p > period_n) return -128.0 * (1.0 - real'(period_n) / real'(period_p));
+        else                          return 0.0;
+    endfunction
+
+    function automatic int unsigned period_of(input real frequency_mhz);
+        return int'(1.0e6 / frequency_mhz);
+    endfunction
+
+    // Faster ring at 22 MHz, ratio is f_p/f_n
+    task automatic set_ratio(input real ratio);
+        if (ratio >= 1.0) begin
+            ring_p.period = PERIOD_22MHZ;
+            ring_n.period = int'(PERIOD_22MHZ * ratio);
+        end else begin
+            ring_n.period = PERIOD_22MHZ;
+            ring_p.period = int'(PERIOD_22MHZ / ratio);
+        end
+    endtask
+
+    // New random phase of both rings, applied while the controller is idle
+    task automatic shift_rings();
+        ring_p.shift = 1 + $urandom % ring_p.period;
+        ring_n.shift = 1 + $urandom % ring_n.period;
+        wait (ring_p.shift == 0 && ring_n.shift == 0);
+    endtask
+
+    task automatic pulse_start();
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+    endtask
+
+    // Ready must follow en and rst_n by 500 to 507 cycles
+    task automatic wait_ready(input string label);
+        int cycles;
+        cycles = 0;
+        while (!ready && cycles < 600) begin
+            @(negedge clk);
+            cycles++;
+        end
+        if (!ready)                   miss(label, "ready never rose");
+        else if (enabled_cycles > 507) miss(label, $sformatf("ready after %0d cycles", enabled_cycles));
+    endtask
+
+    // Wait for busy low, return the cycles waited
+    task automatic wait_idle(input string label, output int cycles);
+        cycles = 0;
+        while (busy && cycles < 2000) begin
+            @(negedge clk);
+            cycles++;
+        end
+        if (busy) miss(label, "busy stuck high");
+    endtask
+
+    // One conversion from idle with fresh ring phases
+    task automatic convert(input string label, output int result, output int valids);
+        int previous;
+        int cycles;
+        shift_rings();
+        repeat ($urandom % 4) @(negedge clk);
+        pulse_start();
+        if (!busy) miss(label, "start not accepted");
+        previous = valid_count;
+        wait_idle(label, cycles);
+        valids = valid_count - previous;
+        result = $signed(code);
+    endtask
+
+    task automatic check_code(input string label, input int result, input int valids, input real ideal);
+        if (valids != 1)
+            miss(label, $sformatf("%0d valid pulses for one start", valids));
+        if (fault)
+            miss(label, "fault after a good conversion");
+        if (real'(result) > ideal + 1.0 || real'(result) < ideal - 1.0)
+            miss(label, $sformatf("code %0d, expected %.2f", result, ideal));
+        if ((ideal > 0.0 && result < 0) || (ideal < 0.0 && result > 0))
+            miss(label, $sformatf("code %0d has the wrong sign, expected %.2f", result, ideal));
+    endtask
+
+    // Repeated conversions at the present ring periods
+    task automatic run_ratio(input string label, input int runs,
+                             output int lowest, output int highest, output real mean);
+        int  result;
+        int  valids;
+        real ideal;
+        real sum;
+        ideal   = ideal_code(ring_p.period, ring_n.period);
+        lowest  = 1000;
+        highest = -1000;
+        sum     = 0.0;
+        for (int run = 0; run < runs; run++) begin
+            convert(label, result, valids);
+            check_code(label, result, valids, ideal);
+            if (result < lowest)  lowest  = result;
+            if (result > highest) highest = result;
+            sum += result;
+        end
+        mean = sum / runs;
+        $display("%-4s f_p/f_n %6.4f  T_p %6.0f ps  T_n %6.0f ps  ideal %8.3f  codes %4d to %4d  mean %8.3f",
+                 label, real'(ring_n.period) / real'(ring_p.period), real'(ring_p.period),
+                 real'(ring_n.period),
+                 ideal, lowest, highest, mean);
+    endtask
+
+    // ========================================================================
+    // R1  7 and 21 MHz, both orders
+    // ========================================================================
+    task automatic case_r1();
+        int  lowest;
+        int  highest;
+        real mean;
+        ring_p.period = PERIOD_21MHZ;
+        ring_n.period = PERIOD_7MHZ;
+        run_ratio("R1", R1_RUNS, lowest, highest, mean);
+        ring_p.period = PERIOD_7MHZ;
+        ring_n.period = PERIOD_21MHZ;
+        run_ratio("R1", R1_RUNS, lowest, highest, mean);
+    endtask
+
+    // ========================================================================
+    // R5  spread over random phases, away from balance
+    // ========================================================================
+    task automatic case_r5();
+        real ratios[3] = '{0.45, 0.7, 2.2};
+        int  lowest;
+        int  highest;
+        real mean;
+        foreach (ratios[i])
+            for (int order = 0; order < 2; order++) begin
+                real ratio;
+                ratio = (order == 0) ? ratios[i] : 1.0 / ratios[i];
+                set_ratio(ratio);
+                run_ratio("R5", SPREAD_RUNS, lowest, highest, mean);
+                if (highest - lowest > 1)
+                    miss("R5", $sformatf("spread of %0d counts at f_p/f_n %.4f", highest - lowest, ratio));
+            end
+    endtask
+
+    // ========================================================================
+    // R6  near balance, sign and mean
+    // ========================================================================
+    task automatic case_r6();
+        real ratios[4]      = '{1.005, 0.995, 0.42, 1.0 / 0.42};
+        real frequencies[4] = '{11.5, 22.0, 35.0, 50.0};
+        int  lowest;
+        int  highest;
+        real mean;
+        real ideal;
+        foreach (ratios[i]) begin
+            set_ratio(ratios[i]);
+            ideal = ideal_code(ring_p.period, ring_n.period);
+            run_ratio("R6", SPREAD_RUNS, lowest, highest, mean);
+            if ((ideal > 0.0) != (mean > 0.0))
+                miss("R6", $sformatf("mean code %.3f against %.3f", mean, ideal));
+        end
+
+        // exactly equal periods, mean set by the preset of count_n
+        foreach (frequencies[i]) begin
+            ring_p.period = period_of(frequencies[i]);
+            ring_n.period = period_of(frequencies[i]);
+            run_ratio("R6", SPREAD_RUNS, lowest, highest, mean);
+            if (mean > 0.5 || mean < -0.5)
+                miss("R6", $sformatf("mean code %.3f at balance, %.1f MHz", mean, frequencies[i]));
+        end
+    endtask
+
+    // ========================================================================
+    // R8  enable, reset, start and time-out sequences
+    // ========================================================================
+    task automatic expect_quiet(input string label, input int cycles, input string what);
+        int previous;
+        previous = valid_count;
+        repeat (cycles) begin
+            @(negedge clk);
+            if (busy) begin
+                miss(label, $sformatf("busy high %s", what));
+                break;
+            end
+        end
+        if (valid_count != previous) miss(label, $sformatf("valid %s", what));
+    endtask
+
+    task automatic good_conversion(input string label);
+        int result;
+        int valids;
+        convert(label, result, valids);
+        check_code(label, result, valids, ideal_code(ring_p.period, ring_n.period));
+    endtask
+
+    task automatic time_out(input string label, input bit stop_p);
+        int cycles;
+        int previous;
+        if (stop_p) begin
+            ring_p.hold = 1'b1;
+            wait (ring_p.held);
+        end else begin
+            ring_n.hold = 1'b1;
+            wait (ring_n.held);
+        end
+        pulse_start();
+        if (!busy)  miss(label, "start not accepted with a stopped ring");
+        if (fault)  miss(label, "fault not cleared by start");
+        previous = valid_count;
+        wait_idle(label, cycles);
+        cycles++;
+        if (cycles < 800 || cycles > 810) miss(label, $sformatf("time-out after %0d cycles", cycles));
+        if (!fault) miss(label, "no fault after a time-out");
+        if (valid_count != previous) miss(label, "valid after a time-out");
+    endtask
+
+    task automatic case_r8();
+        int result;
+        int valids;
+        int previous;
+        int cycles;
+        ring_p.period = period_of(24.0);
+        ring_n.period = period_of(19.0);
+
+        // start with en low
+        $display("R8   start with en low");
+        @(negedge clk) en = 1'b0;
+        ring_p.hold = 1'b1;
+        ring_n.hold = 1'b1;
+        repeat (5) @(negedge clk);
+        if (ready) miss("R8", "ready high with en low");
+        pulse_start();
+        expect_quiet("R8", 100, "after a start with en low");
+
+        // start before ready
+        $display("R8   start before ready");
+        ring_p.hold = 1'b0;
+        ring_n.hold = 1'b0;
+        @(negedge clk) en = 1'b1;
+        repeat (100) @(negedge clk);
+        pulse_start();
+        expect_quiet("R8", 5, "after a start before ready");
+        wait_ready("R8");
+        good_conversion("R8");
+
+        // en low mid-conversion, rings stop with the bias
+        $display("R8   en low mid-conversion");
+        shift_rings();
+        pulse_start();
+        repeat (50 + $urandom % 200) @(negedge clk);
+        en = 1'b0;
+        ring_p.hold = 1'b1;
+        ring_n.hold = 1'b1;
+        previous = valid_count;
+        repeat (4) @(negedge clk);
+        if (busy) miss("R8", "busy high after en fell");
+        expect_quiet("R8", 100, "with en low");
+        ring_p.hold = 1'b0;
+        ring_n.hold = 1'b0;
+        @(negedge clk) en = 1'b1;
+        wait_ready("R8");
+        if (valid_count != previous) miss("R8", "valid after an abort by en");
+        good_conversion("R8");
+
+        // rst_n low mid-conversion, at a random point of clk
+        $display("R8   rst_n low mid-conversion");
+        shift_rings();
+        pulse_start();
+        repeat (50 + $urandom % 200) @(negedge clk);
+        #($urandom % (2 * CLK_HALF));
+        rst_n = 1'b0;
+        #1;
+        if (busy !== 1'b0 || valid !== 1'b0 || ready !== 1'b0)
+            miss("R8", "busy, valid or ready not cleared by rst_n");
+        previous = valid_count;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        wait_ready("R8");
+        if (valid_count != previous) miss("R8", "valid after an abort by rst_n");
+        good_conversion("R8");
+
+        // start while busy
+        $display("R8   start while busy");
+        shift_rings();
+        pulse_start();
+        previous = valid_count;
+        repeat (3) begin
+            repeat (20 + $urandom % 100) @(negedge clk);
+            pulse_start();
+        end
+        wait_idle("R8", cycles);
+        check_code("R8", $signed(code), valid_count - previous, ideal_code(ring_p.period, ring_n.period));
+        expect_quiet("R8", 300, "after a start while busy");
+
+        // stopped ring, then a normal start clears fault
+        $display("R8   stopped ring_p, then ring_n");
+        for (int which = 0; which < 2; which++) begin
+            time_out("R8", which == 0);
+            ring_p.hold = 1'b0;
+            ring_n.hold = 1'b0;
+            repeat (10) @(negedge clk);
+            if (!fault) miss("R8", "fault did not hold until the next start");
+            good_conversion("R8");
+            if (fault) miss("R8", "fault not cleared by the next start");
+        end
+
+        // ring stops mid-conversion
+        $display("R8   ring_n stops mid-conversion");
+        shift_rings();
+        pulse_start();
+        repeat (20 + $urandom % 100) @(negedge clk);
+        ring_n.hold = 1'b1;
+        previous = valid_count;
+        wait_idle("R8", cycles);
+        if (!fault) miss("R8", "no fault after ring_n stopped mid-conversion");
+        if (valid_count != previous) miss("R8", "valid after ring_n stopped mid-conversion");
+        ring_n.hold = 1'b0;
+        good_conversion("R8");
+
+        // start on the first idle cycle after valid, with a new ratio
+        $display("R8   start on the first idle cycle after valid");
+        for (int run = 0; run < 100; run++) begin
+            int unsigned next_p;
+            int unsigned next_n;
+            next_p = (run % 2) ? period_of(22.0) : period_of(10.0);
+            next_n = (run % 2) ? period_of(10.0) : period_of(22.0);
+            shift_rings();
+            pulse_start();
+            previous = valid_count;
+            while (!valid && busy) @(negedge clk);
+            ring_p.period = next_p;
+            ring_n.period = next_n;
+            start = 1'b1;
+            @(negedge clk);
+            while (busy) @(negedge clk);
+            @(negedge clk) start = 1'b0;
+            if (!busy) miss("R8", "start on the first idle cycle not accepted");
+            wait_idle("R8", cycles);
+            valids = valid_count - previous - 1;
+            check_code("R8", $signed(code), valids, ideal_code(next_p, next_n));
+        end
+
+        // start on the first idle cycle after a time-out
+        $display("R8   start on the first idle cycle after a time-out");
+        for (int run = 0; run < 6; run++) begin
+            time_out("R8", run % 2);
+            ring_p.hold = 1'b0;
+            ring_n.hold = 1'b0;
+            start = 1'b1;
+            @(negedge clk) start = 1'b0;
+            if (!busy)  miss("R8", "start after a time-out not accepted");
+            if (fault)  miss("R8", "fault not cleared by a start after a time-out");
+            previous = valid_count;
+            wait_idle("R8", cycles);
+            check_code("R8", $signed(code), valid_count - previous, ideal_code(ring_p.period, ring_n.period));
+        end
+    endtask
+
+    // ========================================================================
+    // Sequence
+    // ========================================================================
+    int misses_before;
+
+    task automatic summary(input string label);
+        $display("%-4s misses %0d", label, failures - misses_before);
+        misses_before = failures;
+    endtask
+
+    initial begin
+        if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        void'($urandom(seed));
+        $display("seed %0d", seed);
+
+        // power-up with every flop unknown
+        rst_n = 1'b1;
+        en    = 1'b1;
+        start = 1'b0;
+        ring_p.period = PERIOD_22MHZ;
+        ring_n.period = PERIOD_22MHZ;
+        ring_p.shift  = 1 + $urandom % PERIOD_22MHZ;
+        ring_n.shift  = 1 + $urandom % PERIOD_22MHZ;
+        ring_p.running = 1'b1;
+        ring_n.running = 1'b1;
+        repeat (5) @(negedge clk);
+        rst_n = 1'b0;
+        repeat (5) @(negedge clk);
+        rst_n = 1'b1;
+        reset_released = 1'b1;
+        wait_ready("RST");
+
+        misses_before = failures;
+        case_r1();
+        summary("R1");
+        case_r5();
+        summary("R5");
+        case_r6();
+        summary("R6");
+        case_r8();
+        summary("R8");
+
+        finish_run();
+    end
+
+endmodule

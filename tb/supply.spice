@@ -1,0 +1,26 @@
+* KLARO supply current during a conversion
+* ============================================================================
+* supply.spice  average supply current with the rings running
+* ============================================================================
+.include $ROOT/tb/harness.spice
+.include $ROOT/ip/klaro.spice
+
+vvin   vin_src   0 0.25
+vstart start_src 0 pwl(0 0 12.002u 0 12.0021u {vdd} 12.0219u {vdd} 12.022u 0)
+
+.control
+set num_threads=1
+save v(vdd) v(start) i(vsupply)
+tran 2n 15u
+* The source's current flows into its positive node, so the supply current
+* is its negative.
+meas tran i_mean avg i(vsupply) from=12.5u to=14.5u
+let idd_analog_ua = -i_mean * 1e6
+
+* The controller runs in Icarus and draws nothing here. Its share is the
+* 20 uA of the supply budget until the flow's power report replaces it.
+let idd_ua = idd_analog_ua + 20
+echo "idd_analog_ua = $&idd_analog_ua"
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,22 @@
+* KLARO conversion time at the balance point
+* ============================================================================
+* timing.spice  one conversion at Ve = 0, the slowest input
+* ============================================================================
+.include $ROOT/tb/harness.spice
+.include $ROOT/ip/klaro.spice
+
+vvin   vin_src   0 0.25
+vstart start_src 0 pwl(0 0 12.002u 0 12.0021u {vdd} 12.0219u {vdd} 12.022u 0)
+
+.control
+set num_threads=1
+save v(vdd) v(start) v(valid)
+tran 2n 26u
+meas tran supply find v(vdd) at=11u
+let half = supply / 2
+meas tran t_start when v(start)=$&half rise=1
+meas tran t_valid when v(valid)=$&half rise=1
+let time_us = (t_valid - t_start) * 1e6
+echo "time_us = $&time_us"
+.endc
+.end
