@@ -18,7 +18,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build: rtl
+build: rtl tables
 
 rtl: $(COSIM)
 
@@ -26,8 +26,12 @@ $(COSIM): $(RTL)
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ -s klaro_ctrl_cosim $(RTL)
 
+# The committed tables must be what the generator makes from the kit now.
 tables:
-	$(PYTHON) tables/gmid.py
+	mkdir -p build/tables
+	$(PYTHON) tables/gmid.py --out build/tables
+	diff -q tables/vt_table.csv build/tables/vt_table.csv
+	diff -q tables/gmid_table.csv build/tables/gmid_table.csv
 
 # ----------------------------------------------------------------------------
 # Tests and runs

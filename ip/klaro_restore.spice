@@ -15,15 +15,15 @@ xina      x      a      vss    vss    sg13_lv_nmos w=4u   l=2u
 xinb      xb     b      vss    vss    sg13_lv_nmos w=4u   l=2u
 
 * The loads must lose to an input held at the slow rail at ff_hot and still
-* pull up within 10 ns at ss_cold. W/L 0.15 toggles down to a 0.3 tail at
-* ff_hot and up to 52 MHz at ss_cold.
+* pull up within half a period at ss_cold. W/L 0.15 toggles at ff_hot down to
+* 0.3 of the nominal tail and at ss_cold up to 52 MHz.
 xloada    x      xb     vdd    vdd    sg13_lv_pmos w=0.3u l=2u
 xloadb    xb     x      vdd    vdd    sg13_lv_pmos w=0.3u l=2u
 
 * ============================================================================
 * Clock driver
 * ============================================================================
-* 10 fF counter input, edges under 0.2 ns at tt
+* 10 fF counter input, 0.6 ns edges at tt
 xdrvp     y      x      vdd    vdd    sg13_lv_pmos w=1u   l=0.13u
 xdrvn     y      x      vss    vss    sg13_lv_nmos w=0.5u l=0.13u
 
