@@ -45,5 +45,9 @@ sweep: setup build
 signoff: setup build
 	signoff run $(CONFIG)
 
+# Corner crossings beyond the locked corners, run once before corners close
+crossings: setup build
+	$(PYTHON) tb/crossings.py
+
 clean:
 	rm -rf build

@@ -67,3 +67,47 @@ its cause and its fix. Figures are from the schematic unless stated.
     at 0 V, so the operating point had the bias disabled. Device currents of
     the kit's OSDI models are also not saved along a DC sweep. *Fix:* en is
     high for the operating points, which are taken one input at a time.
+
+1.10 Wide ring and pair fingers with a wrong threshold
+    *Seen:* a single 40 um PMOS finger read abs(V_TP) 0.47 V against 0.35 V
+    for the same width in eight fingers, which spoiled the first pair sweep.
+    *Cause:* the kit's MOS model holds for finger widths of 0.15 to 10 um
+    only. *Fix:* every finger in the core is 10 um wide or less.
+
+1.11 Trim DAC bits of plain wider devices
+    *Seen:* bits 0 to 3 together (1.149 uA) outweighed bit 4 (1.103 uA), so
+    the step from code 15 to 16 had the wrong sign. *Cause:* narrow PMOS carry
+    more current per width. *Fix:* bit k is one device of 2^k fingers of the
+    unit finger (w = 2^k x 0.5 um, ng = 2^k, L 10 um).
+
+1.12 Ring rail too high for the pair
+    *Seen:* with small ring devices the rails sat at 0.68 to 0.95 V, far above
+    V_G + abs(V_TP). *Cause:* the rail settles where the ring devices' on
+    current equals the branch current, so it is set by their strength, not by
+    the load capacitance. *Fix:* ring PMOS W/L 80 with its bulk on the rail
+    and NMOS W/L 10, which bring the rail to 0.43 V at tt.
+
+1.13 Tail margin at ss_cold with the pair bulk at vdd
+    *Seen:* tail V_SD - V_DSsat was 53.5 mV at ss_cold, 1.08 V. *Cause:* the
+    body effect raised the pair's V_SG and lifted the common source. *Fix:*
+    the pair bulks sit on the tail node, which gives 91.7 mV, and the rail
+    headroom rises to 71.5 mV.
+
+1.14 Restorer load sizing
+    *Seen:* cross-coupled loads of 0.3/1 um stuck at ff_hot, Ve = -60 mV
+    (slow rail 0.27 V), and loads of 0.15/4 um failed at 35 MHz at ss_cold.
+    *Fix:* loads of 0.3/2 um pass both.
+
+1.15 Several tran runs with d_cosim in one ngspice session
+    *Seen:* the first drift deck ran 0, 50 and 100 C as three transients in
+    one session. The second and third printed "This VVP simulation has
+    already run and can not be reused" and no code. *Cause:* the Icarus
+    co-simulation can run only once in an ngspice session. *Fix:* the drift
+    bench is a command that runs one session for each temperature.
+
+1.16 Control-code pitfalls in the block benches
+    *Seen:* after ``alterparam`` and ``reset`` device vectors read 0, a
+    ``compose`` list with a negative value was read as one value, and a ``let``
+    with ``?:`` failed silently. *Fix:* saves are repeated after every reset,
+    lists are built element by element, and no conditional expression is used
+    in ``let``.

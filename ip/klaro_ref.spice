@@ -48,10 +48,13 @@ xamp_tail     vtail vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ gm/ID 
 xtail_diode   vtb   vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ same density as xamp_tail
 xtail_source  vtb   vpb   vdd   vdd   sg13_lv_pmos w=2u    l=2u         $ half of I_B, gm/ID 10 at L 2 um, gm/ID table
 
-* Loop-gain injection point. This 0 V source is a short in every analysis
-* except the loop testbench, which sets its AC magnitude with alter, because
-* a testbench cannot break a node inside the block.
+* Loop-gain probes. Both sources are idle in every analysis except the loop
+* testbench, which sets their AC magnitudes with alter, because a testbench
+* cannot break a node inside the block. The gate line vpa loads the
+* amplifier output too heavily for voltage injection alone, so the testbench
+* also injects a current into vpa (Middlebrook's double injection).
 vinject       vamp  vpa   0
+iinject       vss   vpa   0
 
 xamp_comp     vamp  vdd   cap_cmim                 w=50u   l=50u        $ 3.8 pF, unity gain 2.5 to 5.5 MHz
 

@@ -3,7 +3,6 @@
 * core_dc.spice  Pair, tail and restorer headroom of the core
 * ============================================================================
 
-.param itail = 4u
 .param ve    = 0.06
 .param code  = 16
 .param vcm   = 0.25
@@ -13,12 +12,9 @@
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The tail follows the CTAT law of the bias (1.2 at 0 C, 0.55 at 100 C) so that
-* each corner runs at its own temperature's tail current.
 vdd      vdd      0  {vdd}
-vddb     vddb     0  {vdd}
-xdiode   vbp vbp vddb vddb sg13_lv_pmos w=8u l=2u
-bbias    vbp      0  i={itail}*(1 - 7.07e-3*(temper-27) + 1.24e-5*(temper-27)*(temper-27))
+ven      en       0  pwl(0 0 100n {vdd})
+xref     vbp en vdd 0 klaro_ref
 
 * ----------------------------------------------------------------------------
 * Inputs through the divider impedance
@@ -73,23 +69,23 @@ foreach tag $tags
   save @n.xcore.xpair_p.nsg13_lv_pmos[vdss] @n.xcore.xpair_p.nsg13_lv_pmos[vth]
   save @n.xcore.xpair_n.nsg13_lv_pmos[vdss] @n.xcore.xpair_n.nsg13_lv_pmos[vth]
   save @n.xrest_p.xina.nsg13_lv_nmos[vth] @n.xrest_n.xina.nsg13_lv_nmos[vth]
-  tran 0.1n 1.5u
+  tran 0.1n 2u
   let vmid = 0.5*v(vdd)[0]
 
   let tp1 = -1
   let tp2 = -1
   let tn1 = -1
   let tn2 = -1
-  meas tran tp1 when v(clk_p)=vmid rise=1 td=0.5u
-  meas tran tp2 when v(clk_p)=vmid rise=8 td=0.5u
-  meas tran tn1 when v(clk_n)=vmid rise=1 td=0.5u
-  meas tran tn2 when v(clk_n)=vmid rise=8 td=0.5u
+  meas tran tp1 when v(clk_p)=vmid rise=1 td=1u
+  meas tran tp2 when v(clk_p)=vmid rise=8 td=1u
+  meas tran tn1 when v(clk_n)=vmid rise=1 td=1u
+  meas tran tn2 when v(clk_n)=vmid rise=8 td=1u
 
   if (tp1 < 0) | (tp2 < 0) | (tn1 < 0) | (tn2 < 0)
     let missing = missing + 1
   else
-    meas tran vsource  avg v(xcore.tail) from=0.5u to=1.5u
-    meas tran tailsat  avg @n.xcore.xtail.nsg13_lv_pmos[vdss] from=0.5u to=1.5u
+    meas tran vsource  avg v(xcore.tail) from=1u to=2u
+    meas tran tailsat  avg @n.xcore.xtail.nsg13_lv_pmos[vdss] from=1u to=2u
     meas tran railp    avg v(xcore.rail_p) from=tp1 to=tp2
     meas tran railn    avg v(xcore.rail_n) from=tn1 to=tn2
     meas tran sourcep  avg v(xcore.tail) from=tp1 to=tp2

@@ -1,11 +1,11 @@
 * ============================================================================
 * loop.spice  klaro_ref VBE/R amplifier loop gain and tail margin
 * ============================================================================
-* The loop is opened at vinject inside klaro_ref, a 0 V source between the
-* amplifier output and the PMOS gate line that it drives (Middlebrook
-* voltage injection). The compensation capacitor sits on the amplifier side,
-* but the gate line still loads it by about a quarter near the crossing, so
-* this figure reads 7 to 9 deg above a double injection of the same loop.
+* The loop is opened at vinject and iinject inside klaro_ref, between the
+* amplifier output vamp and the PMOS gate line vpa. Voltage injection alone
+* read 7 to 9 deg high, because the gate line loads vamp by about a quarter
+* near the crossing. Middlebrook's double injection combines a voltage and a
+* current run and is exact for any load.
 
 * ----------------------------------------------------------------------------
 * Supplies and block
@@ -19,7 +19,7 @@ xref        vbp   en    vdd   0     klaro_ref
 * ----------------------------------------------------------------------------
 * Replica of the core's vbp load
 * ----------------------------------------------------------------------------
-xtail       tail  vbp   vddr  vddr  sg13_lv_pmos w=80u l=2u ng=8
+xtail       tail  vbp   vddr  vddr  sg13_lv_pmos w=80u l=2u ng=16
 vtail       tail  tail_load 0
 xtail_load  tail_load tail_load 0 0 sg13_lv_nmos w=4u  l=1u
 xtrim_gates vddr  vbp   vddr  vddr  sg13_lv_pmos w=10u l=2u
@@ -35,12 +35,25 @@ let tail_margin_mv = @n.xref.xamp_tail.nsg13_lv_nmos[vsat]*1000
 echo "tail_margin_mv = $&tail_margin_mv"
 
 * ----------------------------------------------------------------------------
-* Loop gain T = -v(vamp)/v(vpa)
+* Voltage injection, T_v = -v(vamp)/v(vpa)
 * ----------------------------------------------------------------------------
 alter @v.xref.vinject[acmag]=1
 ac dec 40 10 1g
-let loop_gain = -v(xref.vamp)/v(xref.vpa)
-let loop_db = db(loop_gain)
+let loop_v = -v(xref.vamp)/v(xref.vpa)
+
+* ----------------------------------------------------------------------------
+* Current injection into vpa, T_i = -i_driver/i_load
+* ----------------------------------------------------------------------------
+alter @v.xref.vinject[acmag]=0
+alter @i.xref.iinject[acmag]=1
+ac dec 40 10 1g
+let loop_i = -i(v.xref.vinject)/(i(v.xref.vinject) + 1)
+
+* ----------------------------------------------------------------------------
+* Loop gain and phase margin
+* ----------------------------------------------------------------------------
+let loop_gain  = (ac1.loop_v*loop_i - 1)/(ac1.loop_v + loop_i + 2)
+let loop_db    = db(loop_gain)
 let loop_phase = 180/pi*cph(loop_gain)
 
 * A loop without a unity-gain crossing prints no phase margin.

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ============================================================================
+# crossings.py  benches at corner crossings outside the locked corners
+# ============================================================================
+"""Run the timing and drift benches once at the crossings that the
+specification's ranges allow beyond the locked corners, and write the figures
+to a CSV file. This is a make target, not part of the sign-off run.
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "tables"))
+
+import drift  # noqa: E402
+import gmid  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# name, process, vdd, temperature, res, cap, hbt, benches
+CROSSINGS = [
+    ("ss_hot",          "ss", 1.08, 100, "wcs", "wcs", "wcs", ("timing",)),
+    ("ff_low_hot",      "ff", 1.08, 100, "bcs", "bcs", "bcs", ("timing",)),
+    ("ff_cold",         "ff", 1.32,   0, "bcs", "bcs", "bcs", ("timing",)),
+    ("tt_passives_wcs", "tt", 1.20, 100, "wcs", "wcs", "wcs", ("timing",)),
+    ("tt_passives_bcs", "tt", 1.20, 100, "bcs", "bcs", "bcs", ("timing",)),
+    ("ss_passives_bcs", "ss", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "drift")),
+    ("ff_passives_wcs", "ff", 1.32, 100, "wcs", "wcs", "wcs", ("timing", "drift")),
+]
+SECTIONS = {"MOSlv": "mos_{p}", "MOShv": "mos_{p}", "RES": "res_{r}", "CAP": "cap_{c}", "HBT": "hbt_{h}", "DIO": "dio_{d}"}
+
+
+def header(process, vdd, temperature, res, cap, hbt):
+    folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
+    lines = [f".lib {folder}/corner{name}.lib " + section.format(p=process, r=res, c=cap, h=hbt, d=process)
+             for name, section in SECTIONS.items()]
+    lines += [f".include {folder}/sg13g2_bondpad.lib", ".option method=gear reltol=1e-4",
+              f".temp {temperature}", f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist():
+    return "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("klaro_ref", "klaro_core", "klaro_restore"))
+
+
+def timing_deck(head, cells):
+    body = drift.inline(ROOT / "tb" / "timing.spice")
+    return "\n".join([body[0], f".include {head}", f".include {cells}", *body[1:]]) + "\n"
+
+
+def run_timing(folder, head, cells):
+    path = folder / "timing.sp"
+    path.write_text(timing_deck(head, cells))
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    path.with_suffix(".log").write_text(done.stdout + done.stderr)
+    found = re.findall(r"(?m)^time_us = (\S+)$", done.stdout)
+    if done.returncode != 0 or len(found) != 1 or re.search(r"(?im)^\s*error\b|failed!", done.stdout):
+        return {"time_us": "failed"}
+    return {"time_us": float(found[0])}
+
+
+def run_drift(folder, head, cells):
+    try:
+        points = [drift.run(folder, head, cells, temperature) for temperature in drift.TEMPERATURES]
+    except RuntimeError as error:
+        return {"count_change": f"failed: {error}"}
+    return {"count_change": drift.spread([code for code, _ in points]),
+            "ratio_change_counts": round(drift.spread([ratio for _, ratio in points]), 3),
+            "codes": " ".join(str(code) for code, _ in points)}
+
+
+def crossing(entry):
+    name, process, vdd, temperature, res, cap, hbt, benches = entry
+    folder = ROOT / "build" / "crossings" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    gmid.spiceinit(gmid.kit_models(), folder)
+    head, cells = folder / "header.spice", folder / "cells.spice"
+    head.write_text(header(process, vdd, temperature, res, cap, hbt))
+    cells.write_text(netlist())
+    row = {"crossing": name, "process": process, "vdd": vdd, "temp_c": temperature, "passives": res}
+    if "timing" in benches:
+        row |= run_timing(folder, head, cells)
+    if "drift" in benches:
+        row |= run_drift(folder, head, cells)
+    print(row, flush=True)
+    return row
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--only", help="names of crossings, with commas between them")
+    parser.add_argument("--out", default=str(ROOT / "build" / "crossings" / "crossings.csv"))
+    args = parser.parse_args()
+    chosen = [entry for entry in CROSSINGS if not args.only or entry[0] in args.only.split(",")]
+    with ThreadPoolExecutor(args.jobs) as pool:
+        rows = list(pool.map(crossing, chosen))
+    fields = ["crossing", "process", "vdd", "temp_c", "passives", "time_us", "count_change", "ratio_change_counts", "codes"]
+    with open(args.out, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
