@@ -15,12 +15,15 @@ xen_n         en_n  en    vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ static
 xen_p         en_n  en    vdd   vdd   sg13_lv_pmos w=1u    l=0.13u      $ static logic, minimum length
 
 * ----------------------------------------------------------------------------
-* Beta multiplier, I_B 2.8 uA
+* Beta multiplier, I_B 6.0 uA
 * ----------------------------------------------------------------------------
-xbeta_diode   vbn   vbn   vss   vss   sg13_lv_nmos w=1u    l=4u         $ square law, gm/ID 7.4 at L 4 um, 2.8 uA, gm/ID table
-xbeta_source  vpb   vbn   nbs   vss   sg13_lv_nmos w=4u    l=4u         $ K = 4, gm/ID 13 at L 4 um, 2.8 uA, gm/ID table
-xbeta_res     nbs   vss   vss   rppd               w=0.5u  l=100u       $ R_B 51 kohm, 0.14 V at 2.8 uA
-xbeta_mirror  vbn   vpb   vdd   vdd   sg13_lv_pmos w=4u    l=2u         $ gm/ID 10 at L 2 um, 2.8 uA, gm/ID table
+* R_B and k_B were set together against the ring ratio at Ve = +50 mV
+* (ratio_temp testbench). A short R_B drives I_B further into square law,
+* and only then does I_T flatten at 100 C as much as the core needs.
+xbeta_diode   vbn   vbn   vss   vss   sg13_lv_nmos w=1u    l=4u         $ square law, gm/ID 5.2 at L 4 um, 6.0 uA
+xbeta_source  vpb   vbn   nbs   vss   sg13_lv_nmos w=4u    l=4u         $ K = 4, gm/ID 9.7 at L 4 um, 6.0 uA
+xbeta_res     nbs   vss   vss   rppd               w=0.5u  l=60u        $ R_B 31 kohm, 0.18 V at 6.0 uA, sets the curvature of I_T
+xbeta_mirror  vbn   vpb   vdd   vdd   sg13_lv_pmos w=4u    l=2u         $ gm/ID 7.1 at L 2 um, 6.0 uA
 xbeta_load    vpb   vpb   vdd   vdd   sg13_lv_pmos w=4u    l=2u         $ same density as xbeta_mirror
 
 * ----------------------------------------------------------------------------
@@ -40,13 +43,13 @@ xres_a4       ra3   vss   vss   rppd               w=0.5u  l=70u        $ R_A se
 * The input common mode is VBE, 0.75 V cold and 0.58 V hot. The pair runs
 * near weak inversion with a long channel so that its drains keep headroom
 * at ss, 1.08 V, 0 C and the tail stays saturated at ss, 1.08 V, 100 C.
-xamp_in_r     vmir  vr    vtail vss   sg13_lv_nmos w=2u    l=4u         $ gm/ID 16 at L 4 um, 0.79 uA, gm/ID table
+xamp_in_r     vmir  vr    vtail vss   sg13_lv_nmos w=2u    l=4u         $ gm/ID 15 at L 4 um, 0.90 uA
 xamp_in_be    vamp  vbe   vtail vss   sg13_lv_nmos w=2u    l=4u         $ pair with xamp_in_r
-xamp_load_d   vmir  vmir  vdd   vdd   sg13_lv_pmos w=1u    l=1u         $ gm/ID 13 at L 1 um, 0.79 uA, small for a high mirror pole
+xamp_load_d   vmir  vmir  vdd   vdd   sg13_lv_pmos w=1u    l=1u         $ gm/ID 12 at L 1 um, 0.90 uA, small for a high mirror pole
 xamp_load     vamp  vmir  vdd   vdd   sg13_lv_pmos w=1u    l=1u         $ pair with xamp_load_d
-xamp_tail     vtail vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ gm/ID 20 at L 4 um, 1.6 uA, V_DSsat 0.13 V
+xamp_tail     vtail vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ gm/ID 19 at L 4 um, 1.8 uA
 xtail_diode   vtb   vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ same density as xamp_tail
-xtail_source  vtb   vpb   vdd   vdd   sg13_lv_pmos w=2u    l=2u         $ half of I_B, gm/ID 10 at L 2 um, gm/ID table
+xtail_source  vtb   vpb   vdd   vdd   sg13_lv_pmos w=1u    l=2u         $ 1.7 uA, halved with R_B to hold the loop crossing and tail margin
 
 * Loop-gain probes. Both sources are idle in every analysis except the loop
 * testbench, which sets their AC magnitudes with alter, because a testbench
@@ -56,16 +59,16 @@ xtail_source  vtb   vpb   vdd   vdd   sg13_lv_pmos w=2u    l=2u         $ half o
 vinject       vamp  vpa   0
 iinject       vss   vpa   0
 
-xamp_comp     vamp  vdd   cap_cmim                 w=50u   l=50u        $ 3.8 pF, unity gain 2.5 to 5.5 MHz
+xamp_comp     vamp  vdd   cap_cmim                 w=50u   l=50u        $ 3.8 pF, unity gain 2.3 to 5.1 MHz
 
 * ----------------------------------------------------------------------------
 * Difference k_A I_A - k_B I_B and output
 * ----------------------------------------------------------------------------
-xdiff_source  vdiff vpa   vdd   vdd   sg13_lv_pmos w=17u   l=2u ng=2    $ k_A 1.42, 7.0 uA, gm/ID 12 at L 2 um, gm/ID table
-xdiff_sink    vdiff vbn   vss   vss   sg13_lv_nmos w=1.2u  l=4u         $ k_B 1.2, 3.3 uA, same density as xbeta_diode
-xdiff_diode   vdiff vdiff vss   vss   sg13_lv_nmos w=2.5u  l=4u         $ gm/ID 9.7 at L 4 um, 3.7 uA, gm/ID table
+xdiff_source  vdiff vpa   vdd   vdd   sg13_lv_pmos w=16.85u l=2u ng=2   $ k_A 1.40, 7.0 uA, sets I_T 40 uA at 27 C
+xdiff_sink    vdiff vbn   vss   vss   sg13_lv_nmos w=0.565u l=4u        $ k_B 0.565, 3.3 uA, sets the slope of I_T with R_B
+xdiff_diode   vdiff vdiff vss   vss   sg13_lv_nmos w=2.5u  l=4u         $ gm/ID 9.8 at L 4 um, 3.7 uA
 xout_sink     vbp   vdiff vss   vss   sg13_lv_nmos w=2.5u  l=4u         $ pair with xdiff_diode
-xout_diode    vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u    l=2u         $ core tail is 10 times wider, gm/ID 11 at L 2 um, 4 uA
+xout_diode    vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u    l=2u         $ core tail is 10 times wider, gm/ID 11 at L 2 um, 3.9 uA
 
 * ----------------------------------------------------------------------------
 * Start-up

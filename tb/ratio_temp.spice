@@ -71,8 +71,8 @@ foreach temperature 0 27 50 100
   echo "vbe_{$temperature}c_mv = $&vbe_mv"
   echo "it_{$temperature}c_ua = $&tail_ua"
 
-  * Ring periods over 20 cycles after 1 us. The run lasts 4 us because the
-  * slow ring needs 2.7 us for 20 cycles at ss, 100 C.
+  * Ring periods over 20 cycles after 1 us. The slow ring takes 2 us for
+  * them at ss, 1.08 V, 100 C, so each run lasts 4 us.
   let tp1 = -1
   let tp2 = -1
   let tn1 = -1

@@ -14,7 +14,7 @@ xref        vbp   en    vdd   0     klaro_ref
 * ----------------------------------------------------------------------------
 * Replica of the core's vbp load
 * ----------------------------------------------------------------------------
-xtail       tail  vbp   vddr  vddr  sg13_lv_pmos w=80u l=2u ng=8
+xtail       tail  vbp   vddr  vddr  sg13_lv_pmos w=80u l=2u ng=16
 vtail       tail  tail_load 0
 xtail_load  tail_load tail_load 0 0 sg13_lv_nmos w=4u  l=1u
 * gate area of the 31 trim units

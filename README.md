@@ -24,16 +24,35 @@ to 5. The offset is trimmed once in production through a 5-bit steering DAC.
            └─────────────────┘
 ```
 
-## 1. Results
+## 1. Pins
 
-The table below gives the figures of the specification's rows as measured so far.
-Every figure is from the schematic (SPICE netlists with estimated wire loads, no
-extracted layout) and names the run that made it. Rows that are not met or not
-built yet are listed in `signoff/pending`.
+The macro's pins are listed in the following table.
 
-RESULTS_TABLE
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vin | analog input | feedback divider output, 0.25 V common mode, Ve within +-60 mV |
+| vref | analog input | reference, 0.25 V |
+| en | input | high enables the bias; low stops every static current and aborts a conversion |
+| clk | input | controller clock, 50 MHz |
+| rst_n | input | asynchronous reset, active low |
+| start | input | one clk pulse starts a conversion |
+| trim[4:0] | input | static trim code; codes 15 and 16 lie one step either side of zero |
+| code[7:0] | output | count_p - count_n, two's complement, saturated |
+| valid | output | one clk pulse when code is updated |
+| busy | output | high from an accepted start until the ring domains are cleared after valid or a time-out |
+| ready | output | high 500 clk cycles (10 us) after en and rst_n rose; start is ignored while it is low |
+| fault | output | high when the last conversion timed out after 800 clk cycles (16 us); cleared by the next start |
 
-## 2. Sign-off
+Note that busy stays high for a few clk cycles after valid, until both ring
+domains read back cleared, so that a start right after valid always meets
+zeroed counters.
+
+## 2. Results
+
+RESULTS_SECTION
+
+## 3. Sign-off
 
 The project's sign-off is the `signoff` command, a tool that the project needs
 and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed
@@ -45,7 +64,7 @@ off. A run that ends `SIGNOFF OPEN` has every failure on the pending list.
 | `signoff/klaro.toml` | the configuration: leaf blocks, benches, simulator options |
 | `signoff/pending` | every row not met and every part not built yet, with its reason |
 
-## 3. Set-up and use
+## 4. Set-up and use
 
 On a fresh machine of the project's kind (with ngspice, Icarus Verilog, the IHP
 kit under `$PDK_ROOT` and `signoff` installed), each of these two commands does
@@ -58,7 +77,7 @@ make test      # the project's unit tests
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
 
-## 4. Files
+## 5. Files
 
 | folder | contents |
 |---|---|
@@ -71,6 +90,6 @@ make test      # the project's unit tests
 | `tests/` | unit tests, own inputs in `tests/cases/` |
 | `doc/` | design review table and design failure notes |
 
-## 5. Bench CPU time
+## 6. Bench CPU time
 
 CPU_TABLE
