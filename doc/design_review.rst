@@ -48,7 +48,8 @@ and the item stands in signoff/pending.
      - medium
      - Long input devices near weak inversion. The loop bench prints the tail
        margin.
-     - loop bench, pm_deg and tail_margin_mv at 0 and 100 C (done)
+     - loop bench by double injection, pm_deg and tail_margin_mv at 0 and
+       100 C (done)
    * - R4
      - Branch-current balance leaves out ring mismatch, so the untrimmed sigma
        and the residual after trim are misjudged.
@@ -137,7 +138,8 @@ and the item stands in signoff/pending.
      - medium
      - Drift and timing are run once at ss with bcs passives and at ff with
        wcs passives before the corners count as closed.
-     - crossing runs (planned)
+     - ``make crossings`` at ss with bcs and ff with wcs passives (done,
+       outside CI)
    * - D4
      - The extracted-layout drift row reads the schematic drift figure, and no
        configuration checks the drawn core.

@@ -111,3 +111,32 @@ its cause and its fix. Figures are from the schematic unless stated.
     with ``?:`` failed silently. *Fix:* saves are repeated after every reset,
     lists are built element by element, and no conditional expression is used
     in ``let``.
+
+1.17 Phase margin read high by voltage injection
+    *Seen:* the loop bench read 81 to 87 deg where a loop broken with a
+    replica load read 74 to 79 deg. *Cause:* voltage injection alone is exact
+    only where the load impedance is far above the driving impedance, and the
+    amplifier output also drives the gate line of the PMOS sources. *Fix:* the
+    loop bench uses double injection, a voltage run and a current run into the
+    same node through a 0 V and a 0 A probe in klaro_ref, and agrees with the
+    broken loop within 0.5 deg.
+
+1.18 Tail too low at 100 C for a flat ring ratio
+    *Seen:* the first bias gave 0.519 of its 27 C tail at 100 C, where the
+    core needs 0.592 for an unchanged ring ratio at Ve = +50 mV. The ratio
+    rose by 2.0 counts from 50 to 100 C at tt, the drift row read 3 counts at
+    ss_cold and ff_hot, and 4 counts at ss with bcs passives. *Cause:* the
+    square-law branch was too weak against the VBE/R branch. *Fix:* R_B from
+    100 to 60 um of rppd and k_B from 1.2 to 0.565 um, with k_A 16.85 um,
+    which brings the ratio spread to 0.66, 0.78 and 0.39 counts at tt,
+    ss_cold and ff_hot.
+
+1.19 Amplifier tail margin after the retune
+    *Seen:* doubling I_B cut the bias amplifier's tail margin to 55 mV at tt,
+    100 C and its phase margin to 66.5 deg at tt, 0 C. *Cause:* the amplifier
+    tail is mirrored from the beta multiplier. *Fix:* the tail source is
+    halved to 1 um, which restores 1.8 uA in the amplifier.
+
+1.20 Ring-ratio measures out of the window at 100 C
+    *Seen:* twenty slow-ring cycles measured from 1 us did not fit in a 2 us
+    transient at 100 C. *Fix:* the ratio_temp deck runs 4 us.

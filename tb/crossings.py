@@ -2,7 +2,7 @@
 # ============================================================================
 # crossings.py  benches at corner crossings outside the locked corners
 # ============================================================================
-"""Run the timing and drift benches once at the crossings that the
+"""Run the timing, drift, loop and startup benches once at the crossings that the
 specification's ranges allow beyond the locked corners, and write the figures
 to a CSV file. This is a make target, not part of the sign-off run.
 """
@@ -28,13 +28,13 @@ import gmid  # noqa: E402
 # ----------------------------------------------------------------------------
 # name, process, vdd, temperature, res, cap, hbt, benches
 CROSSINGS = [
-    ("ss_hot",          "ss", 1.08, 100, "wcs", "wcs", "wcs", ("timing",)),
-    ("ff_low_hot",      "ff", 1.08, 100, "bcs", "bcs", "bcs", ("timing",)),
-    ("ff_cold",         "ff", 1.32,   0, "bcs", "bcs", "bcs", ("timing",)),
-    ("tt_passives_wcs", "tt", 1.20, 100, "wcs", "wcs", "wcs", ("timing",)),
-    ("tt_passives_bcs", "tt", 1.20, 100, "bcs", "bcs", "bcs", ("timing",)),
-    ("ss_passives_bcs", "ss", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "drift")),
-    ("ff_passives_wcs", "ff", 1.32, 100, "wcs", "wcs", "wcs", ("timing", "drift")),
+    ("ss_hot",          "ss", 1.08, 100, "wcs", "wcs", "wcs", ("timing", "loop", "startup")),
+    ("ff_low_hot",      "ff", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "loop", "startup")),
+    ("ff_cold",         "ff", 1.32,   0, "bcs", "bcs", "bcs", ("timing", "loop", "startup")),
+    ("tt_passives_wcs", "tt", 1.20, 100, "wcs", "wcs", "wcs", ("timing", "loop", "startup")),
+    ("tt_passives_bcs", "tt", 1.20, 100, "bcs", "bcs", "bcs", ("timing", "loop", "startup")),
+    ("ss_passives_bcs", "ss", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "drift", "loop", "startup")),
+    ("ff_passives_wcs", "ff", 1.32, 100, "wcs", "wcs", "wcs", ("timing", "drift", "loop", "startup")),
 ]
 SECTIONS = {"MOSlv": "mos_{p}", "MOShv": "mos_{p}", "RES": "res_{r}", "CAP": "cap_{c}", "HBT": "hbt_{h}", "DIO": "dio_{d}"}
 
@@ -52,20 +52,22 @@ def netlist():
     return "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("klaro_ref", "klaro_core", "klaro_restore"))
 
 
-def timing_deck(head, cells):
-    body = drift.inline(ROOT / "tb" / "timing.spice")
-    return "\n".join([body[0], f".include {head}", f".include {cells}", *body[1:]]) + "\n"
+# bench deck and the figures that its rows read
+DECKS = {"timing": ("time_us",), "loop": ("pm_deg", "tail_margin_mv"), "startup": ("settle_us",)}
 
 
-def run_timing(folder, head, cells):
-    path = folder / "timing.sp"
-    path.write_text(timing_deck(head, cells))
+def run_deck(folder, head, cells, bench):
+    body = drift.inline(ROOT / "tb" / f"{bench}.spice")
+    path = folder / f"{bench}.sp"
+    path.write_text("\n".join([body[0], f".include {head}", f".include {cells}", *body[1:]]) + "\n")
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     path.with_suffix(".log").write_text(done.stdout + done.stderr)
-    found = re.findall(r"(?m)^time_us = (\S+)$", done.stdout)
-    if done.returncode != 0 or len(found) != 1 or re.search(r"(?im)^\s*error\b|failed!", done.stdout):
-        return {"time_us": "failed"}
-    return {"time_us": float(found[0])}
+    row = {}
+    for name in DECKS[bench]:
+        found = re.findall(rf"(?m)^{name} = (\S+)$", done.stdout)
+        failed = done.returncode != 0 or len(found) != 1 or re.search(r"(?im)^\s*error\b|failed!", done.stdout)
+        row[name] = "failed" if failed else float(found[0])
+    return row
 
 
 def run_drift(folder, head, cells):
@@ -87,8 +89,9 @@ def crossing(entry):
     head.write_text(header(process, vdd, temperature, res, cap, hbt))
     cells.write_text(netlist())
     row = {"crossing": name, "process": process, "vdd": vdd, "temp_c": temperature, "passives": res}
-    if "timing" in benches:
-        row |= run_timing(folder, head, cells)
+    for bench in DECKS:
+        if bench in benches:
+            row |= run_deck(folder, head, cells, bench)
     if "drift" in benches:
         row |= run_drift(folder, head, cells)
     print(row, flush=True)
@@ -99,12 +102,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--only", help="names of crossings, with commas between them")
+    parser.add_argument("--benches", help="benches to run, with commas between them (default: each crossing's own)")
     parser.add_argument("--out", default=str(ROOT / "build" / "crossings" / "crossings.csv"))
     args = parser.parse_args()
     chosen = [entry for entry in CROSSINGS if not args.only or entry[0] in args.only.split(",")]
+    if args.benches:
+        wanted = args.benches.split(",")
+        chosen = [(*entry[:-1], tuple(bench for bench in entry[-1] if bench in wanted)) for entry in chosen]
     with ThreadPoolExecutor(args.jobs) as pool:
         rows = list(pool.map(crossing, chosen))
-    fields = ["crossing", "process", "vdd", "temp_c", "passives", "time_us", "count_change", "ratio_change_counts", "codes"]
+    fields = ["crossing", "process", "vdd", "temp_c", "passives", "time_us", "count_change", "ratio_change_counts", "codes",
+              "pm_deg", "tail_margin_mv", "settle_us"]
     with open(args.out, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()

@@ -50,7 +50,60 @@ zeroed counters.
 
 ## 2. Results
 
-RESULTS_SECTION
+Every figure below is from the schematic (SPICE netlists with estimated wire
+loads, no extracted layout). The sign-off figures are from the whole sign-off run
+`signoff run signoff/klaro.toml -j 6` of 2026-12-23 (verdict SIGNOFF OPEN, with
+only the rows of the unbuilt model and flow open). Rows not met or not built yet
+are listed in `signoff/pending`.
+
+The specification's rows are given in the following table, with the worst case
+over corners, temperatures and mismatch samples.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| drift_p50, code spread at Ve = +50 mV over 0, 50, 100 C | at most 3 counts | 1 | ff_hot |
+| offset_trimmed, after the production trim | within +-2 mV | 0.363 mV | tt, sample 27 of 30 |
+| trim_range, sigma of untrimmed offset over the half-range | at most 0.25 | 0.031 | tt, 30 samples |
+| offset_untrimmed, sigma (reported) | none | 0.251 mV | tt, 30 samples |
+| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 42 counts | ff_hot |
+| conversion_time at the balance point, 0 and 100 C | at most 12 us | 9.84 us | ss_cold, 100 C |
+| lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 97 counts | tt |
+| lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 93 counts | ff_hot |
+| supply_current, 1.2 V, 27 C | at most 200 uA | 103.6 uA | tt |
+| bias_loop_pm, 0 and 100 C | at least 60 deg | 70.9 deg | ff_hot, 0 C |
+| bias_startup, 0 and 100 C | at most 10 us | 0.53 us | ss_cold, 100 C |
+| logic_bench failures, logic_reset unknown outputs | 0 | 0 | Icarus |
+| model_monotonic, model_agreement | | not built | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | | not built | pending |
+
+The conversions of the conv bench and the codes of the drift bench are given in
+the following table (trim code 16, whole circuit with the controller in Icarus).
+
+| corner | code at -60 / 0 / +50 mV | time at 0 mV | drift codes at 0 / 50 / 100 C | ring ratio change |
+|---|---|---|---|---|
+| tt | -52 / 0 / 45 | 6.06 us | 46 / 46 / 46 | 0.46 counts |
+| ss_cold | -54 / 0 / 49 | 6.36 us | 48 / 48 / 48 | 0.78 counts |
+| ff_hot | -50 / 1 / 43 | 6.98 us | 43 / 44 / 44 | 0.40 counts |
+
+The headroom run of design review R7 (`signoff sim signoff/klaro.toml core_dc`,
+the core and both restorers on the real bias, Ve = +-60 mV, worst of both
+inputs) gives the margins in the following table.
+
+| corner | tail V_SD - V_DSsat (at least 50 mV) | pair V_SD - V_DSsat (at least 0) | V_G + abs(V_TP) - rail (at least 50 mV) | slow rail - V_TN of restorer (at least 100 mV) |
+|---|---|---|---|---|
+| tt | 282.7 mV | 60.8 mV | 82.8 mV | 188.5 mV |
+| ss_cold | 104.6 mV | 66.1 mV | 78.4 mV | 195.4 mV |
+| ff_hot | 519.2 mV | 53.1 mV | 114.3 mV | 152.7 mV |
+
+The gain near Ve = 0 is about 1.1 counts per mV, because the pair runs at a gm/ID
+of 12 with a 125 mV overdrive. The supply current of 103.6 uA is 83.6 uA measured
+on the analog blocks plus the 20 uA budgeted for the controller, which runs in
+Icarus and draws nothing in the simulation, until the flow's power report
+replaces that estimate. Runs at corner crossings outside CI are recorded in
+`doc/crossings.rst`, and the design review findings with their tests in
+`doc/design_review.rst`.
+
+![CTAT tail against temperature](doc/tail_current.png)
 
 ## 3. Sign-off
 
@@ -92,4 +145,23 @@ make test      # the project's unit tests
 
 ## 6. Bench CPU time
 
-CPU_TABLE
+The CPU time of each bench in the same sign-off run is given in the following
+table. Each run is one ngspice or Python process on one core; its time is taken
+from the first and last file times of its run folder, so it is the run's wall
+time on a shared machine and an upper bound of its CPU time.
+
+| bench | runs | total (core-minutes) | longest run (minutes) |
+|---|---|---|---|
+| conv | 3 | 19.1 | 7.1 |
+| timing | 6 | 23.8 | 5.4 |
+| drift | 3 | 33.7 | 12.5 |
+| supply | 1 | 2.3 | 2.3 |
+| trim | 30 | 43.1 | 1.7 |
+| startup | 6 | 0.2 | 0.05 |
+| loop | 6 | under 0.1 | under 0.05 |
+| logic | 1 | 0.4 | 0.4 |
+| total | 56 | 122.8 | |
+
+The whole run took 22.9 minutes of wall time on 8 cores with `-j 6` (121 minutes
+of user CPU time), against the architecture's budget of 200 core-minutes. Planted
+faults are not built yet, so their share of the budget is not spent.
