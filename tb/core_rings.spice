@@ -13,8 +13,10 @@
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-* The bias diode and the restorers have their own supplies, so idd_core_ua
-* holds the core alone.
+* This deck sweeps the tail current to find the tail that the core needs, so
+* the bias is a bench current into a kit diode and not klaro_ref. No row of
+* the sign-off reads it. The bias diode and the restorers have their own
+* supplies, so idd_core_ua holds the core alone.
 vdd      vdd      0  {vdd}
 vddr     vddr     0  {vdd}
 vddb     vddb     0  {vdd}

@@ -116,6 +116,12 @@ off. A run that ends `SIGNOFF OPEN` has every failure on the pending list.
 | `signoff/klaro.limits.toml` | the locked rows and corners of the specification, an unchanged copy |
 | `signoff/klaro.toml` | the configuration: leaf blocks, benches, simulator options |
 | `signoff/pending` | every row not met and every part not built yet, with its reason |
+| `tests/faults/` | planted bugs, each a patch that the sign-off applies to a copy and must catch |
+
+Two planted faults are built so far. The bias amplifier's compensation
+capacitor drawn at a tenth of its area must fail bias_loop_pm, and counter_n
+left without its preset must fail the logic bench. The circuit fault that moves
+a figure of the model and the layout fault wait for the model and the layout.
 
 ## 4. Set-up and use
 
@@ -129,6 +135,21 @@ make test      # the project's unit tests
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make crossings` runs the timing, drift, loop and startup benches once at the
+corner crossings outside the locked corners (about 50 core-minutes), and
+`make tables` regenerates the sizing tables and checks them against the
+committed ones.
+
+The production trim reads the codes of several conversions at Ve = 0 at two or
+more trim codes, one `trim,code` row a conversion, and prints the trim code
+whose fitted code is closest to zero:
+
+```
+python3 trim/klaro_trim.py counts.csv
+```
+
+It fails on a garbled row, a saturated code, a code that does not rise with the
+trim code, or an offset outside the trim range.
 
 ## 5. Files
 
