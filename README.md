@@ -184,5 +184,7 @@ time on a shared machine and an upper bound of its CPU time.
 | total | 56 | 122.8 | |
 
 The whole run took 22.9 minutes of wall time on 8 cores with `-j 6` (121 minutes
-of user CPU time), against the architecture's budget of 200 core-minutes. Planted
-faults are not built yet, so their share of the budget is not spent.
+of user CPU time), against the architecture's budget of 200 core-minutes. In CI,
+`.ci/run` on a clean clone with an empty HOME took 16.2 minutes of wall time
+(974 s, 112 minutes of user CPU time) on 8 cores, with the two planted faults,
+which rerun only the loop bench and the logic bench and both were caught.
