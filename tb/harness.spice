@@ -4,8 +4,9 @@
 * The deck that includes this file drives vin_src and start_src, and may
 * set the parameters below again after the include.
 
-* A whole-circuit run at reltol 1e-3 takes half the CPU time of one at 1e-4,
-* and both rings see the same timestep control, so their ratio holds.
+* A whole-circuit run at reltol 1e-3 takes about 60 % of the CPU time of one
+* at 1e-4. Both rings see the same timestep control, so the error largely
+* cancels in their ratio.
 .option reltol=1e-3
 
 .param trim_code = 16

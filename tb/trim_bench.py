@@ -65,8 +65,9 @@ def deck(header, netlist, runs):
         "xrn n4 n5 clk_n vdd 0 klaro_restore",
         "xlp clk_p 0 cap_cmim w=2.6u l=2.6u",
         "xln clk_n 0 cap_cmim w=2.6u l=2.6u",
-        # reltol 1e-3 halves the CPU time; both rings see the same timestep
-        # control, so their ratio moves by under 0.05 mV of input
+        # reltol 1e-3 halves the CPU time. On one sample run at 1e-3 and 1e-4
+        # the offsets differed by under 0.001 mV, since both rings see the
+        # same timestep control.
         ".option reltol=1e-3",
         ".control",
         "set num_threads=1",
