@@ -3,12 +3,15 @@
 # ============================================================================
 PYTHON   ?= python3
 IVERILOG ?= iverilog
+# The core's layout script needs KLayout's Python module (for the kit's PCells) and gdstk.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG   := signoff/klaro.toml
+CORE     := signoff/klaro_core.toml
 
 RTL      := rtl/klaro_ctrl.sv rtl/klaro_ctrl_cosim.sv
 COSIM    := build/rtl/klaro_ctrl_cosim.vvp
 
-.PHONY: all setup build rtl tables test sweep signoff crossings clean
+.PHONY: all setup build rtl tables layout extract plot test sweep signoff crossings clean
 
 all: build
 
@@ -17,8 +20,9 @@ all: build
 # ----------------------------------------------------------------------------
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(KLAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
 
-build: rtl tables
+build: rtl tables extract
 
 rtl: $(COSIM)
 
@@ -33,6 +37,17 @@ tables:
 	diff -q tables/vt_table.csv build/tables/vt_table.csv
 	diff -q tables/gmid_table.csv build/tables/gmid_table.csv
 
+# Drawn core and its folded extraction
+layout:
+	$(KLAYOUT_PYTHON) layout/klaro_core.py
+
+extract: layout
+	signoff extract $(CORE) klaro_core -D folded= --to build/magic
+	$(PYTHON) layout/fold_extracted.py ip/klaro_core.spice build/magic/klaro_core.spice build/extracted/klaro_core_folded.spice
+
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_layout.py
+
 # ----------------------------------------------------------------------------
 # Tests and runs
 # ----------------------------------------------------------------------------
@@ -43,6 +58,7 @@ sweep: setup build
 	signoff sim $(CONFIG) conv --corner tt
 
 signoff: setup build
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 # Corner crossings beyond the locked corners, run once before corners close

@@ -8,7 +8,8 @@
 * ----------------------------------------------------------------------------
 * Analog blocks
 * ----------------------------------------------------------------------------
-xref    vbp en vdd vss                                         klaro_ref
+xref    vbp vpa vbe vr vtb en vdd vss                          klaro_ref
+xamp    vpa vbe vr vtb en vdd vss                              klaro_amp
 xcore   vin vref vbp trim0 trim1 trim2 trim3 trim4 p4 p5 n4 n5 vdd vss klaro_core
 xrest_p p4 p5 clk_p vdd vss                                    klaro_restore
 xrest_n n4 n5 clk_n vdd vss                                    klaro_restore
@@ -20,6 +21,10 @@ xrest_n n4 n5 clk_n vdd vss                                    klaro_restore
 * from the floorplan estimate: the core beside the bias, the restorers at the
 * core's edge and the counters in the standard-cell area.
 xwire_vbp   vbp   vss cap_cmim w=3.2u l=3.2u   $ 15 fF, 100 um bias line
+xwire_vpa   vpa   vss cap_cmim w=1.8u l=1.8u   $ 5 fF, amplifier beside the bias
+xwire_vbe   vbe   vss cap_cmim w=1.8u l=1.8u   $ 5 fF
+xwire_vr    vr    vss cap_cmim w=1.8u l=1.8u   $ 5 fF
+xwire_vtb   vtb   vss cap_cmim w=1.8u l=1.8u   $ 5 fF
 xwire_vin   vin   vss cap_cmim w=3.2u l=3.2u   $ 15 fF, pin to pair gate
 xwire_vref  vref  vss cap_cmim w=3.2u l=3.2u   $ 15 fF, pin to pair gate
 xwire_p4    p4    vss cap_cmim w=1.8u l=1.8u   $ 5 fF, ring tap to restorer

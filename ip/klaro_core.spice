@@ -27,14 +27,14 @@ xpair_n   rail_n vin    tail   tail   sg13_lv_pmos w=50u  l=2u   ng=10
 * Bit k is 2^k fingers of the 0.5 um unit finger. Single devices of binary
 * width do not scale, because narrow PMOS carry more current per width in this
 * kit, and bits 0 to 3 then outweighed bit 4 and reversed the step at code 16.
-* unit 65 nA at V_SG 0.49 V, gm/ID 11, W/L 1/20 (gm/ID table)
-xunit0    dac0   vbp    vdd    vdd    sg13_lv_pmos w=0.5u l=10u
-xunit1    dac1   vbp    vdd    vdd    sg13_lv_pmos w=1u   l=10u  ng=2
-xunit2    dac2   vbp    vdd    vdd    sg13_lv_pmos w=2u   l=10u  ng=4
-xunit3    dac3   vbp    vdd    vdd    sg13_lv_pmos w=4u   l=10u  ng=8
-xunit4    dac4   vbp    vdd    vdd    sg13_lv_pmos w=8u   l=10u  ng=16
+* unit 32 nA at V_SG 0.49 V, W/L 1/40, for a 0.26 mV step and a +-4 mV range
+xunit0    dac0   vbp    vdd    vdd    sg13_lv_pmos w=0.5u l=20u
+xunit1    dac1   vbp    vdd    vdd    sg13_lv_pmos w=1u   l=20u  ng=2
+xunit2    dac2   vbp    vdd    vdd    sg13_lv_pmos w=2u   l=20u  ng=4
+xunit3    dac3   vbp    vdd    vdd    sg13_lv_pmos w=4u   l=20u  ng=8
+xunit4    dac4   vbp    vdd    vdd    sg13_lv_pmos w=8u   l=20u  ng=16
 
-* steering switches, 40 mV drop at the 1 uA of bit 4
+* steering switches, 20 mV drop at the 0.5 uA of bit 4
 xsteer_p0 rail_p trimb0 dac0   vdd    sg13_lv_pmos w=1u   l=0.5u
 xsteer_n0 rail_n trim0  dac0   vdd    sg13_lv_pmos w=1u   l=0.5u
 xsteer_p1 rail_p trimb1 dac1   vdd    sg13_lv_pmos w=1u   l=0.5u

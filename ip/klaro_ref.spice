@@ -5,8 +5,10 @@
 * (k_B) and xdiff_source (k_A) and by the length of xbeta_res (R_B).
 * PMOS fingers stay at 10 um or less because the kit's PMOS model loses
 * most of its current above about 15 um per finger.
+* The VBE/R loop closes outside this block. klaro_amp reads vbe and vr,
+* drives the PMOS gate line at gate and takes its tail current from vtb.
 
-.subckt klaro_ref vbp en vdd vss
+.subckt klaro_ref vbp gate vbe vr vtb en vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable inverter
@@ -29,42 +31,23 @@ xbeta_load    vpb   vpb   vdd   vdd   sg13_lv_pmos w=4u    l=2u         $ same d
 * ----------------------------------------------------------------------------
 * VBE over R_A, I_A 5.0 uA
 * ----------------------------------------------------------------------------
-xbjt_source   vbe   vpa   vdd   vdd   sg13_lv_pmos w=12u   l=2u ng=2    $ gm/ID 12 at L 2 um, 5.0 uA, gm/ID table
+xbjt_source   vbe   gate  vdd   vdd   sg13_lv_pmos w=12u   l=2u ng=2    $ gm/ID 12 at L 2 um, 5.0 uA, gm/ID table
 xbjt          vbe   vbe   vss   vss   npn13G2                           $ diode, VBE 0.71 V at 5 uA, 27 C
-xres_source   vr    vpa   vdd   vdd   sg13_lv_pmos w=12u   l=2u ng=2    $ same as xbjt_source
+xres_source   vr    gate  vdd   vdd   sg13_lv_pmos w=12u   l=2u ng=2    $ same as xbjt_source
 xres_a1       vr    ra1   vss   rppd               w=0.5u  l=70u        $ R_A 143 kohm in four segments
 xres_a2       ra1   ra2   vss   rppd               w=0.5u  l=70u        $ R_A segment
 xres_a3       ra2   ra3   vss   rppd               w=0.5u  l=70u        $ R_A segment
 xres_a4       ra3   vss   vss   rppd               w=0.5u  l=70u        $ R_A segment
 
 * ----------------------------------------------------------------------------
-* Amplifier holding vr at VBE
+* Tail current of klaro_amp
 * ----------------------------------------------------------------------------
-* The input common mode is VBE, 0.75 V cold and 0.58 V hot. The pair runs
-* near weak inversion with a long channel so that its drains keep headroom
-* at ss, 1.08 V, 0 C and the tail stays saturated at ss, 1.08 V, 100 C.
-xamp_in_r     vmir  vr    vtail vss   sg13_lv_nmos w=2u    l=4u         $ gm/ID 15 at L 4 um, 0.90 uA
-xamp_in_be    vamp  vbe   vtail vss   sg13_lv_nmos w=2u    l=4u         $ pair with xamp_in_r
-xamp_load_d   vmir  vmir  vdd   vdd   sg13_lv_pmos w=1u    l=1u         $ gm/ID 12 at L 1 um, 0.90 uA, small for a high mirror pole
-xamp_load     vamp  vmir  vdd   vdd   sg13_lv_pmos w=1u    l=1u         $ pair with xamp_load_d
-xamp_tail     vtail vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ gm/ID 19 at L 4 um, 1.8 uA
-xtail_diode   vtb   vtb   vss   vss   sg13_lv_nmos w=8u    l=4u         $ same density as xamp_tail
 xtail_source  vtb   vpb   vdd   vdd   sg13_lv_pmos w=1u    l=2u         $ 1.7 uA, halved with R_B to hold the loop crossing and tail margin
-
-* Loop-gain probes. Both sources are idle in every analysis except the loop
-* testbench, which sets their AC magnitudes with alter, because a testbench
-* cannot break a node inside the block. The gate line vpa loads the
-* amplifier output too heavily for voltage injection alone, so the testbench
-* also injects a current into vpa (Middlebrook's double injection).
-vinject       vamp  vpa   0
-iinject       vss   vpa   0
-
-xamp_comp     vamp  vdd   cap_cmim                 w=50u   l=50u        $ 3.8 pF, unity gain 2.3 to 5.1 MHz
 
 * ----------------------------------------------------------------------------
 * Difference k_A I_A - k_B I_B and output
 * ----------------------------------------------------------------------------
-xdiff_source  vdiff vpa   vdd   vdd   sg13_lv_pmos w=16.85u l=2u ng=2   $ k_A 1.40, 7.0 uA, sets I_T 40 uA at 27 C
+xdiff_source  vdiff gate  vdd   vdd   sg13_lv_pmos w=16.85u l=2u ng=2   $ k_A 1.40, 7.0 uA, sets I_T 40 uA at 27 C
 xdiff_sink    vdiff vbn   vss   vss   sg13_lv_nmos w=0.565u l=4u        $ k_B 0.565, 3.3 uA, sets the slope of I_T with R_B
 xdiff_diode   vdiff vdiff vss   vss   sg13_lv_nmos w=2.5u  l=4u         $ gm/ID 9.8 at L 4 um, 3.7 uA
 xout_sink     vbp   vdiff vss   vss   sg13_lv_nmos w=2.5u  l=4u         $ pair with xdiff_diode
@@ -77,7 +60,7 @@ xout_diode    vbp   vbp   vdd   vdd   sg13_lv_pmos w=8u    l=2u         $ core t
 * sense device holds its node low, and only the pull-up current remains.
 xstart_a_weak vsa   en_n  vdd   vdd   sg13_lv_pmos w=0.15u l=30u        $ 0.19 uA at 1.2 V
 xstart_a_sens vsa   vr    vss   vss   sg13_lv_nmos w=1u    l=1u         $ trips near V_T 0.25 V, far below VBE
-xstart_a      vamp  vsa   vss   vss   sg13_lv_nmos w=0.5u  l=1u         $ pulls the PMOS gate line down
+xstart_a      gate  vsa   vss   vss   sg13_lv_nmos w=0.5u  l=1u         $ pulls the PMOS gate line down
 xstart_b_weak vsb   en_n  vdd   vdd   sg13_lv_pmos w=0.15u l=30u        $ 0.19 uA at 1.2 V
 xstart_b_sens vsb   vbn   vss   vss   sg13_lv_nmos w=2u    l=1u         $ 8 times the density of xbeta_diode
 xstart_b      vpb   vsb   vss   vss   sg13_lv_nmos w=0.5u  l=1u         $ pulls the PMOS gate line down
@@ -85,8 +68,6 @@ xstart_b      vpb   vsb   vss   vss   sg13_lv_nmos w=0.5u  l=1u         $ pulls 
 * ----------------------------------------------------------------------------
 * Disable, en low
 * ----------------------------------------------------------------------------
-xoff_amp      vamp  en    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u      $ switch
-xoff_mirror   vmir  en    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u      $ switch
 xoff_beta_p   vpb   en    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u      $ switch
 xoff_out      vbp   en    vdd   vdd   sg13_lv_pmos w=0.5u  l=0.13u      $ switch
 xoff_beta_n   vbn   en_n  vss   vss   sg13_lv_nmos w=0.5u  l=0.13u      $ switch

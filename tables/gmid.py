@@ -30,8 +30,8 @@ DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 GMID_POINTS = [8.0, 12.0, 16.0, 20.0]
 VT_CURRENT_UA_PER_SQ = 0.1   # constant-current V_T, per W/L
 
-MODEL_FILES = {"MOSlv": "mos_{p}", "MOShv": "mos_{p}", "RES": "res_typ", "CAP": "cap_typ",
-               "HBT": "hbt_typ", "DIO": "dio_{d}"}
+MODEL_FILES = {"MOSlv": "mos_{process}", "MOShv": "mos_{process}", "RES": "res_{res}", "CAP": "cap_{cap}",
+               "HBT": "hbt_{hbt}", "DIO": "dio_{diode}"}
 
 
 def kit_models():
@@ -44,10 +44,12 @@ def kit_models():
     return folder
 
 
-def header(folder, process):
+def header(folder, process, res="typ", cap="typ", hbt="typ"):
+    """The kit's .lib lines at one corner. Passives take bcs, typ or wcs, and diodes take tt at a skewed corner."""
+    diode = process if process in ("ss", "ff") else "tt"
     lines = []
     for name, section in MODEL_FILES.items():
-        section = section.format(p=process, d=process if process in ("ss", "ff") else "tt")
+        section = section.format(process=process, res=res, cap=cap, hbt=hbt, diode=diode)
         lines.append(f".lib {folder}/models/corner{name}.lib {section}")
     return "\n".join(lines)
 

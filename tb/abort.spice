@@ -27,5 +27,10 @@ echo "busy_before = $&busy_before"
 echo "busy_after = $&busy_after"
 echo "valid_pulses = $&valid_pulses"
 echo "vbp_off_v = $&vbp_off"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -61,5 +61,10 @@ echo "count_p50 = $&count_p50"
 echo "step_min = $&step_min"
 echo "span_counts = $&span_counts"
 echo "time_us = $&time_us"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

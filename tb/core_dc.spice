@@ -14,7 +14,8 @@
 * ----------------------------------------------------------------------------
 vdd      vdd      0  {vdd}
 ven      en       0  pwl(0 0 100n {vdd})
-xref     vbp en vdd 0 klaro_ref
+xref     vbp vpa vbe vr vtb en vdd 0 klaro_ref
+xamp     vpa vbe vr vtb en vdd 0 klaro_amp
 
 * ----------------------------------------------------------------------------
 * Inputs through the divider impedance
@@ -152,6 +153,11 @@ echo "pair_sat_mv = $&pair_min"
 echo "rail_headroom_mv = $&headroom_min"
 echo "restore_od_mv = $&restore_min"
 echo "meas_missing = $&missing"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

@@ -9,9 +9,7 @@ to a CSV file. This is a make target, not part of the sign-off run.
 
 import argparse
 import csv
-import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,71 +20,77 @@ sys.path.insert(0, str(ROOT / "tables"))
 
 import drift  # noqa: E402
 import gmid  # noqa: E402
+import spice_run  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
 # name, process, vdd, temperature, res, cap, hbt, benches
 CROSSINGS = [
-    ("ss_hot",          "ss", 1.08, 100, "wcs", "wcs", "wcs", ("timing", "loop", "startup")),
-    ("ff_low_hot",      "ff", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "loop", "startup")),
-    ("ff_cold",         "ff", 1.32,   0, "bcs", "bcs", "bcs", ("timing", "loop", "startup")),
-    ("tt_passives_wcs", "tt", 1.20, 100, "wcs", "wcs", "wcs", ("timing", "loop", "startup")),
-    ("tt_passives_bcs", "tt", 1.20, 100, "bcs", "bcs", "bcs", ("timing", "loop", "startup")),
-    ("ss_passives_bcs", "ss", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "drift", "loop", "startup")),
-    ("ff_passives_wcs", "ff", 1.32, 100, "wcs", "wcs", "wcs", ("timing", "drift", "loop", "startup")),
+    ("ss_hot",          "ss", 1.08, 100, "wcs", "wcs", "wcs", ("timing", "loop", "startup", "core_dc")),
+    ("ff_low_hot",      "ff", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "loop", "startup", "core_dc")),
+    ("ff_cold",         "ff", 1.32,   0, "bcs", "bcs", "bcs", ("timing", "loop", "startup", "core_dc")),
+    ("tt_passives_wcs", "tt", 1.20, 100, "wcs", "wcs", "wcs", ("timing", "loop", "startup", "core_dc")),
+    ("tt_passives_bcs", "tt", 1.20, 100, "bcs", "bcs", "bcs", ("timing", "loop", "startup", "core_dc")),
+    ("ss_passives_bcs", "ss", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "drift", "loop", "startup", "core_dc")),
+    ("ff_passives_wcs", "ff", 1.32, 100, "wcs", "wcs", "wcs", ("timing", "drift", "loop", "startup", "core_dc")),
+    ("tt_between",      "tt", 1.20,  27, "typ", "typ", "typ", ("drift_between",)),
 ]
-SECTIONS = {"MOSlv": "mos_{p}", "MOShv": "mos_{p}", "RES": "res_{r}", "CAP": "cap_{c}", "HBT": "hbt_{h}", "DIO": "dio_{d}"}
+
+# The bias's bow peaks between the drift bench's temperatures.
+BETWEEN = (25, 75)
 
 
-def header(process, vdd, temperature, res, cap, hbt):
-    folder = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
-    lines = [f".lib {folder}/corner{name}.lib " + section.format(p=process, r=res, c=cap, h=hbt, d=process)
-             for name, section in SECTIONS.items()]
-    lines += [f".include {folder}/sg13g2_bondpad.lib", ".option method=gear reltol=1e-4",
-              f".temp {temperature}", f".param vdd={vdd}"]
+def header(folder, process, vdd, temperature, res, cap, hbt):
+    lines = [gmid.header(folder, process, res, cap, hbt), f".include {folder}/models/sg13g2_bondpad.lib",
+             ".option method=gear reltol=1e-4", f".temp {temperature}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
 def netlist():
-    return "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("klaro_ref", "klaro_core", "klaro_restore"))
+    return "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("klaro_ref", "klaro_amp", "klaro_core", "klaro_restore"))
 
 
 # bench deck and the figures that its rows read
-DECKS = {"timing": ("time_us",), "loop": ("pm_deg", "tail_margin_mv"), "startup": ("settle_us",)}
+DECKS = {"timing": ("time_us",), "loop": ("pm_deg", "tail_margin_mv"), "startup": ("settle_us",),
+         "core_dc": ("tail_sat_mv", "pair_sat_mv", "rail_headroom_mv", "restore_od_mv")}
 
 
 def run_deck(folder, head, cells, bench):
     body = drift.inline(ROOT / "tb" / f"{bench}.spice")
-    path = folder / f"{bench}.sp"
-    path.write_text("\n".join([body[0], f".include {head}", f".include {cells}", *body[1:]]) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    path.with_suffix(".log").write_text(done.stdout + done.stderr)
+    done = spice_run.run(folder, bench, "\n".join([body[0], f".include {head}", f".include {cells}", *body[1:]]) + "\n")
+    return parse_figures(done.stdout, DECKS[bench], done.returncode)
+
+
+def parse_figures(text, names, returncode=0):
+    """{name: value} of one deck's log. Every figure is "failed" after an error, and so is a missing or repeated one."""
+    broken = returncode != 0 or re.search(r"(?im)^\s*error\b|failed!", text)
     row = {}
-    for name in DECKS[bench]:
-        found = re.findall(rf"(?m)^{name} = (\S+)$", done.stdout)
-        failed = done.returncode != 0 or len(found) != 1 or re.search(r"(?im)^\s*error\b|failed!", done.stdout)
-        row[name] = "failed" if failed else float(found[0])
+    for name in names:
+        found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        row[name] = "failed" if broken or len(found) != 1 else float(found[0])
     return row
 
 
-def run_drift(folder, head, cells):
+def run_drift(folder, head, cells, temperatures=drift.TEMPERATURES):
     try:
-        points = [drift.run(folder, head, cells, temperature) for temperature in drift.TEMPERATURES]
+        points = [drift.run(folder, head, cells, temperature) for temperature in temperatures]
     except RuntimeError as error:
         return {"count_change": f"failed: {error}"}
     return {"count_change": drift.spread([code for code, _ in points]),
             "ratio_change_counts": round(drift.spread([ratio for _, ratio in points]), 3),
-            "codes": " ".join(str(code) for code, _ in points)}
+            "codes": " ".join(str(code) for code, _ in points),
+            "ratios": " ".join(f"{ratio:.3f}" for _, ratio in points)}
 
 
 def crossing(entry):
     name, process, vdd, temperature, res, cap, hbt, benches = entry
     folder = ROOT / "build" / "crossings" / name
     folder.mkdir(parents=True, exist_ok=True)
-    gmid.spiceinit(gmid.kit_models(), folder)
+    models = gmid.kit_models()
+    gmid.spiceinit(models, folder)
     head, cells = folder / "header.spice", folder / "cells.spice"
-    head.write_text(header(process, vdd, temperature, res, cap, hbt))
+    head.write_text(header(models, process, vdd, temperature, res, cap, hbt))
     cells.write_text(netlist())
     row = {"crossing": name, "process": process, "vdd": vdd, "temp_c": temperature, "passives": res}
     for bench in DECKS:
@@ -94,6 +98,8 @@ def crossing(entry):
             row |= run_deck(folder, head, cells, bench)
     if "drift" in benches:
         row |= run_drift(folder, head, cells)
+    if "drift_between" in benches:
+        row |= run_drift(folder, head, cells, BETWEEN)
     print(row, flush=True)
     return row
 
@@ -112,7 +118,7 @@ def main():
     with ThreadPoolExecutor(args.jobs) as pool:
         rows = list(pool.map(crossing, chosen))
     fields = ["crossing", "process", "vdd", "temp_c", "passives", "time_us", "count_change", "ratio_change_counts", "codes",
-              "pm_deg", "tail_margin_mv", "settle_us"]
+              "ratios", "pm_deg", "tail_margin_mv", "settle_us", *DECKS["core_dc"]]
     with open(args.out, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()

@@ -4,14 +4,17 @@
 # ============================================================================
 """Command bench of the drift row: one whole-circuit conversion at each of
 0, 50 and 100 C, each in its own ngspice session, because the controller's
-Icarus simulation can run only once in a session.
+Icarus simulation can run only once in a session. The three sessions run side
+by side, so the bench takes as long as its slowest conversion.
 """
 
 import os
 import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import spice_run
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURES = (0, 50, 100)
@@ -33,10 +36,7 @@ def deck(header, netlist, temperature):
 
 
 def run(folder, header, netlist, temperature):
-    path = folder / f"drift_{temperature}c.sp"
-    path.write_text(deck(header, netlist, temperature))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    path.with_suffix(".log").write_text(done.stdout + done.stderr)
+    done = spice_run.run(folder, f"drift_{temperature}c", deck(header, netlist, temperature))
     return parse_point(done.stdout, done.returncode)
 
 
@@ -60,12 +60,14 @@ def spread(values):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    points = [run(folder, header, netlist, temperature) for temperature in TEMPERATURES]
+    with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+        points = list(pool.map(lambda temperature: run(folder, header, netlist, temperature), TEMPERATURES))
     for temperature, (code, ratio) in zip(TEMPERATURES, points):
         print(f"code_{temperature}c = {code}")
         print(f"ratio_{temperature}c = {ratio:.3f}")
     print(f"count_change = {spread([code for code, _ in points])}")
     print(f"ratio_change_counts = {spread([ratio for _, ratio in points]):.3f}")
+    print(f"cpu_s = {spice_run.children_cpu_s():.2f}")
     return 0
 
 

@@ -37,5 +37,10 @@ meas tran tn1 when v(xklaro.clk_n)=$&half rise=41 from=$&t_start
 let ratio_counts = 128 * (1 - (tp1 - tp0) / (tn1 - tn0))
 echo "code = $&code"
 echo "ratio_counts = $&ratio_counts"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

@@ -4,10 +4,8 @@
 * The deck that includes this file drives vin_src and start_src, and may
 * set the parameters below again after the include.
 
-* A whole-circuit run at reltol 1e-3 takes about 60 % of the CPU time of one
-* at 1e-4. Both rings see the same timestep control, so the error largely
-* cancels in their ratio.
-.option reltol=1e-3
+* The configuration's reltol of 1e-4 holds here. At 1e-3 one conversion at
+* +50 mV read 45 where 1e-4 read 46 (doc/failures.rst, note 1.21).
 
 .param trim_code = 16
 .param t_en = 1.2u  t_rst = 1.5u  t_en_off = 1

@@ -2,13 +2,15 @@
 # ============================================================================
 # logic.py  Icarus testbench run of klaro_ctrl
 # ============================================================================
-"""Compile and run the klaro_ctrl testbench, then print its two figures.
+"""Compile and run the klaro_ctrl testbench, then print its two figures and
+the CPU time of both steps.
 
 Nothing is printed on stdout unless both figures were read cleanly, so a
 broken build or run can never pass as a result.
 """
 
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -91,6 +93,8 @@ def main(runner=subprocess.run):
             print(line, file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.2f}")
     return 0
 
 

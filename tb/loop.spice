@@ -1,20 +1,27 @@
 * ============================================================================
-* loop.spice  klaro_ref VBE/R amplifier loop gain and tail margin
+* loop.spice  VBE/R amplifier loop gain and tail margin
 * ============================================================================
-* The loop is opened at vinject and iinject inside klaro_ref, between the
-* amplifier output vamp and the PMOS gate line vpa. Voltage injection alone
-* read 7 to 9 deg high, because the gate line loads vamp by about a quarter
-* near the crossing. Middlebrook's double injection combines a voltage and a
-* current run and is exact for any load.
+* The loop is opened between klaro_amp's output (vamp) and klaro_ref's gate
+* line input (vpa). Voltage injection alone read 7 to 9 deg high, because the
+* gate line loads vamp by about a quarter near the crossing. Middlebrook's
+* double injection combines a voltage and a current run and is exact for any
+* load.
 
 * ----------------------------------------------------------------------------
-* Supplies and block
+* Supplies and blocks
 * ----------------------------------------------------------------------------
 vsupply     vdd   0     {vdd}
 vreplica    vddr  0     {vdd}
 xen_res     vdd   en    0     rppd  w=0.5u l=20u
 
-xref        vbp   en    vdd   0     klaro_ref
+xref        vbp   vpa   vbe   vr    vtb   en    vdd   0     klaro_ref
+xamp        vamp  vbe   vr    vtb   en    vdd   0     klaro_amp
+
+* ----------------------------------------------------------------------------
+* Loop break
+* ----------------------------------------------------------------------------
+vinject     vamp  vpa   dc 0  ac 0
+iinject     0     vpa   dc 0  ac 0
 
 * ----------------------------------------------------------------------------
 * Replica of the core's vbp load
@@ -31,23 +38,23 @@ set num_threads=1
 * Amplifier tail margin
 * ----------------------------------------------------------------------------
 op
-let tail_margin_mv = @n.xref.xamp_tail.nsg13_lv_nmos[vsat]*1000
+let tail_margin_mv = @n.xamp.xamp_tail.nsg13_lv_nmos[vsat]*1000
 echo "tail_margin_mv = $&tail_margin_mv"
 
 * ----------------------------------------------------------------------------
 * Voltage injection, T_v = -v(vamp)/v(vpa)
 * ----------------------------------------------------------------------------
-alter @v.xref.vinject[acmag]=1
+alter @vinject[acmag]=1
 ac dec 40 10 1g
-let loop_v = -v(xref.vamp)/v(xref.vpa)
+let loop_v = -v(vamp)/v(vpa)
 
 * ----------------------------------------------------------------------------
 * Current injection into vpa, T_i = -i_driver/i_load
 * ----------------------------------------------------------------------------
-alter @v.xref.vinject[acmag]=0
-alter @i.xref.iinject[acmag]=1
+alter @vinject[acmag]=0
+alter @iinject[acmag]=1
 ac dec 40 10 1g
-let loop_i = -i(v.xref.vinject)/(i(v.xref.vinject) + 1)
+let loop_i = -i(vinject)/(i(vinject) + 1)
 
 * ----------------------------------------------------------------------------
 * Loop gain and phase margin
@@ -74,6 +81,11 @@ let unity_mhz = unity_hz/1e6
 echo "pm_deg = $&pm_deg"
 echo "unity_mhz = $&unity_mhz"
 echo "dc_gain_db = $&dc_db"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

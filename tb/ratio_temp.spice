@@ -25,7 +25,8 @@ xrvref    vref_src  vref  0     rppd w=0.5u l=9.6u
 * ----------------------------------------------------------------------------
 * Bias, core and restorers
 * ----------------------------------------------------------------------------
-xref      vbp en vdd 0                                         klaro_ref
+xref      vbp vpa vbe vr vtb en vdd 0                          klaro_ref
+xamp      vpa vbe vr vtb en vdd 0                              klaro_amp
 xcore     vin vref vbp trim0 trim1 trim2 trim3 trim4 p4 p5 n4 n5 vdd 0 klaro_core
 xrp       p4 p5 clk_p vdd 0                                    klaro_restore
 xrn       n4 n5 clk_n vdd 0                                    klaro_restore
@@ -60,11 +61,11 @@ let ratio_low    = 1e3
 foreach temperature 0 27 50 100
   reset
   option temp=$temperature
-  save v(vdd) v(clk_p) v(clk_n) v(xref.vbe) @n.xcore.xtail.nsg13_lv_pmos[ids]
+  save v(vdd) v(clk_p) v(clk_n) v(vbe) @n.xcore.xtail.nsg13_lv_pmos[ids]
   tran 0.1n 4u
   let vmid = 0.5*v(vdd)[0]
 
-  meas tran vbe_end find v(xref.vbe) at=4u
+  meas tran vbe_end find v(vbe) at=4u
   meas tran tail_avg avg @n.xcore.xtail.nsg13_lv_pmos[ids] from=1u to=4u
   let vbe_mv  = vbe_end*1000
   let tail_ua = abs(tail_avg)*1e6
@@ -105,6 +106,11 @@ if missing > 0
 end
 let ratio_spread = ratio_high - ratio_low
 echo "ratio_spread = $&ratio_spread"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

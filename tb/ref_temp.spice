@@ -9,7 +9,8 @@ vsupply     vdd   0     {vdd}
 vreplica    vddr  0     {vdd}
 xen_res     vdd   en    0     rppd  w=0.5u l=20u
 
-xref        vbp   en    vdd   0     klaro_ref
+xref        vbp   vpa   vbe   vr    vtb   en    vdd   0     klaro_ref
+xamp        vpa   vbe   vr    vtb   en    vdd   0     klaro_amp
 
 * ----------------------------------------------------------------------------
 * Replica of the core's vbp load
@@ -39,6 +40,11 @@ foreach temperature 0 27 50 100
     echo "idd_bias_ua = $&idd_bias_ua"
   end
 end
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

@@ -8,13 +8,14 @@
 * Supply ramp and enable edge
 * ----------------------------------------------------------------------------
 * In the ramp cases en follows the supply through its source resistor.
-* The replica has its own supply so that vsupply carries klaro_ref alone.
+* The replica has its own supply so that vsupply carries the bias alone.
 vsupply     vdd   0     pwl(0 0 0.1u 0 {0.1u+ramp} {vdd})
 ven         en_drive 0  pwl(0 0 {en_start} 0 {en_start+en_rise} {vdd})
 vreplica    vddr  0     pwl(0 0 0.1u 0 {0.1u+ramp} {vdd})
 xen_res     en_drive en 0     rppd  w=0.5u l=20u
 
-xref        vbp   en    vdd   0     klaro_ref
+xref        vbp   vpa   vbe   vr    vtb   en    vdd   0     klaro_ref
+xamp        vpa   vbe   vr    vtb   en    vdd   0     klaro_amp
 
 * ----------------------------------------------------------------------------
 * Replica of the core's vbp load
@@ -62,6 +63,11 @@ echo "idd_off_na = $&idd_off_na"
 * Settling times
 * ----------------------------------------------------------------------------
 shell python3 $ROOT/tb/settle.py --case 1us settle_1us.dat 1.1e-6 --case 10us settle_10us.dat 10.1e-6 --case en settle_en.dat 6.001e-6
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

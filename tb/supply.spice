@@ -22,5 +22,10 @@ let idd_analog_ua = -i_mean * 1e6
 let idd_ua = idd_analog_ua + 20
 echo "idd_analog_ua = $&idd_analog_ua"
 echo "idd_ua = $&idd_ua"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

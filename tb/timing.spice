@@ -18,5 +18,10 @@ meas tran t_start when v(start)=$&half rise=1
 meas tran t_valid when v(valid)=$&half rise=1
 let time_us = (t_valid - t_start) * 1e6
 echo "time_us = $&time_us"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 .end

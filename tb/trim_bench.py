@@ -24,6 +24,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import counting  # noqa: E402
 import klaro_trim  # noqa: E402
+import spice_run  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -59,16 +60,13 @@ def deck(header, netlist, runs):
         "vt2 trim2 0 {vdd*b2}",
         "vt3 trim3 0 {vdd*b3}",
         "vt4 trim4 0 {vdd*b4}",
-        "xref vbp en vdd 0 klaro_ref",
+        "xref vbp vpa vbe vr vtb en vdd 0 klaro_ref",
+        "xamp vpa vbe vr vtb en vdd 0 klaro_amp",
         "xcore vin vref vbp trim0 trim1 trim2 trim3 trim4 p4 p5 n4 n5 vdd 0 klaro_core",
         "xrp p4 p5 clk_p vdd 0 klaro_restore",
         "xrn n4 n5 clk_n vdd 0 klaro_restore",
         "xlp clk_p 0 cap_cmim w=2.6u l=2.6u",
         "xln clk_n 0 cap_cmim w=2.6u l=2.6u",
-        # reltol 1e-3 halves the CPU time. On one sample run at 1e-3 and 1e-4
-        # the offsets differed by under 0.001 mV, since both rings see the
-        # same timestep control.
-        ".option reltol=1e-3",
         ".control",
         "set num_threads=1",
     ]
@@ -109,10 +107,7 @@ def deck(header, netlist, runs):
 
 
 def simulate(folder, name, runs):
-    path = folder / f"{name}.sp"
-    path.write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], runs))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    done = spice_run.run(folder, name, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], runs))
     return parse_log(done.stdout, len(runs), done.returncode)
 
 
@@ -203,6 +198,7 @@ def main():
     print(f"untrimmed_share = {offset_untrimmed / half_range:.4f}")
     print(f"code = {code}")
     print(f"trim_step_mv = {per_code / per_mv:.4f}")
+    print(f"cpu_s = {spice_run.children_cpu_s():.2f}")
     return 0
 
 

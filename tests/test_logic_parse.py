@@ -2,6 +2,7 @@
 # test_logic_parse.py  tests of the logic testbench figures
 # ============================================================================
 import importlib.util
+import re
 import subprocess
 from pathlib import Path
 
@@ -80,7 +81,9 @@ def fake_runner(compile_code=0, run_code=0, run_text=BENCH_TEXT):
 def test_command_prints_both_figures(capsys, monkeypatch, tmp_path):
     monkeypatch.setattr(logic, "BUILD", tmp_path)
     assert logic.main(fake_runner()) == 0
-    assert capsys.readouterr().out == "failures = 3\nunknown_outputs = 12\n"
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["failures = 3", "unknown_outputs = 12"]
+    assert len(lines) == 3 and re.fullmatch(r"cpu_s = \d+\.\d\d", lines[2])
 
 
 @pytest.mark.parametrize("runner", [

@@ -1,0 +1,32 @@
+# ============================================================================
+# spice_run.py  one ngspice batch run with its log
+# ============================================================================
+"""Write a deck into a folder, run ngspice -b on it there and keep its log.
+
+The caller judges the run by the returned process. Note that ngspice writes
+its "Error:" lines to stderr, so they are in the log and in the process's
+stderr but not in its stdout, where the figures and failed measures are.
+"""
+
+import resource
+import subprocess
+from pathlib import Path
+
+
+def run(folder, name, text):
+    """Run FOLDER/NAME.sp holding text, write NAME.log, and return the completed process."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise RuntimeError(f"ngspice did not start: {error}") from None
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    return done
+
+
+def children_cpu_s():
+    """User and system CPU seconds of the finished child processes, ngspice's among them."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime

@@ -1,0 +1,14 @@
+* flat extraction in the form that signoff extract writes
+.subckt pair_cell a b g tail vdd vss
+X0 a g tail tail sg13_lv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+X1 tail g a tail sg13_lv_pmos w=5u l=2u
+X2 b g tail tail sg13_lv_pmos w=5u l=2u
+X3 tail g b tail sg13_lv_pmos w=5u l=2u
+X4 tail tail tail tail sg13_lv_pmos w=5u l=2u
+X5 vdd vdd vdd vdd sg13_lv_pmos
++ w=5u l=2u
+X6 a b vss vss sg13_lv_nmos w=1u l=1u
+X7 a vss cap_cmim w=10u l=10u
+C0 a vss 1.25f
+C1 b vss 1.31f
+.ends pair_cell

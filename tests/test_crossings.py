@@ -1,0 +1,96 @@
+# ============================================================================
+# test_crossings.py  tests of the crossing runs' figures and corner header
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "tables"))
+
+import crossings  # noqa: E402
+import gmid  # noqa: E402
+
+NAMES = ("pm_deg", "tail_margin_mv")
+LOG = """\
+tail_margin_mv = 273.513
+unity_hz            =  4.165820e+06
+pm_deg = 73.2426
+unity_mhz = 4.16582
+cpu_s = 0.39
+"""
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def test_known_answer():
+    assert crossings.parse_figures(LOG, NAMES) == {"pm_deg": 73.2426, "tail_margin_mv": 273.513}
+
+
+def test_negative_and_exponent_values():
+    text = LOG.replace("pm_deg = 73.2426", "pm_deg = -1.5e+01")
+    assert crossings.parse_figures(text, NAMES)["pm_deg"] == -15.0
+
+
+def test_missing_figure_fails_alone():
+    row = crossings.parse_figures(LOG.replace("pm_deg = 73.2426\n", ""), NAMES)
+    assert row == {"pm_deg": "failed", "tail_margin_mv": 273.513}
+
+
+@pytest.mark.parametrize("extra", ["pm_deg = 73.2426\n", "pm_deg = 12.0\n"])
+def test_figure_printed_twice_fails(extra):
+    assert crossings.parse_figures(LOG + extra, NAMES)["pm_deg"] == "failed"
+
+
+def test_name_inside_another_is_not_read():
+    text = LOG.replace("pm_deg = 73.2426", "pm_deg_low = 73.2426")
+    assert crossings.parse_figures(text, NAMES)["pm_deg"] == "failed"
+
+
+@pytest.mark.parametrize("code", [1, -11])
+def test_exit_code_fails_every_figure(code):
+    assert crossings.parse_figures(LOG, NAMES, returncode=code) == {"pm_deg": "failed", "tail_margin_mv": "failed"}
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  unity_hz  when(WHEN) : out of interval\n",
+    "  error: no such vector loop_db\n",
+    " meas ac unity_hz when loop_db=0 fall=1 failed!\n",
+])
+def test_error_line_fails_every_figure(line):
+    assert crossings.parse_figures(LOG + line, NAMES) == {"pm_deg": "failed", "tail_margin_mv": "failed"}
+
+
+def test_garbled_figure_raises():
+    with pytest.raises(ValueError):
+        crossings.parse_figures(LOG.replace("73.2426", "73.24x6"), NAMES)
+
+
+# ----------------------------------------------------------------------------
+# Corner header
+# ----------------------------------------------------------------------------
+def sections(text):
+    return {line.split()[1].rsplit("/", 1)[1]: line.split()[2] for line in text.splitlines() if line.startswith(".lib")}
+
+
+def test_table_header_is_typical_for_passives():
+    assert sections(gmid.header("/kit", "ss")) == {
+        "cornerMOSlv.lib": "mos_ss", "cornerMOShv.lib": "mos_ss", "cornerRES.lib": "res_typ",
+        "cornerCAP.lib": "cap_typ", "cornerHBT.lib": "hbt_typ", "cornerDIO.lib": "dio_ss"}
+    assert gmid.header("/kit", "tt").splitlines()[0] == ".lib /kit/models/cornerMOSlv.lib mos_tt"
+
+
+def test_skewed_corner_takes_typical_diodes():
+    assert sections(gmid.header("/kit", "sf"))["cornerDIO.lib"] == "dio_tt"
+
+
+def test_crossing_header_sets_each_passive():
+    text = crossings.header(Path("/kit"), "ff", 1.32, 100, "wcs", "bcs", "typ")
+    found = sections(text)
+    assert (found["cornerMOSlv.lib"], found["cornerDIO.lib"]) == ("mos_ff", "dio_ff")
+    assert (found["cornerRES.lib"], found["cornerCAP.lib"], found["cornerHBT.lib"]) == ("res_wcs", "cap_bcs", "hbt_typ")
+    assert text.splitlines()[6:] == [".include /kit/models/sg13g2_bondpad.lib", ".option method=gear reltol=1e-4",
+                                     ".temp 100", ".param vdd=1.32"]

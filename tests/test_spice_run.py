@@ -1,0 +1,151 @@
+# ============================================================================
+# test_spice_run.py  tests of the ngspice run helper and its callers
+# ============================================================================
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "tables"))
+
+import crossings  # noqa: E402
+import drift  # noqa: E402
+import spice_run  # noqa: E402
+import trim_bench  # noqa: E402
+
+# A stand-in for ngspice. It records its arguments and folder, checks that the
+# deck exists, and answers with the text and exit code that the test left in
+# answer.txt and code.txt beside itself.
+FAKE = f"""#!{sys.executable}
+import os, sys
+from pathlib import Path
+
+here = Path(__file__).parent
+(here / "called.txt").write_text(" ".join(sys.argv[1:]) + "\\n" + os.getcwd() + "\\n")
+assert sys.argv[1] == "-b" and Path(sys.argv[2]).is_file()
+sys.stdout.write((here / "answer.txt").read_text())
+sys.stderr.write("stderr line\\n")
+sys.exit(int((here / "code.txt").read_text()))
+"""
+
+
+@pytest.fixture
+def ngspice(tmp_path, monkeypatch):
+    """Put the stand-in first on PATH, and return a function that sets its answer."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+    def answer(text, code=0):
+        (tools / "answer.txt").write_text(text)
+        (tools / "code.txt").write_text(str(code))
+        return tools
+
+    return answer
+
+
+@pytest.fixture
+def work(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Helper
+# ----------------------------------------------------------------------------
+def test_writes_deck_runs_in_folder_and_keeps_log(ngspice, work):
+    tools = ngspice("time_us = 12.5\n")
+    done = spice_run.run(work, "timing", "* title\n.end\n")
+    assert (work / "timing.sp").read_text() == "* title\n.end\n"
+    assert done.returncode == 0
+    assert done.stdout == "time_us = 12.5\n"
+    assert (work / "timing.log").read_text() == "time_us = 12.5\nstderr line\n"
+    arguments, folder = (tools / "called.txt").read_text().splitlines()
+    assert arguments == f"-b {work / 'timing.sp'}"
+    assert Path(folder) == work
+
+
+def test_exit_code_is_returned(ngspice, work):
+    ngspice("time_us = 12.5\n", code=1)
+    assert spice_run.run(work, "timing", "* title\n").returncode == 1
+
+
+def test_missing_ngspice_fails(work, monkeypatch, tmp_path):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(RuntimeError):
+        spice_run.run(work, "timing", "* title\n")
+
+
+def test_children_cpu_time_counts_a_finished_child():
+    before = spice_run.children_cpu_s()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert spice_run.children_cpu_s() > before
+
+
+# ----------------------------------------------------------------------------
+# Callers through the stand-in
+# ----------------------------------------------------------------------------
+def test_drift_point_known_answer(ngspice, work):
+    ngspice("code = 46\nratio_counts = 45.9821\n")
+    assert drift.run(work, "/h/header.spice", "/h/cells.spice", 50) == (46, pytest.approx(45.9821))
+    assert (work / "drift_50c.sp").read_text() == drift.deck("/h/header.spice", "/h/cells.spice", 50)
+    assert (work / "drift_50c.log").exists()
+
+
+@pytest.mark.parametrize("text, code", [("code = 46\nratio_counts = 45.9821\n", 1), ("code = 46\n", 0)])
+def test_drift_point_failure(ngspice, work, text, code):
+    ngspice(text, code)
+    with pytest.raises(RuntimeError):
+        drift.run(work, "/h/header.spice", "/h/cells.spice", 50)
+
+
+TRIM_LOG = """\
+pair -2.0 19.0e-6 21.0e-6
+pair 2.0 21.4e-6 18.6e-6
+ring 0 16 2.05e7 2.05e7
+"""
+
+
+def test_trim_session_known_answer(ngspice, work, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/h/cells.spice")
+    ngspice(TRIM_LOG)
+    pair, rings = trim_bench.simulate(work, "residual", [(0.0, 16)])
+    assert pair == pytest.approx(-1.0 / 3.0)
+    assert rings == {(0.0, 16): (2.05e7, 2.05e7)}
+    assert (work / "residual.sp").read_text() == trim_bench.deck("/h/header.spice", "/h/cells.spice", [(0.0, 16)])
+    assert (work / "residual.log").exists()
+
+
+def test_trim_session_exit_code_fails(ngspice, work, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/h/cells.spice")
+    ngspice(TRIM_LOG, code=1)
+    with pytest.raises(RuntimeError):
+        trim_bench.simulate(work, "residual", [(0.0, 16)])
+
+
+def test_crossing_deck_known_answer(ngspice, work):
+    ngspice("pm_deg = 73.2426\ntail_margin_mv = 273.513\ncpu_s = 0.4\n")
+    row = crossings.run_deck(work, work / "header.spice", work / "cells.spice", "loop")
+    assert row == {"pm_deg": pytest.approx(73.2426), "tail_margin_mv": pytest.approx(273.513)}
+    lines = (work / "loop.sp").read_text().splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:3] == [f".include {work / 'header.spice'}", f".include {work / 'cells.spice'}"]
+    assert "$ROOT" not in "\n".join(lines)
+
+
+def test_crossing_deck_exit_code_fails(ngspice, work):
+    ngspice("pm_deg = 73.2426\ntail_margin_mv = 273.513\n", code=1)
+    row = crossings.run_deck(work, work / "header.spice", work / "cells.spice", "loop")
+    assert row == {"pm_deg": "failed", "tail_margin_mv": "failed"}
