@@ -111,10 +111,54 @@ and the item stands in signoff/pending.
      - A 4 uA steering DAC gave a 0.78 mV step and a +-12 mV range, and a
        single-conversion trim could land a code off.
      - low
-     - DAC of 2 uA, and the production trim averages several conversions for
+     - DAC of 1 uA in 31 units (0.26 mV step, +-4 mV range, doc/closing.rst
+       section 2), and the production trim averages several conversions for
        each code.
      - trim bench code and residual per sample; trim script tests with
        quantized counts (done)
+   * - R13
+     - The trim bench, core_dc and ratio_temp probe the pair devices by name,
+       and the flat extraction renames every device, so all three would stop
+       once the layout is signed off.
+     - high
+     - The project signs off on its own extracted netlist, folded back into
+       the schematic's devices by terminal nets with their names, widths and
+       finger counts (layout/fold_extracted.py).
+     - trim, core_dc and ratio_temp run once on the extracted core at tt
+       (doc/closing.rst section 4); signoff's match of the folded netlist;
+       fold unit tests (done)
+   * - R14
+     - One device per gate stripe nearly triples the device count and takes
+       the whole-circuit benches past the CPU budget.
+     - high
+     - The folded netlist keeps the schematic's device count. One extracted
+       conversion is timed, and CPU is taken from the processes.
+     - timed extracted conversion (doc/closing.rst section 4); cpu_s printed
+       by every bench and summed by doc/bench_cpu.py (done)
+   * - R15
+     - A model whose pair split and ring f(I) come from one temperature shows
+       no drift for any bias, so it cannot see a bias fault.
+     - medium
+     - Pair sweeps and f(I) at each bias temperature.
+     - model unit test with a flat tail (planned, with the model)
+   * - R16
+     - A constant ring asymmetry cancels in span_counts and in a sigma, so no
+       locked row sees it.
+     - medium
+     - The core configuration bounds rings.code_est_0 near the schematic's
+       value (balance_point), and trim_share holds every sample's untrimmed
+       offset inside the trim range.
+     - rings bench at three corners; planted ring_detour fault caught by
+       balance_point; trim bench, 30 samples (done)
+   * - R17
+     - Removing the top level's estimated wire loads once the core is drawn
+       would drop wiring between blocks that stays undrawn.
+     - low
+     - Every load in ip/klaro.spice runs between blocks (bias line, macro pins
+       to the pair, ring taps to the restorers, clocks to the counters, and
+       the nets between klaro_ref and klaro_amp), so all stay. The core's own
+       wiring comes from its extraction.
+     - ip/klaro.spice read against the extracted core's nets (done)
    * - D1
      - A start soon after valid finds busy low for only 20 to 40 ns, shorter
        than a ring_p period, so the counters keep their old values and the
@@ -147,4 +191,5 @@ and the item stands in signoff/pending.
      - A configuration of kind analog for klaro_core with DRC, LVS and
        extraction. The extracted row is judged only from a drift run on the
        extracted core.
-     - layout and analog configuration (planned)
+     - signoff/klaro_core.toml; klaro_core's layout and extracted keys in
+       signoff/klaro.toml (done)

@@ -119,7 +119,7 @@ its cause and its fix. Figures are from the schematic unless stated.
     amplifier output also drives the gate line of the PMOS sources. *Fix:* the
     loop bench uses double injection, a voltage run and a current run into the
     same node through a 0 V and a 0 A probe in klaro_ref, and agrees with the
-    broken loop within 0.5 deg.
+    broken loop within 0.5 deg. The probes later left the IP (note 1.22).
 
 1.18 Tail too low at 100 C for a flat ring ratio
     *Seen:* the first bias gave 0.519 of its 27 C tail at 100 C, where the
@@ -140,3 +140,33 @@ its cause and its fix. Figures are from the schematic unless stated.
 1.20 Ring-ratio measures out of the window at 100 C
     *Seen:* twenty slow-ring cycles measured from 1 us did not fit in a 2 us
     transient at 100 C. *Fix:* the ratio_temp deck runs 4 us.
+
+1.21 Whole-circuit codes moved by the simulator tolerance
+    *Seen:* at tt the conversion at Ve = +50 mV read 45 at reltol 1e-3 and 46
+    at 1e-4, in the conv bench and in one drift point alike, while
+    ratio_counts moved by only 0.017 count. *Cause:* the code depends on where
+    the last edges fall against the stop synchronisers, which the looser
+    timestep control moves. *Fix:* every bench runs at the configuration's
+    1e-4, and the drift bench runs its three temperatures side by side
+    (doc/closing.rst, section 1).
+
+1.22 Ideal loop probes inside the bias
+    *Seen:* klaro_ref held a 0 V and a 0 A source as loop-gain probes, which
+    are ideal elements inside the IP and extra devices for LVS. *Fix:* the
+    VBE/R amplifier is a block of its own, klaro_amp, and the loop bench
+    injects between its output and klaro_ref's gate line. pm_deg at tt moved
+    from 73.243 and 77.412 deg to 73.243 and 77.414 deg at 0 and 100 C,
+    because the start-up pull-down now sits on the gate-line side of the break.
+
+1.23 Trim step too coarse for the measured spread
+    *Seen:* with 2 uA in the DAC the step was 0.52 mV against an untrimmed
+    sigma of 0.25 mV, so the trim only narrowed the offsets from -0.56 to
+    +0.43 mV to -0.29 to +0.36 mV. *Fix:* unit fingers of L 20 um halve the
+    DAC to 1 uA, for a 0.26 mV step (doc/closing.rst, section 2).
+
+1.24 The project's netlist folded a second time
+    *Seen:* the fold failed with the tail at 1280 um of width. *Cause:* with
+    ``extracted`` set, ``signoff extract`` writes the project's folded netlist
+    instead of Magic's, and the fold took each line's width times its finger
+    count. *Fix:* ``make extract`` clears that entry for the extraction, and a
+    device line counts its width once.

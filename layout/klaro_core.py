@@ -2,25 +2,11 @@
 # ============================================================================
 # klaro_core.py  Layout of klaro_core from the kit's device PCells
 # ============================================================================
-"""Draw klaro_core, KLARO's matched analog core, from the kit's own device PCells.
+"""Draw klaro_core from the kit's device PCells into build/gds/klaro_core.gds.
 
-Run from the project's root under the Python that has KLayout's module:
-
-    $PYTHON_EXE -m pip install gdstk      # once; gdstk is not on a fresh machine
-    $PYTHON_EXE layout/klaro_core.py      # writes build/gds/klaro_core.gds
-
-The kit's PCells (library SG13_dev) are generated one after another through
-KLayout's module and handed over as GDS; this script only places them and draws
-wires, vias, wells, taps and labels. Units are um, and x = 0 is the axis of
-symmetry (architecture section 7):
-
-    top     tail, 16 fingers and a dummy at each end (vdd well)
-    centre  input pair, two rows of 10 fingers in common centroid (tail well),
-            ring_p on the left and ring_n on the right as mirror images, each
-            with its five cap_cmim stacked over its own inverters (rail wells)
-    below   trim DAC, 4 x 8 unit array inside a ring of dummy units (vdd well)
-    bottom  steering switches (rail_p side left, rail_n side right) and the
-            complement inverters, trim ports on the bottom edge
+It runs under $PYTHON_EXE, which has KLayout's module, with gdstk installed
+there too (make setup). The PCells are generated one at a time and handed over
+as GDS. Units are um, and x = 0 is the axis of symmetry.
 """
 
 import math
@@ -105,25 +91,25 @@ class Canvas:
         self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
                                       layer=layer[0], datatype=layer[1]))
 
-    def hw(self, m, x0, x1, y, w=0.3):
+    def horizontal(self, m, x0, x1, y, w=0.3):
         """Horizontal wire on metal m; it reaches 0.15 beyond both end points."""
         self.box(METAL[m], min(x0, x1) - 0.15, y - w / 2, max(x0, x1) + 0.15, y + w / 2)
 
-    def vw(self, m, x, y0, y1, w=0.3):
+    def vertical(self, m, x, y0, y1, w=0.3):
         self.box(METAL[m], x - w / 2, min(y0, y1) - 0.15, x + w / 2, max(y0, y1) + 0.15)
 
-    def sq(self, layer, x, y, size):
+    def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def via(self, x, y, lo, hi, end=0.29):
         """Vias from metal lo up to metal hi at (x, y); end pads 0.29, inner pads 0.38 for the area rule."""
         for n in range(lo, hi):
-            self.sq(CUT[n], x, y, 0.19)
+            self.square(CUT[n], x, y, 0.19)
         for m in range(lo, hi + 1):
-            self.sq(METAL[m], x, y, end if m in (lo, hi) else 0.38)
+            self.square(METAL[m], x, y, end if m in (lo, hi) else 0.38)
 
     def contact(self, x, y):
-        self.sq(CONT, x, y, 0.16)
+        self.square(CONT, x, y, 0.16)
 
     def put(self, key, x, y, rotation=0):
         """Place a kit cell, turned by rotation quarter turns."""
@@ -143,24 +129,24 @@ class Canvas:
 class Mos:
     """One placed transistor PCell: its contact stripes and gate fingers in place (turned by 180 degrees if flip)."""
 
-    def __init__(self, cv, key, x0, y0, flip=False):
+    def __init__(self, canvas, key, x0, y0, flip=False):
         w, l, ng = SIZES[key]
-        self.cv, self.wf = cv, w / ng
+        self.canvas, self.finger_width = canvas, w / ng
         p, width = l + 0.38, ng * (l + 0.38) + 0.3
         stripes = [0.15 + k * p for k in range(ng + 1)]
         fingers = [(0.34 + k * p, 0.34 + k * p + l) for k in range(ng)]
         if flip:
-            cv.put(key, x0 + width, y0 + self.wf, rotation=2)
-            self.s = [x0 + width - s for s in stripes]
-            self.f = [(x0 + width - b, x0 + width - a) for a, b in fingers]
+            canvas.put(key, x0 + width, y0 + self.finger_width, rotation=2)
+            self.stripe_x = [x0 + width - s for s in stripes]
+            self.gate_x = [(x0 + width - b, x0 + width - a) for a, b in fingers]
         else:
-            cv.put(key, x0, y0)
-            self.s = [x0 + s for s in stripes]
-            self.f = [(x0 + a, x0 + b) for a, b in fingers]
-        self.x0, self.x1, self.y0, self.y1 = x0, x0 + width, y0, y0 + self.wf
+            canvas.put(key, x0, y0)
+            self.stripe_x = [x0 + s for s in stripes]
+            self.gate_x = [(x0 + a, x0 + b) for a, b in fingers]
+        self.x0, self.x1, self.y0, self.y1 = x0, x0 + width, y0, y0 + self.finger_width
 
-    def fc(self, f):
-        return (self.f[f][0] + self.f[f][1]) / 2
+    def finger_centre(self, f):
+        return (self.gate_x[f][0] + self.gate_x[f][1]) / 2
 
     def bar_y(self, side):
         return (self.y1 + 0.18, self.y1 + 0.48) if side > 0 else (self.y0 - 0.48, self.y0 - 0.18)
@@ -168,27 +154,27 @@ class Mos:
     def bar(self, fingers, side):
         """Join gate fingers (0-based) with a contacted poly bar above (side > 0) or below the active."""
         ya, yb = self.bar_y(side)
-        xl = min(min(self.f[f][0], self.fc(f) - 0.15) for f in fingers)
-        xr = max(max(self.f[f][1], self.fc(f) + 0.15) for f in fingers)
-        self.cv.box(POLY, xl, ya, xr, yb)
-        self.cv.box(METAL[1], xl, ya, xr, yb)
+        xl = min(min(self.gate_x[f][0], self.finger_centre(f) - 0.15) for f in fingers)
+        xr = max(max(self.gate_x[f][1], self.finger_centre(f) + 0.15) for f in fingers)
+        self.canvas.box(POLY, xl, ya, xr, yb)
+        self.canvas.box(METAL[1], xl, ya, xr, yb)
         for f in fingers:
-            self.cv.contact(self.fc(f), (ya + yb) / 2)
+            self.canvas.contact(self.finger_centre(f), (ya + yb) / 2)
         return xl, xr, (ya + yb) / 2
 
     def stripe_via(self, k, y):
         """Via from stripe k up to a Metal2 strap at height y."""
-        self.cv.via(self.s[k], y, 1, 2)
+        self.canvas.via(self.stripe_x[k], y, 1, 2)
 
     def extend(self, k, y):
         """Carry stripe k on Metal1 from the active to height y."""
-        self.cv.box(METAL[1], self.s[k] - 0.08, self.y0 if y < self.y0 else self.y1, self.s[k] + 0.08, y)
+        self.canvas.box(METAL[1], self.stripe_x[k] - 0.08, self.y0 if y < self.y0 else self.y1, self.stripe_x[k] + 0.08, y)
 
     def dummy(self, f, k, side):
         """Tie dummy finger f's gate to its outer stripe k."""
         xl, xr, yc = self.bar([f], side)
         self.extend(k, yc + 0.15 if side > 0 else yc - 0.15)
-        self.cv.box(METAL[1], min(self.s[k] - 0.08, xl), yc - 0.15, max(self.s[k] + 0.08, xr), yc + 0.15)
+        self.canvas.box(METAL[1], min(self.stripe_x[k] - 0.08, xl), yc - 0.15, max(self.stripe_x[k] + 0.08, xr), yc + 0.15)
 
 
 # ----------------------------------------------------------------------------
@@ -197,34 +183,34 @@ class Mos:
 X_RAIL, X_VDD, X_TAIL, X_GATE = 19.0, 23.0, 9.52, 14.9   # vertical trunks on Metal3, mirrored about x = 0
 
 
-def draw_tail(cv):
+def draw_tail(canvas):
     y0 = 15.6
-    t = Mos(cv, "tail", -21.57, y0)
+    t = Mos(canvas, "tail", -21.57, y0)
     for k in range(19):  # outer stripes and odd stripes are vdd; even inner ones the tail node
         t.stripe_via(k, y0 + (3.5 if k % 2 == 0 and 0 < k < 18 else 1.0))
-    cv.hw(2, -X_VDD, X_VDD, y0 + 1.0, 0.5)
-    cv.hw(2, t.s[2], t.s[16], y0 + 3.5, 0.5)
+    canvas.horizontal(2, -X_VDD, X_VDD, y0 + 1.0, 0.5)
+    canvas.horizontal(2, t.stripe_x[2], t.stripe_x[16], y0 + 3.5, 0.5)
     t.dummy(0, 0, +1)
     t.dummy(17, 18, +1)
     xl, xr, yc = t.bar(range(1, 17), +1)
-    cv.hw(2, xl + 0.15, xr - 0.15, yc)
+    canvas.horizontal(2, xl + 0.15, xr - 0.15, yc)
     for k in range(2, 17, 2):
-        cv.via(t.s[k], yc, 1, 2)
-    cv.via(0, yc, 2, 3)
-    cv.label("vbp", 2, 0, yc)
-    cv.label("vdd", 2, 0, y0 + 1.0)
-    cv.tap("ntap_tail", -23.5, y0 + 6.2, 23.5, y0 + 7.2)
-    cv.box(NWELL, -24.5, y0 - 0.5, 24.5, y0 + 7.7)
+        canvas.via(t.stripe_x[k], yc, 1, 2)
+    canvas.via(0, yc, 2, 3)
+    canvas.label("vbp", 2, 0, yc)
+    canvas.label("vdd", 2, 0, y0 + 1.0)
+    canvas.tap("ntap_tail", -23.5, y0 + 6.2, 23.5, y0 + 7.2)
+    canvas.box(NWELL, -24.5, y0 - 0.5, 24.5, y0 + 7.7)
     for x in (-X_VDD, X_VDD):
-        cv.via(x, y0 + 6.7, 1, 3)
-        cv.via(x, y0 + 1.0, 2, 3)
-        cv.vw(3, x, y0 + 6.7, DAC_TOP + 0.5)
+        canvas.via(x, y0 + 6.7, 1, 3)
+        canvas.via(x, y0 + 1.0, 2, 3)
+        canvas.vertical(3, x, y0 + 6.7, DAC_TOP + 0.5)
     for x in (-X_TAIL, X_TAIL):
-        cv.via(x, y0 + 3.5, 2, 3)
+        canvas.via(x, y0 + 3.5, 2, 3)
     return yc
 
 
-def draw_pair(cv):
+def draw_pair(canvas):
     """Rows of 12 fingers, the second turned by 180 degrees: A (xpair_p) and B (xpair_n) in common centroid."""
     nets = {0: "p", 1: "p", 3: "n", 5: "p", 7: "n", 9: "p", 11: "n", 12: "n"}  # other stripes are the tail node
     groups = {"vref": [[1], [4, 5], [8, 9]], "vin": [[2, 3], [6, 7], [10]]}   # fingers, 0-based
@@ -233,38 +219,38 @@ def draw_pair(cv):
         (0.0, True, -1, {"vin": -1.05, "vref": -1.75}, {"n": 4.1, "p": 2.5, "t": 0.9}),
     ]
     for y0, flip, side, tracks, straps in rows:
-        r = Mos(cv, "pair", -14.43, y0, flip)
+        r = Mos(canvas, "pair", -14.43, y0, flip)
         for k in range(13):
             r.stripe_via(k, straps[nets.get(k, "t")])
-        xs = {net: [r.s[k] for k in range(13) if nets.get(k, "t") == net] for net in "pn"}
-        cv.hw(2, -X_RAIL, max(xs["p"]), straps["p"], 0.5)
-        cv.hw(2, min(xs["n"]), X_RAIL, straps["n"], 0.5)
-        cv.hw(2, -15.93, 15.93, straps["t"], 0.5)
+        xs = {net: [r.stripe_x[k] for k in range(13) if nets.get(k, "t") == net] for net in "pn"}
+        canvas.horizontal(2, -X_RAIL, max(xs["p"]), straps["p"], 0.5)
+        canvas.horizontal(2, min(xs["n"]), X_RAIL, straps["n"], 0.5)
+        canvas.horizontal(2, -15.93, 15.93, straps["t"], 0.5)
         for x in (-15.93, 15.93):
-            cv.via(x, straps["t"], 1, 2)
+            canvas.via(x, straps["t"], 1, 2)
         for x in (-X_TAIL, X_TAIL):
-            cv.via(x, straps["t"], 2, 3)
-        cv.via(-X_RAIL, straps["p"], 2, 3)
-        cv.via(X_RAIL, straps["n"], 2, 3)
+            canvas.via(x, straps["t"], 2, 3)
+        canvas.via(-X_RAIL, straps["p"], 2, 3)
+        canvas.via(X_RAIL, straps["n"], 2, 3)
         r.dummy(0, 0, side)
         r.dummy(11, 12, side)
         for net, y in tracks.items():
-            cv.hw(2, -X_GATE - 0.15, X_GATE + 0.15, y)
+            canvas.horizontal(2, -X_GATE - 0.15, X_GATE + 0.15, y)
             for fingers in groups[net]:
                 xl, xr, yc = r.bar(fingers, side)
-                x = sum(r.fc(f) for f in fingers) / len(fingers)
-                cv.box(METAL[1], x - 0.145, yc, x + 0.145, y)
-                cv.via(x, y, 1, 2)
-    cv.tap("ntap_pair", -16.43, 0, -15.43, 11)
-    cv.tap("ntap_pair", 15.43, 0, 16.43, 11)
-    cv.box(NWELL, -17.0, -0.6, 17.0, 11.6)
+                x = sum(r.finger_centre(f) for f in fingers) / len(fingers)
+                canvas.box(METAL[1], x - 0.145, yc, x + 0.145, y)
+                canvas.via(x, y, 1, 2)
+    canvas.tap("ntap_pair", -16.43, 0, -15.43, 11)
+    canvas.tap("ntap_pair", 15.43, 0, 16.43, 11)
+    canvas.box(NWELL, -17.0, -0.6, 17.0, 11.6)
     for x, ya, yb, net in ((-X_GATE, -1.75, 12.05, "vref"), (X_GATE, -1.05, 12.75, "vin")):
-        cv.via(x, ya, 2, 3)
-        cv.via(x, yb, 2, 3)
-        cv.vw(3, x, ya, yb)
-        cv.label(net, 2, x, yb)
+        canvas.via(x, ya, 2, 3)
+        canvas.via(x, yb, 2, 3)
+        canvas.vertical(3, x, ya, yb)
+        canvas.label(net, 2, x, yb)
     for x in (-X_TAIL, X_TAIL):
-        cv.vw(3, x, 0.9, 19.1)
+        canvas.vertical(3, x, 0.9, 19.1)
 
 
 # ----------------------------------------------------------------------------
@@ -275,15 +261,15 @@ TRACK_A, TRACK_B = 8.05, 8.75                 # ring-local heights of the node c
 
 
 def draw_ring(pcells):
-    cv = Canvas("klaro_ring", pcells)
+    canvas = Canvas("klaro_ring", pcells)
     for k in range(5):
         x = k * STAGE
-        n = Mos(cv, "ringn", x + 0.6, 2.0)
-        p = Mos(cv, "ringp", x + 0.6, 9.6)
+        n = Mos(canvas, "ringn", x + 0.6, 2.0)
+        p = Mos(canvas, "ringp", x + 0.6, 9.6)
         n.bar([0, 1], +1)
         p.bar(range(8), -1)
-        cv.box(METAL[1], x + 1.0, 7.18, x + 1.3, 9.42)                 # input: both gates
-        cv.via(x + 1.15, TRACK_B if k == 0 else TRACK_A, 1, 2)
+        canvas.box(METAL[1], x + 1.0, 7.18, x + 1.3, 9.42)                 # input: both gates
+        canvas.via(x + 1.15, TRACK_B if k == 0 else TRACK_A, 1, 2)
         for j in (0, 2):
             n.extend(j, 0.9)
         for j in range(0, 9, 2):
@@ -291,60 +277,60 @@ def draw_ring(pcells):
         n.stripe_via(1, 4.5)
         for j in (1, 3, 5, 7):
             p.stripe_via(j, 11.0)
-        cv.hw(2, n.s[1], x + 9.5, 4.5, 0.5)
-        cv.hw(2, p.s[1], x + 9.5, 11.0, 0.5)
+        canvas.horizontal(2, n.stripe_x[1], x + 9.5, 4.5, 0.5)
+        canvas.horizontal(2, p.stripe_x[1], x + 9.5, 11.0, 0.5)
         # node k + 1: drains on Metal3, on to the next stage and up to the capacitor's top plate
         xn = x + 9.5
         track = TRACK_A if k < 4 else TRACK_B
         for y in (4.5, 11.0, track):
-            cv.via(xn, y, 2, 3)
-        cv.vw(3, xn, 3.45, 11.0)
+            canvas.via(xn, y, 2, 3)
+        canvas.vertical(3, xn, 3.45, 11.0)
         if k < 4:
-            cv.hw(2, x + 6.0, x + STAGE + 1.15, TRACK_A)
+            canvas.horizontal(2, x + 6.0, x + STAGE + 1.15, TRACK_A)
         else:
-            cv.hw(2, 1.15, xn, TRACK_B)
+            canvas.horizontal(2, 1.15, xn, TRACK_B)
         if k < 3:
-            d = Mos(cv, "load", x + 5.0, 3.0)
+            d = Mos(canvas, "load", x + 5.0, 3.0)
             xl, xr, yc = d.bar([0], +1)
-            cv.box(METAL[1], d.fc(0) - 0.145, yc, d.fc(0) + 0.145, TRACK_A)
-            cv.via(d.fc(0), TRACK_A, 1, 2)
+            canvas.box(METAL[1], d.finger_centre(0) - 0.145, yc, d.finger_centre(0) + 0.145, TRACK_A)
+            canvas.via(d.finger_centre(0), TRACK_A, 1, 2)
             d.extend(0, 0.9)
             d.extend(1, 0.9)
         # up to the top plate: a Metal5 island under the plate's edge, TopVia1, a TopMetal1 tab
-        cv.via(xn, 3.45, 3, 5)
-        cv.box(METAL[5], xn - 0.31, 3.2, xn + 0.31, 4.87)
-        cv.sq(CUT[5], xn, 4.35, 0.42)
-        cv.box(METAL[6], xn - 0.82, 3.72, xn + 0.82, 6.0)
-        cv.put("cap", x + 1.25, 5.9)        # over the stage's own inverter
+        canvas.via(xn, 3.45, 3, 5)
+        canvas.box(METAL[5], xn - 0.31, 3.2, xn + 0.31, 4.87)
+        canvas.square(CUT[5], xn, 4.35, 0.42)
+        canvas.box(METAL[6], xn - 0.82, 3.72, xn + 0.82, 6.0)
+        canvas.put("cap", x + 1.25, 5.9)        # over the stage's own inverter
         if k < 4:  # bottom plates: one Metal5 sheet, down to the vss tap strip between stages
             xb = x + STAGE
-            cv.box(METAL[5], xb - 0.65, 5.3, xb + 0.65, 16.5)
-            cv.via(xb, 0.5, 1, 3)
-            cv.vw(3, xb, 0.5, 12.0)
-            cv.via(xb, 12.0, 3, 5)
-    cv.tap("ptap_ring", 0.5, 0, 62.0, 1.0)
-    cv.tap("ntap_ring", 0.5, 15.6, 62.0, 16.6)
-    cv.box(NWELL, 0, 9.0, 62.5, 17.1)
-    cv.hw(2, -1.5, 62.5, 0.5, 0.5)                                     # vss
-    cv.hw(2, 0.5, -RING_X - X_RAIL, 16.1, 0.5)                         # rail
+            canvas.box(METAL[5], xb - 0.65, 5.3, xb + 0.65, 16.5)
+            canvas.via(xb, 0.5, 1, 3)
+            canvas.vertical(3, xb, 0.5, 12.0)
+            canvas.via(xb, 12.0, 3, 5)
+    canvas.tap("ptap_ring", 0.5, 0, 62.0, 1.0)
+    canvas.tap("ntap_ring", 0.5, 15.6, 62.0, 16.6)
+    canvas.box(NWELL, 0, 9.0, 62.5, 17.1)
+    canvas.horizontal(2, -1.5, 62.5, 0.5, 0.5)                                     # vss
+    canvas.horizontal(2, 0.5, -RING_X - X_RAIL, 16.1, 0.5)                         # rail
     for x in (1.0, 61.5):
-        cv.via(x, 0.5, 1, 2)
+        canvas.via(x, 0.5, 1, 2)
     for x in (1.0, 20.0, 40.0, 61.5):
-        cv.via(x, 16.1, 1, 2)
-    return cv.cell
+        canvas.via(x, 16.1, 1, 2)
+    return canvas.cell
 
 
-def place_rings(cv, ring):
-    cv.cell.add(gdstk.Reference(ring, (RING_X, RING_Y)))
-    cv.cell.add(gdstk.Reference(ring, (-RING_X, RING_Y), rotation=math.pi, x_reflection=True))
+def place_rings(canvas, ring):
+    canvas.cell.add(gdstk.Reference(ring, (RING_X, RING_Y)))
+    canvas.cell.add(gdstk.Reference(ring, (-RING_X, RING_Y), rotation=math.pi, x_reflection=True))
     for s, name in ((-1, "p"), (1, "n")):
-        cv.label(name + "4", 2, -s * (RING_X + 3 * STAGE + 11.0), RING_Y + TRACK_A)
-        cv.label(name + "5", 2, -s * (RING_X + 2 * STAGE + 4.0), RING_Y + TRACK_B)
-        cv.via(s * X_RAIL, RING_Y + 16.1, 2, 3)
-        cv.via(s * 92.5, RING_Y + 0.5, 2, 3)
-        cv.vw(3, s * 92.5, RING_Y + 0.5, VSS_Y)
-        cv.via(s * 92.5, VSS_Y, 2, 3)
-        cv.vw(3, s * X_RAIL, RING_Y + 16.1, SWITCH_Y + 0.5)
+        canvas.label(name + "4", 2, -s * (RING_X + 3 * STAGE + 11.0), RING_Y + TRACK_A)
+        canvas.label(name + "5", 2, -s * (RING_X + 2 * STAGE + 4.0), RING_Y + TRACK_B)
+        canvas.via(s * X_RAIL, RING_Y + 16.1, 2, 3)
+        canvas.via(s * 92.5, RING_Y + 0.5, 2, 3)
+        canvas.vertical(3, s * 92.5, RING_Y + 0.5, VSS_Y)
+        canvas.via(s * 92.5, VSS_Y, 2, 3)
+        canvas.vertical(3, s * X_RAIL, RING_Y + 16.1, SWITCH_Y + 0.5)
 
 
 # ----------------------------------------------------------------------------
@@ -367,46 +353,46 @@ def dac_bit(i, j):
     return 4 if (i + j) % 2 == 0 else ODD_CELLS[i, j]
 
 
-def draw_dac(cv):
+def draw_dac(canvas):
     yr = [DAC_Y + PITCH * r for r in range(10)]
-    units = {(c, r): Mos(cv, "unit", COLS[c], yr[r]) for c in range(6) for r in range(10)}
+    units = {(c, r): Mos(canvas, "unit", COLS[c], yr[r]) for c in range(6) for r in range(10)}
     top, bottom = DAC_TOP, DAC_Y - 1.0         # tap strips: bottom edge of the top one, top edge of the bottom one
-    cv.tap("ntap_dac", -69.5, top, 69.5, top + 1.0)
-    cv.tap("ntap_dac", -69.5, bottom - 1.0, 69.5, bottom)
-    cv.box(NWELL, -70.2, bottom - 1.5, 70.2, top + 1.5)
+    canvas.tap("ntap_dac", -69.5, top, 69.5, top + 1.0)
+    canvas.tap("ntap_dac", -69.5, bottom - 1.0, 69.5, bottom)
+    canvas.box(NWELL, -70.2, bottom - 1.5, 70.2, top + 1.5)
     m1_top, m1_bottom = top + 0.08, bottom - 0.08
     for x in (COLS[0] + 0.15, COLS[5] + 20.53):
-        cv.box(METAL[1], x - 0.08, m1_bottom, x + 0.08, m1_top)
+        canvas.box(METAL[1], x - 0.08, m1_bottom, x + 0.08, m1_top)
     for c in (0, 2, 4):   # vdd bars over the facing source stripes
-        cv.box(METAL[1], COLS[c] + 20.45, m1_bottom, COLS[c + 1] + 0.23, m1_top)
+        canvas.box(METAL[1], COLS[c] + 20.45, m1_bottom, COLS[c + 1] + 0.23, m1_top)
     # gates: vbp sheets over columns 1 to 4; every dummy's own poly tied to vdd
     for c in range(6):
         u_lo, u_hi = units[c, 0], units[c, 9]
-        px = (u_lo.f[0][0], u_lo.f[0][1])
+        px = (u_lo.gate_x[0][0], u_lo.gate_x[0][1])
         if c in (0, 5):
-            cv.box(POLY, px[0], u_lo.y0 - 0.18, px[1], u_hi.y1 + 0.18)
+            canvas.box(POLY, px[0], u_lo.y0 - 0.18, px[1], u_hi.y1 + 0.18)
         else:
             hi = 7 if c == 1 else 8
-            cv.box(POLY, px[0], units[c, 1].y0 - 0.18, px[1], units[c, hi].y1 + 0.18)
+            canvas.box(POLY, px[0], units[c, 1].y0 - 0.18, px[1], units[c, hi].y1 + 0.18)
             if c == 1:  # the array's own dummy shares the corner unit's poly
-                cv.box(POLY, px[0], units[c, 8].y0 - 0.18, px[1], u_hi.y1 + 0.18)
+                canvas.box(POLY, px[0], units[c, 8].y0 - 0.18, px[1], u_hi.y1 + 0.18)
             xm, ym = (px[0] + px[1]) / 2, VBP_Y
             for dx in (-6, 0, 6):
-                cv.contact(xm + dx, ym)
-            cv.box(METAL[1], xm - 6.15, ym - 0.15, xm + 6.15, ym + 0.15)
-            cv.via(xm, ym, 1, 4)
-            cv.box(POLY, xm - 0.15, u_lo.y0 - 0.37, xm + 0.15, u_lo.y0 - 0.07)
-            cv.contact(xm, u_lo.y0 - 0.22)
-            cv.box(METAL[1], xm - 0.15, u_lo.y0 - 0.13, xm + 0.15, m1_bottom)
+                canvas.contact(xm + dx, ym)
+            canvas.box(METAL[1], xm - 6.15, ym - 0.15, xm + 6.15, ym + 0.15)
+            canvas.via(xm, ym, 1, 4)
+            canvas.box(POLY, xm - 0.15, u_lo.y0 - 0.37, xm + 0.15, u_lo.y0 - 0.07)
+            canvas.contact(xm, u_lo.y0 - 0.22)
+            canvas.box(METAL[1], xm - 0.15, u_lo.y0 - 0.13, xm + 0.15, m1_bottom)
         xm = (px[0] + px[1]) / 2
-        cv.box(POLY, xm - 0.15, u_hi.y1 + 0.07, xm + 0.15, u_hi.y1 + 0.37)
-        cv.contact(xm, u_hi.y1 + 0.22)
-        cv.box(METAL[1], xm - 0.15, u_hi.y1 + 0.13, xm + 0.15, m1_top)
+        canvas.box(POLY, xm - 0.15, u_hi.y1 + 0.07, xm + 0.15, u_hi.y1 + 0.37)
+        canvas.contact(xm, u_hi.y1 + 0.22)
+        canvas.box(METAL[1], xm - 0.15, u_hi.y1 + 0.13, xm + 0.15, m1_top)
         for r in (0, 9):
             for k in (0, 1):
                 units[c, r].extend(k, m1_bottom if r == 0 else m1_top)
-    cv.hw(4, COLS[1] + 10.34, COLS[4] + 10.34, VBP_Y)
-    cv.via(0, VBP_Y, 3, 4)
+    canvas.horizontal(4, COLS[1] + 10.34, COLS[4] + 10.34, VBP_Y)
+    canvas.via(0, VBP_Y, 3, 4)
     # drains: Metal1 stubs to Metal2 tracks in the two channels, one set of tracks for each side
     tracks = {}
     for xa, left, right in ((COLS[2] - 5.4, 0, 1), (COLS[4] - 5.4, 2, 3)):
@@ -417,22 +403,22 @@ def draw_dac(cv):
                 u = units[i + 1, j + 1]
                 k = 1 if side == 0 else 0
                 if bit is None:     # the array's dummy: its drain to the vdd stripe above
-                    cv.box(METAL[1], u.s[k] - 0.08, u.y0, u.s[k] + 0.08, units[i + 1, 9].y1)
+                    canvas.box(METAL[1], u.stripe_x[k] - 0.08, u.y0, u.stripe_x[k] + 0.08, units[i + 1, 9].y1)
                     continue
                 xt = xa + 0.6 + 0.6 * (bits.index(bit) + 4 * side)
                 y = u.y0 + 0.25
-                cv.box(METAL[1], min(u.s[k], xt), y - 0.1, max(u.s[k], xt), y + 0.1)
-                cv.via(xt, y, 1, 2)
+                canvas.box(METAL[1], min(u.stripe_x[k], xt), y - 0.1, max(u.stripe_x[k], xt), y + 0.1)
+                canvas.via(xt, y, 1, 2)
                 tracks.setdefault(bit, {}).setdefault(xt, []).append(y)
     for bit, columns in tracks.items():
         yj = join_y(bit)
         for xt, ys in columns.items():
-            cv.vw(2, xt, max(ys), yj)
-            cv.via(xt, yj, 2, 4, end=0.3)
+            canvas.vertical(2, xt, max(ys), yj)
+            canvas.via(xt, yj, 2, 4, end=0.3)
         xs = [*columns, steer_x(bit) - 0.44, 0.44 - steer_x(bit)]
-        cv.hw(4, min(xs), max(xs), yj)
+        canvas.horizontal(4, min(xs), max(xs), yj)
     for x in (-X_VDD, X_VDD):
-        cv.via(x, top + 0.5, 1, 3)
+        canvas.via(x, top + 0.5, 1, 3)
 
 
 def join_y(bit):
@@ -450,74 +436,74 @@ def steer_x(bit):
     return 3.0 + 2.5 * bit
 
 
-def draw_switches(cv):
+def draw_switches(canvas):
     for s, rail in ((-1, "p"), (1, "n")):
-        cv.hw(2, s * X_RAIL, s * (steer_x(0) + 0.44), SWITCH_Y + 0.5, 0.4)
-        cv.via(s * X_RAIL, SWITCH_Y + 0.5, 2, 3)
+        canvas.horizontal(2, s * X_RAIL, s * (steer_x(0) + 0.44), SWITCH_Y + 0.5, 0.4)
+        canvas.via(s * X_RAIL, SWITCH_Y + 0.5, 2, 3)
     for bit in range(5):
         a = steer_x(bit)
         level = -26.7 - 0.6 * bit
         for s in (-1, 1):
-            m = Mos(cv, "steer", s * a - 0.59, SWITCH_Y)
+            m = Mos(canvas, "steer", s * a - 0.59, SWITCH_Y)
             out, inner = (0, 1) if s < 0 else (1, 0)            # rail stripe outside, dac stripe inside
             m.stripe_via(out, SWITCH_Y + 0.5)
             m.extend(inner, join_y(bit))
-            cv.via(m.s[inner], join_y(bit), 1, 4, end=0.3)
+            canvas.via(m.stripe_x[inner], join_y(bit), 1, 4, end=0.3)
             m.bar([0], -1)
             xg = s * (a + 0.45)
-            cv.box(METAL[1], min(xg - 0.15, s * a - 0.25), SWITCH_Y - 0.48, max(xg + 0.15, s * a + 0.25), SWITCH_Y - 0.18)
-            cv.via(xg, SWITCH_Y - 0.33, 1, 3)
+            canvas.box(METAL[1], min(xg - 0.15, s * a - 0.25), SWITCH_Y - 0.48, max(xg + 0.15, s * a + 0.25), SWITCH_Y - 0.18)
+            canvas.via(xg, SWITCH_Y - 0.33, 1, 3)
         # trim k: port on the bottom edge, gate of steer_n k, input of inverter k (left, under steer_p k)
-        cv.vw(3, a + 0.45, SWITCH_Y - 0.33, VSS_Y - 1.0)
-        cv.via(a + 0.45, level, 2, 3)
-        cv.hw(2, -a + 0.6, a + 0.45, level)
-        cv.label(f"trim{bit}", 3, a + 0.45, VSS_Y - 0.9)
+        canvas.vertical(3, a + 0.45, SWITCH_Y - 0.33, VSS_Y - 1.0)
+        canvas.via(a + 0.45, level, 2, 3)
+        canvas.horizontal(2, -a + 0.6, a + 0.45, level)
+        canvas.label(f"trim{bit}", 3, a + 0.45, VSS_Y - 0.9)
         xi = -a - 0.6
-        p = Mos(cv, "invp", xi, -31.6)
-        n = Mos(cv, "invn", xi, -33.6)
+        p = Mos(canvas, "invp", xi, -31.6)
+        n = Mos(canvas, "invn", xi, -33.6)
         p.bar([0], -1)
         n.bar([0], +1)
-        cv.box(METAL[1], xi + 0.255, -32.82, xi + 0.555, -32.08)
-        cv.box(METAL[1], xi + 0.255, -32.6, xi + 1.35, -32.3)
-        cv.via(xi + 1.2, -32.45, 1, 3)
-        cv.vw(3, xi + 1.2, -32.45, level)
-        cv.via(xi + 1.2, level, 2, 3)
+        canvas.box(METAL[1], xi + 0.255, -32.82, xi + 0.555, -32.08)
+        canvas.box(METAL[1], xi + 0.255, -32.6, xi + 1.35, -32.3)
+        canvas.via(xi + 1.2, -32.45, 1, 3)
+        canvas.vertical(3, xi + 1.2, -32.45, level)
+        canvas.via(xi + 1.2, level, 2, 3)
         p.extend(1, -29.7)
         n.extend(1, -34.5)
         for y in (-31.45, -33.45):                                   # drains, with pads for the area rule
-            cv.box(METAL[1], xi - 0.2, y - 0.145, xi + 0.255, y + 0.145)
-            cv.via(xi + 0.15, y, 1, 2)
-        cv.box(METAL[2], xi, -33.6, xi + 0.3, -31.3)
-        cv.via(xi + 0.15, -32.45, 2, 3)
-        cv.vw(3, xi + 0.15, -32.45, SWITCH_Y - 0.33)               # trimb k to steer_p k
-    cv.tap("ntap_inv", -16.0, -30.6, -2.0, -29.6)
-    cv.tap("ptap_inv", -16.0, -35.0, -2.0, -34.0)
-    cv.via(-15.5, -30.1, 1, 3)
-    cv.vw(3, -15.5, -30.1, DAC_Y - 1.5)
-    cv.via(-15.5, DAC_Y - 1.5, 1, 3)
-    cv.box(NWELL, -16.5, DAC_Y - 2.5, 16.5, SWITCH_Y - 0.7)
-    cv.box(NWELL, -16.5, DAC_Y - 2.5, -1.4, -32.2)
-    cv.hw(2, -92.5, 92.5, VSS_Y, 0.5)
+            canvas.box(METAL[1], xi - 0.2, y - 0.145, xi + 0.255, y + 0.145)
+            canvas.via(xi + 0.15, y, 1, 2)
+        canvas.box(METAL[2], xi, -33.6, xi + 0.3, -31.3)
+        canvas.via(xi + 0.15, -32.45, 2, 3)
+        canvas.vertical(3, xi + 0.15, -32.45, SWITCH_Y - 0.33)               # trimb k to steer_p k
+    canvas.tap("ntap_inv", -16.0, -30.6, -2.0, -29.6)
+    canvas.tap("ptap_inv", -16.0, -35.0, -2.0, -34.0)
+    canvas.via(-15.5, -30.1, 1, 3)
+    canvas.vertical(3, -15.5, -30.1, DAC_Y - 1.5)
+    canvas.via(-15.5, DAC_Y - 1.5, 1, 3)
+    canvas.box(NWELL, -16.5, DAC_Y - 2.5, 16.5, SWITCH_Y - 0.7)
+    canvas.box(NWELL, -16.5, DAC_Y - 2.5, -1.4, -32.2)
+    canvas.horizontal(2, -92.5, 92.5, VSS_Y, 0.5)
     for x in (-15.0, -9.0, -3.0):
-        cv.via(x, VSS_Y, 1, 2)
-    cv.label("vss", 2, 0, VSS_Y)
+        canvas.via(x, VSS_Y, 1, 2)
+    canvas.label("vss", 2, 0, VSS_Y)
 
 
 def main():
     pcells = make_pcells()
-    cv = Canvas("klaro_core", pcells)
-    vbp = draw_tail(cv)
-    cv.vw(3, 0, vbp, VBP_Y)                                   # vbp from the tail's gates to the DAC's
-    draw_pair(cv)
-    place_rings(cv, draw_ring(pcells))
-    draw_dac(cv)
-    draw_switches(cv)
+    canvas = Canvas("klaro_core", pcells)
+    vbp = draw_tail(canvas)
+    canvas.vertical(3, 0, vbp, VBP_Y)                                   # vbp from the tail's gates to the DAC's
+    draw_pair(canvas)
+    place_rings(canvas, draw_ring(pcells))
+    draw_dac(canvas)
+    draw_switches(canvas)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(cv.cell, *cv.cell.dependencies(True))
+    lib.add(canvas.cell, *canvas.cell.dependencies(True))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(OUT))
-    x0, y0 = cv.cell.bounding_box()[0]
-    x1, y1 = cv.cell.bounding_box()[1]
+    x0, y0 = canvas.cell.bounding_box()[0]
+    x1, y1 = canvas.cell.bounding_box()[1]
     print(f"wrote {OUT.relative_to(ROOT)}: {x1 - x0:.1f} um x {y1 - y0:.1f} um")
 
 
