@@ -120,3 +120,122 @@ table gives the loop bench before and after the move
 
 The small change at 100 C comes from the start-up pull-down of klaro_ref,
 whose drain now sits on the gate-line side of the break.
+
+4. Drawn core
+-------------
+
+klaro_core is drawn by layout/klaro_core.py from the kit's PCells and measures
+185.3 um by 59.0 um. The floorplan is symmetric about one vertical axis, as
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - content
+     - matching
+   * - top centre
+     - tail, 16 fingers of 5 um in one row, vdd well
+     - one dummy finger at each end
+   * - centre
+     - input pair, two rows of 10 fingers of 5 um, tail well
+     - rows ABBAABBAAB over BAABBAABBA, so both devices share one centroid;
+       one dummy finger at each row end
+   * - left and right
+     - ring_p and ring_n, each in its own rail well, every cap_cmim stacked
+       over its own inverter
+     - ring_n is the mirror image of ring_p's cell; rail_p and rail_n run
+       mirrored on the same layers
+   * - below the pair
+     - trim DAC, 4 x 8 array of unit fingers inside a ring of 28 dummy units,
+       vdd well
+     - bit 4 on a checkerboard, bits 1 to 3 in pairs placed point-symmetric
+       about the array's centre
+   * - bottom
+     - steering switches (rail_p side left, rail_n side right), complement
+       inverters, trim ports
+     - switches mirrored
+
+Three departures from a strict mirror remain. The pair's gate and rail lines
+sit at different heights within a row, with equal lengths, layers and via
+counts for each net and its partner. Bit 0 sits at one array corner, because
+the array's own dummy at the opposite corner shares a vdd gate line with the
+dummy ring. The complement inverters sit on the left, under the rail_p
+switches. The 35 layout-only dummies have gate, drain and source on one net.
+
+The kit's KLayout deck finds no error, and signoff matches the layout with its
+64 devices and 14 ports. Magic writes 228 MOS stripes, 10 cap_cmim and 190
+wiring capacitors (488.5 fF in all). ``make extract`` folds the 193 stripes of
+schematic devices back into their 54 devices and drops the 35 dummies, and
+keeps every capacitor. Both configurations simulate this folded netlist.
+
+The extracted wiring is balanced between the rings. Every node of ring_p
+carries the same wiring capacitance as its partner in ring_n, rail_p carries
+57.48 fF against 57.17 fF on rail_n, and vref 32.02 fF against 31.99 fF on
+vin. The following table gives the rings bench on the schematic and on the
+extracted core (``signoff sim signoff/klaro_core.toml rings --corner CORNER``,
+with ``--schematic`` for the first column).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f at Ve = 0, schematic / extracted (MHz)
+     - span_counts, schematic / extracted
+     - code_est_0, schematic / extracted
+   * - tt
+     - 21.50 / 20.31
+     - 100.05 / 100.58
+     - 0.151 / 0.153
+   * - ss_cold
+     - 20.36 / 19.23
+     - 105.30 / 105.78
+     - 0.149 / 0.152
+   * - ff_hot
+     - 18.66 / 17.64
+     - 95.32 / 95.95
+     - 0.150 / 0.151
+
+The wiring slows both rings by 5.5 % and moves the balance point by at most
+0.003 count. The balance_point row of signoff/klaro_core.toml bounds
+code_est_0 to one count either side of the schematic's 0.15 at every corner.
+The planted fault ring_detour (tests/faults/ring_detour.patch) routes node p3
+of ring_p round the core on Metal4, which adds 29 fF to p3 alone and moves
+code_est_0 at tt to -1.557, outside the row.
+
+Before klaro_core's layout key was set in signoff/klaro.toml, the benches that
+probe the core by device name and one whole-circuit conversion were run once
+on the extracted core at tt. The following table gives the results
+(``signoff sim signoff/klaro.toml BENCH --corner tt``, CPU time from the
+processes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures, extracted core
+     - figures, schematic
+     - CPU (s)
+   * - conv
+     - -54 / 0 / 46, span 100, 6.54 us at 0 mV
+     - -52 / 0 / 46, span 98, 6.06 us at 0 mV (section 1)
+     - 743
+   * - trim, 30 samples
+     - untrimmed sigma 0.251 mV, trimmed -0.186 to +0.164 mV, share -0.127
+       to +0.117
+     - untrimmed sigma 0.250 mV, trimmed -0.228 to +0.229 mV (section 2)
+     - 94 to 127 a sample
+   * - core_dc
+     - tail 282.7 mV, pair 62.1 mV, rail 84.1 mV, restorer 186.2 mV
+     - tail 282.7 mV, rail 84.2 mV, restorer 186.3 mV
+     - 76
+   * - ratio_temp
+     - ratio spread 0.626 count over 0 to 100 C
+     - 0.655 count
+     - 279
+
+The extracted conversion ran in 743 s for three conversions, against 851 s for
+the schematic conv run at the same reltol, so the folded netlist adds no CPU
+time that the machine's load does not hide. A drift point at tt took 410 s
+with the default solver and 415 s with KLU, with equal results, so the
+default solver stays.
