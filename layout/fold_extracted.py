@@ -168,7 +168,9 @@ def main():
     except (FoldError, OSError, KeyError, ValueError) as error:
         print(f"fold_extracted: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(text)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
     print(f"fold_extracted: {summary['stripes']} stripes into {summary['devices']} devices, "
           f"{summary['dummies']} dummies dropped, {summary['others']} other elements kept")
     return 0

@@ -114,7 +114,7 @@ def test_numbers():
 # ----------------------------------------------------------------------------
 def test_command_writes_and_fails(tmp_path):
     script = ROOT / "layout" / "fold_extracted.py"
-    out = tmp_path / "folded.spice"
+    out = tmp_path / "new" / "folded.spice"
     done = subprocess.run([sys.executable, script, CASES / "fold_schematic.spice", CASES / "fold_extracted.spice",
                            out, "--cell", "pair_cell"], capture_output=True, text=True)
     assert done.returncode == 0 and "5 stripes into 3 devices" in done.stdout
