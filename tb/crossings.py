@@ -59,7 +59,7 @@ DECKS = {"timing": ("time_us",), "loop": ("pm_deg", "tail_margin_mv"), "startup"
 def run_deck(folder, head, cells, bench):
     body = drift.inline(ROOT / "tb" / f"{bench}.spice")
     done = spice_run.run(folder, bench, "\n".join([body[0], f".include {head}", f".include {cells}", *body[1:]]) + "\n")
-    return parse_figures(done.stdout, DECKS[bench], done.returncode)
+    return parse_figures(done.stdout + done.stderr, DECKS[bench], done.returncode)
 
 
 def parse_figures(text, names, returncode=0):

@@ -37,7 +37,7 @@ def deck(header, netlist, temperature):
 
 def run(folder, header, netlist, temperature):
     done = spice_run.run(folder, f"drift_{temperature}c", deck(header, netlist, temperature))
-    return parse_point(done.stdout, done.returncode)
+    return parse_point(done.stdout + done.stderr, done.returncode)
 
 
 def parse_point(text, returncode=0):

@@ -4,8 +4,8 @@
 """Write a deck into a folder, run ngspice -b on it there and keep its log.
 
 The caller judges the run by the returned process. Note that ngspice writes
-its "Error:" lines to stderr, so they are in the log and in the process's
-stderr but not in its stdout, where the figures and failed measures are.
+its "Error:" lines to stderr and its figures to stdout, so a parser must read
+both.
 """
 
 import resource

@@ -108,7 +108,7 @@ def deck(header, netlist, runs):
 
 def simulate(folder, name, runs):
     done = spice_run.run(folder, name, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], runs))
-    return parse_log(done.stdout, len(runs), done.returncode)
+    return parse_log(done.stdout + done.stderr, len(runs), done.returncode)
 
 
 def parse_log(text, expected_runs, returncode=0):

@@ -28,7 +28,7 @@ here = Path(__file__).parent
 (here / "called.txt").write_text(" ".join(sys.argv[1:]) + "\\n" + os.getcwd() + "\\n")
 assert sys.argv[1] == "-b" and Path(sys.argv[2]).is_file()
 sys.stdout.write((here / "answer.txt").read_text())
-sys.stderr.write("stderr line\\n")
+sys.stderr.write((here / "stderr.txt").read_text())
 sys.exit(int((here / "code.txt").read_text()))
 """
 
@@ -43,9 +43,10 @@ def ngspice(tmp_path, monkeypatch):
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
 
-    def answer(text, code=0):
+    def answer(text, code=0, stderr="stderr line\n"):
         (tools / "answer.txt").write_text(text)
         (tools / "code.txt").write_text(str(code))
+        (tools / "stderr.txt").write_text(stderr)
         return tools
 
     return answer
@@ -106,6 +107,13 @@ def test_drift_point_known_answer(ngspice, work):
 def test_drift_point_failure(ngspice, work, text, code):
     ngspice(text, code)
     with pytest.raises(RuntimeError):
+        drift.run(work, "/h/header.spice", "/h/cells.spice", 50)
+
+
+def test_drift_point_error_on_stderr_fails(ngspice, work):
+    # ngspice prints its errors on stderr and may still exit 0
+    ngspice("code = 46\nratio_counts = 45.9821\n", stderr="Error: no such vector v(xklaro.clk_p)\n")
+    with pytest.raises(RuntimeError, match="error"):
         drift.run(work, "/h/header.spice", "/h/cells.spice", 50)
 
 
