@@ -163,5 +163,98 @@ most 10 us).
      - 180.3
      - 0.42
 
-The core's headroom run (core_dc) has been run at tt, ss_cold and ff_hot only,
-and stands in signoff/pending for the crossings.
+1.3 Final sizes
+~~~~~~~~~~~~~~~
+
+The core's headroom run (core_dc: the core and both restorers on the real bias
+at Ve = -60 and +60 mV, worst of both) was run at every crossing with the
+final sizes (the 1 uA trim DAC and klaro_amp as a block of its own), by
+``tb/crossings.py --benches core_dc,drift_between`` on the schematic. The
+following table gives its margins, all within the architecture's headroom
+budget (tail and rail at least 50 mV, pair at least 0, restorer at least
+100 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - tail V_SD - V_DSsat (mV)
+     - pair V_SD - V_DSsat (mV)
+     - V_G + abs(V_TP) - rail (mV)
+     - slow rail - V_TN of restorer (mV)
+   * - ss_hot
+     - 191.6
+     - 57.3
+     - 120.7
+     - 163.6
+   * - ff_low_hot
+     - 272.8
+     - 52.8
+     - 111.8
+     - 154.3
+   * - ff_cold
+     - 423.4
+     - 60.6
+     - 69.2
+     - 187.8
+   * - tt_passives_wcs
+     - 362.2
+     - 58.2
+     - 123.4
+     - 153.7
+   * - tt_passives_bcs
+     - 356.5
+     - 57.0
+     - 120.0
+     - 157.3
+   * - ss_passives_bcs
+     - 171.0
+     - 52.3
+     - 108.2
+     - 176.4
+   * - ff_passives_wcs
+     - 525.1
+     - 56.1
+     - 119.5
+     - 146.2
+
+The bias's bow has its extreme between the drift bench's temperatures, so one
+conversion at Ve = +50 mV was also run at 25 and 75 C at tt (the tt_between
+entry of ``tb/crossings.py``, schematic). The following table sets it beside
+the drift bench of the sign-off run in CI (extracted core, section 2 of the
+README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - code at +50 mV
+     - ratio_counts
+     - source
+   * - 0 C
+     - 47
+     - 47.098
+     - drift bench, extracted core
+   * - 25 C
+     - 47
+     - 46.630
+     - tt_between, schematic
+   * - 50 C
+     - 47
+     - 47.117
+     - drift bench, extracted core
+   * - 75 C
+     - 48
+     - 47.288
+     - tt_between, schematic
+   * - 100 C
+     - 48
+     - 47.548
+     - drift bench, extracted core
+
+Over the five temperatures the code spreads by 1 count and the ring ratio by
+0.92 count, against the specification's 3 counts. The 25 and 75 C points come
+from the schematic and the others from the extracted core. From one source,
+the extracted core's ratio_temp run at tt (doc/closing.rst, section 4) gives
+47.100, 46.889, 47.117 and 47.515 counts at 0, 27, 50 and 100 C, a spread of
+0.63 count with its lowest point near 27 C.

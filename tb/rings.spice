@@ -117,6 +117,11 @@ echo "code_est_m60 = $&code_est_m60"
 echo "code_est_0 = $&code_est_0"
 echo "code_est_p50 = $&code_est_p50"
 echo "span_counts = $&span_counts"
+
+* Own CPU time from /proc, because rusage reports wall time in this OpenMP build
+let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`
+let cpu_s = cpu_ticks / 100
+echo "cpu_s = $&cpu_s"
 .endc
 
 .end

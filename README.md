@@ -21,6 +21,7 @@ to 5. The offset is trimmed once in production through a 5-bit steering DAC.
                     │ vbp          klaro_core                                     │ clk rst_n start
            ┌────────┴────────┐
  en ──────►│ klaro_ref       │  I_T = k_A VBE/R_A - k_B I_square
+           │ + klaro_amp     │
            └─────────────────┘
 ```
 
@@ -50,58 +51,80 @@ zeroed counters.
 
 ## 2. Results
 
-Every figure below is from the schematic (SPICE netlists with estimated wire
-loads, no extracted layout). The sign-off figures are from the whole sign-off run
-`signoff run signoff/klaro.toml -j 6` of 2026-12-23 (verdict SIGNOFF OPEN, with
-only the rows of the unbuilt model and flow open). Rows not met or not built yet
-are listed in `signoff/pending`.
+klaro_core is drawn, and every bench of the whole circuit simulates its
+extracted netlist (the layout's capacitance, folded back into the schematic's
+devices). klaro_ref, klaro_amp and klaro_restore are simulated from their
+schematics with estimated wire loads between the blocks. signoff's own table
+labels each row of the whole circuit "on the schematic" because those three
+blocks are not drawn. The figures are from the sign-off runs inside `.ci/run`
+on a clean clone of main with an empty HOME, on 2026-12-23:
+`signoff run signoff/klaro.toml` ended SIGNOFF OPEN, with only the rows of the
+unbuilt model and flow open, and `signoff run signoff/klaro_core.toml` ended
+SIGNOFF PASS. Rows not met or not built yet are listed in `signoff/pending`.
 
 The specification's rows are given in the following table, with the worst case
 over corners, temperatures and mismatch samples.
 
 | row | limit | worst | where |
 |---|---|---|---|
-| drift_p50, code spread at Ve = +50 mV over 0, 50, 100 C | at most 3 counts | 1 | ff_hot |
-| offset_trimmed, after the production trim | within +-2 mV | 0.363 mV | tt, sample 27 of 30 |
-| trim_range, sigma of untrimmed offset over the half-range | at most 0.25 | 0.031 | tt, 30 samples |
+| drift_p50, code spread at Ve = +50 mV over 0, 50, 100 C | at most 3 counts | 1 | tt, ss_cold |
+| drift_p50_extracted (stretch) | at most 1 count | 1 | tt |
+| offset_trimmed, after the production trim | within +-2 mV | -0.186 mV | tt, sample 16 of 30 |
+| trim_range, sigma of untrimmed offset over the half-range | at most 0.25 | 0.062 | tt, 30 samples |
 | offset_untrimmed, sigma (reported) | none | 0.251 mV | tt, 30 samples |
-| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 42 counts | ff_hot |
-| conversion_time at the balance point, 0 and 100 C | at most 12 us | 9.84 us | ss_cold, 100 C |
-| lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 97 counts | tt |
-| lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 93 counts | ff_hot |
-| supply_current, 1.2 V, 27 C | at most 200 uA | 103.6 uA | tt |
+| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 44 counts | ff_hot |
+| conversion_time at the balance point, 0 and 100 C | at most 12 us | 10.52 us | ss_cold, 100 C |
+| lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 100 counts | tt |
+| lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 96 counts | ff_hot |
+| supply_current, 1.2 V, 27 C | at most 200 uA | 102.3 uA | tt |
 | bias_loop_pm, 0 and 100 C | at least 60 deg | 70.9 deg | ff_hot, 0 C |
 | bias_startup, 0 and 100 C | at most 10 us | 0.53 us | ss_cold, 100 C |
 | logic_bench failures, logic_reset unknown outputs | 0 | 0 | Icarus |
+| trim_share (own), untrimmed offset over the half-range, every sample | -1 to +1 | -0.127 | tt, sample 21 of 30 |
 | model_monotonic, model_agreement | | not built | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not built | pending |
+
+The drawn core's own rows, from its extracted netlist with klaro_ref,
+klaro_amp and both restorers as schematic fixtures, are given in the following
+table.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| lsb_typical, lsb_corners: span_counts | at least 55 (tt), 36 | 100.6 | 105.8 | 96.0 |
+| balance_point (own): code_est_0 | -0.85 to +1.15 counts | 0.153 | 0.152 | 0.151 |
+| drc, lvs | no error, match | passed | | |
 
 The conversions of the conv bench and the codes of the drift bench are given in
 the following table (trim code 16, whole circuit with the controller in Icarus).
 
 | corner | code at -60 / 0 / +50 mV | time at 0 mV | drift codes at 0 / 50 / 100 C | ring ratio change |
 |---|---|---|---|---|
-| tt | -52 / 0 / 45 | 6.06 us | 46 / 46 / 46 | 0.46 counts |
-| ss_cold | -54 / 0 / 49 | 6.36 us | 48 / 48 / 48 | 0.78 counts |
-| ff_hot | -50 / 1 / 43 | 6.98 us | 43 / 44 / 44 | 0.40 counts |
+| tt | -54 / 0 / 46 | 6.54 us | 47 / 47 / 48 | 0.45 counts |
+| ss_cold | -56 / 0 / 50 | 6.86 us | 49 / 49 / 48 | 0.82 counts |
+| ff_hot | -51 / 1 / 45 | 7.54 us | 45 / 45 / 45 | 0.39 counts |
 
-The headroom run of design review R7 (`signoff sim signoff/klaro.toml core_dc`,
-the core and both restorers on the real bias, Ve = +-60 mV, worst of both
-inputs) gives the margins in the following table.
+The headroom run of design review R7 (`signoff sim signoff/klaro.toml core_dc
+--corner CORNER` on the extracted core, the core and both restorers on the real
+bias, Ve = +-60 mV, worst of both inputs) gives the margins in the following
+table.
 
 | corner | tail V_SD - V_DSsat (at least 50 mV) | pair V_SD - V_DSsat (at least 0) | V_G + abs(V_TP) - rail (at least 50 mV) | slow rail - V_TN of restorer (at least 100 mV) |
 |---|---|---|---|---|
-| tt | 282.7 mV | 60.8 mV | 82.8 mV | 188.5 mV |
-| ss_cold | 104.6 mV | 66.1 mV | 78.4 mV | 195.4 mV |
-| ff_hot | 519.2 mV | 53.1 mV | 114.3 mV | 152.7 mV |
+| tt | 282.7 mV | 62.1 mV | 84.1 mV | 186.2 mV |
+| ss_cold | 104.6 mV | 67.3 mV | 79.6 mV | 193.3 mV |
+| ff_hot | 519.3 mV | 54.6 mV | 115.9 mV | 150.1 mV |
 
 The gain near Ve = 0 is about 1.1 counts per mV, because the pair runs at a gm/ID
-of 12 with a 125 mV overdrive. The supply current of 103.6 uA is 83.6 uA measured
-on the analog blocks plus the 20 uA budgeted for the controller, which runs in
-Icarus and draws nothing in the simulation, until the flow's power report
-replaces that estimate. Runs at corner crossings outside CI are recorded in
+of 12 with a 125 mV overdrive. The trim step is 0.26 mV over a half-range of
+4.1 mV. The supply current of 102.3 uA is 82.3 uA measured on the analog blocks
+plus the 20 uA budgeted for the controller, which runs in Icarus and draws
+nothing in the simulation, until the flow's power report replaces that
+estimate. The runs that closed the corners and drew the core are recorded in
+`doc/closing.rst`, the runs at corner crossings outside CI in
 `doc/crossings.rst`, and the design review findings with their tests in
 `doc/design_review.rst`.
+
+![Layout of klaro_core, 185.3 um x 59.0 um](doc/klaro_core_layout.png)
 
 ![CTAT tail against temperature](doc/tail_current.png)
 
@@ -109,19 +132,33 @@ replaces that estimate. Runs at corner crossings outside CI are recorded in
 
 The project's sign-off is the `signoff` command, a tool that the project needs
 and does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed
-off. A run that ends `SIGNOFF OPEN` has every failure on the pending list.
+off. A run that ends `SIGNOFF OPEN` has every failure on the pending list. The
+sign-off files are listed in the following table.
 
 | file | content |
 |---|---|
 | `signoff/klaro.limits.toml` | the locked rows and corners of the specification, an unchanged copy |
-| `signoff/klaro.toml` | the configuration: leaf blocks, benches, simulator options |
+| `signoff/klaro.toml` | the whole circuit (kind models): leaf blocks, benches, simulator options, the project's own rows |
+| `signoff/klaro_core.limits.toml` | the locked rows of the drawn core, an unchanged copy |
+| `signoff/klaro_core.toml` | the drawn core (kind analog): DRC, LVS, extraction, the rings bench and the project's own row |
 | `signoff/pending` | every row not met and every part not built yet, with its reason |
 | `tests/faults/` | planted bugs, each a patch that the sign-off applies to a copy and must catch |
 
-Two planted faults are built so far. The bias amplifier's compensation
-capacitor drawn at a tenth of its area must fail bias_loop_pm, and counter_n
-left without its preset must fail the logic bench. The circuit fault that moves
-a figure of the model and the layout fault wait for the model and the layout.
+klaro_core has its layout and its folded extraction in both configurations, so
+every bench of the whole circuit simulates the extracted core. The other blocks
+are simulated from their schematics. The project adds the rows in the following
+table to the locked ones.
+
+| row | configuration | figure | limit | reason |
+|---|---|---|---|---|
+| trim_share | klaro.toml | untrimmed offset over the trim half-range, every sample | -1 to +1 | trim_range judges a sigma, which leaves out the mean and any single sample |
+| balance_point | klaro_core.toml | rings.code_est_0, the code estimate at Ve = 0 | -0.85 to +1.15 counts | a ring asymmetry cancels in the span and shows only here; the schematic reads 0.15 |
+
+Three planted faults are built so far. The bias amplifier's compensation
+capacitor drawn at a tenth of its area must fail bias_loop_pm, counter_n left
+without its preset must fail the logic bench, and node p3 of ring_p routed the
+long way round the drawn core must fail balance_point. The circuit fault that
+moves a figure of the model waits for the model.
 
 ## 4. Set-up and use
 
@@ -135,10 +172,15 @@ make test      # the project's unit tests
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
-`make crossings` runs the timing, drift, loop and startup benches once at the
-corner crossings outside the locked corners (about 50 core-minutes), and
-`make tables` regenerates the sizing tables and checks them against the
-committed ones.
+`make layout` draws the core into `build/gds/klaro_core.gds`, `make extract`
+extracts it and folds the extraction back into the schematic's devices
+(`build/extracted/klaro_core_folded.spice`), and `make plot` redraws
+`doc/klaro_core_layout.png`. `make crossings` runs the timing, drift, loop,
+startup and core_dc benches once at the corner crossings outside the locked
+corners, and `make tables` regenerates the sizing tables and checks them
+against the committed ones. `make setup` installs the Python packages, and
+gdstk into `$PYTHON_EXE` too, which runs the layout script with KLayout's
+module.
 
 The production trim reads the codes of several conversions at Ve = 0 at two or
 more trim codes, one `trim,code` row a conversion, and prints the trim code
@@ -155,36 +197,43 @@ trim code, or an offset outside the trim range.
 
 | folder | contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block (`klaro_ref`, `klaro_core`, `klaro_restore`) and the top level `klaro` |
+| `ip/` | one SPICE subcircuit a block (`klaro_ref`, `klaro_amp`, `klaro_core`, `klaro_restore`) and the top level `klaro` |
 | `rtl/` | the controller `klaro_ctrl` and its d_cosim wrapper |
 | `tb/` | ngspice decks, the Icarus bench and the command benches |
 | `tables/` | gm/ID, V_T and intrinsic delay tables and their generator |
 | `trim/` | the production trim script |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests, own inputs in `tests/cases/` |
-| `doc/` | design review table and design failure notes |
+| `layout/` | the core's layout script, the fold of its extraction and the layout plot |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `tests/` | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | closure runs and the drawn core, corner crossings, design review table, design failure notes |
 
 ## 6. Bench CPU time
 
-The CPU time of each bench in the same sign-off run is given in the following
-table. Each run is one ngspice or Python process on one core; its time is taken
-from the first and last file times of its run folder, so it is the run's wall
-time on a shared machine and an upper bound of its CPU time.
+The CPU time of each bench in the same sign-off run of the whole circuit is
+given in the following table. Every run prints its own CPU time as `cpu_s`: a
+deck reads its ngspice process's user and system time from /proc, and a command
+bench sums its finished children. `python3 doc/bench_cpu.py build/signoff/klaro`
+makes the table from the run folders.
 
-| bench | runs | total (core-minutes) | longest run (minutes) |
+| bench | runs | total (core-minutes) | longest run (core-minutes) |
 |---|---|---|---|
-| conv | 3 | 19.1 | 7.1 |
-| timing | 6 | 23.8 | 5.4 |
-| drift | 3 | 33.7 | 12.5 |
-| supply | 1 | 2.3 | 2.3 |
-| trim | 30 | 43.1 | 1.7 |
-| startup | 6 | 0.2 | 0.05 |
-| loop | 6 | under 0.1 | under 0.05 |
-| logic | 1 | 0.4 | 0.4 |
-| total | 56 | 122.8 | |
+| drift | 3 | 55.5 | 20.6 |
+| trim | 30 | 53.6 | 1.9 |
+| timing | 6 | 40.0 | 9.0 |
+| conv | 3 | 32.4 | 11.8 |
+| supply | 1 | 4.0 | 4.0 |
+| logic | 1 | 0.5 | 0.5 |
+| startup | 6 | 0.2 | 0.04 |
+| loop | 6 | under 0.1 | under 0.02 |
+| total | 56 | 186.2 | |
 
-The whole run took 22.9 minutes of wall time on 8 cores with `-j 6` (121 minutes
-of user CPU time), against the architecture's budget of 200 core-minutes. In CI,
-`.ci/run` on a clean clone with an empty HOME took 16.2 minutes of wall time
-(974 s, 112 minutes of user CPU time) on 8 cores, with the two planted faults,
-which rerun only the loop bench and the logic bench and both were caught.
+A drift run holds three conversions side by side. At ff_hot they took 8.8, 5.2
+and 6.6 core-minutes, and the run 12.6 minutes of wall time on the loaded
+machine. The drawn core's configuration adds its DRC, LVS,
+three rings runs of about 2.5 core-minutes each, and the ring_detour fault,
+which extracts the faulted layout and runs the rings bench again. The whole
+circuit's benches now run at reltol 1e-4 (doc/closing.rst, section 1), which
+costs about 1.7 times the CPU time of the first cut's 1e-3. `.ci/run` took 34.6
+minutes of wall time (199 minutes of user CPU time) on 8 cores, over the
+architecture's aim of 30 minutes, and within CI's limit. The two configurations
+run side by side, and the three planted faults were caught.
