@@ -57,7 +57,7 @@ devices). klaro_ref, klaro_amp and klaro_restore are simulated from their
 schematics with estimated wire loads between the blocks. signoff's own table
 labels each row of the whole circuit "on the schematic" because those three
 blocks are not drawn. The figures are from the sign-off runs inside `.ci/run`
-on a clean clone of main with an empty HOME, on 2026-12-23:
+on a clean clone of main 3c8549e with an empty HOME, on 2026-12-23:
 `signoff run signoff/klaro.toml` ended SIGNOFF OPEN, with only the rows of the
 unbuilt model and flow open, and `signoff run signoff/klaro_core.toml` ended
 SIGNOFF PASS. Rows not met or not built yet are listed in `signoff/pending`.
@@ -217,23 +217,23 @@ makes the table from the run folders.
 
 | bench | runs | total (core-minutes) | longest run (core-minutes) |
 |---|---|---|---|
-| drift | 3 | 55.5 | 20.6 |
-| trim | 30 | 53.6 | 1.9 |
-| timing | 6 | 40.0 | 9.0 |
-| conv | 3 | 32.4 | 11.8 |
-| supply | 1 | 4.0 | 4.0 |
-| logic | 1 | 0.5 | 0.5 |
-| startup | 6 | 0.2 | 0.04 |
+| drift | 3 | 57.4 | 21.5 |
+| trim | 30 | 54.7 | 2.1 |
+| timing | 6 | 44.1 | 10.7 |
+| conv | 3 | 35.7 | 13.3 |
+| supply | 1 | 4.6 | 4.6 |
+| logic | 1 | 0.6 | 0.6 |
+| startup | 6 | 0.3 | 0.05 |
 | loop | 6 | under 0.1 | under 0.02 |
-| total | 56 | 186.2 | |
+| total | 56 | 197.4 | |
 
-A drift run holds three conversions side by side. At ff_hot they took 8.8, 5.2
-and 6.6 core-minutes, and the run 12.6 minutes of wall time on the loaded
-machine. The drawn core's configuration adds its DRC, LVS,
-three rings runs of about 2.5 core-minutes each, and the ring_detour fault,
-which extracts the faulted layout and runs the rings bench again. The whole
-circuit's benches now run at reltol 1e-4 (doc/closing.rst, section 1), which
-costs about 1.7 times the CPU time of the first cut's 1e-3. `.ci/run` took 34.6
-minutes of wall time (199 minutes of user CPU time) on 8 cores, over the
-architecture's aim of 30 minutes, and within CI's limit. The two configurations
-run side by side, and the three planted faults were caught.
+A drift run holds three conversions side by side, each in its own ngspice
+session. The drawn core's configuration adds its DRC, LVS, three rings runs of
+7.2 core-minutes in all, and the ring_detour fault, which extracts the faulted
+layout and runs the rings bench again at every corner. The whole circuit's
+benches run at reltol 1e-4 (doc/closing.rst, section 1), which costs about 1.7
+times the CPU time of the first cut's 1e-3. `.ci/run` on a clean clone of main
+3c8549e with an empty HOME took 29.0 minutes of wall time (1740 s, 211 minutes
+of user CPU time) on 8 cores, with the two configurations side by side, and
+caught the three planted faults. An earlier run with 6 cores given to the
+whole circuit took 34.6 minutes.
