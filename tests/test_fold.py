@@ -53,53 +53,29 @@ def test_folding_twice_changes_nothing():
     assert summary["stripes"] == 3
 
 
-def test_swapped_pair_nets_stay_apart():
-    # a stripe of xleft drawn on b must not be counted as xleft
-    swapped = EXTRACTED.replace("X1 tail g a tail", "X1 tail g b tail")
-    with pytest.raises(FoldError, match="xleft: extracted width 5.000 um against 10.000 um"):
-        fold(SCHEMATIC, swapped, "pair_cell")
-
-
 # ----------------------------------------------------------------------------
 # Faults that must fail
 # ----------------------------------------------------------------------------
-def test_missing_stripe_fails():
-    short = EXTRACTED.replace("X3 tail g b tail sg13_lv_pmos w=5u l=2u\n", "")
-    with pytest.raises(FoldError, match="xright: extracted width 5.000 um"):
-        fold(SCHEMATIC, short, "pair_cell")
+# (text replaced in the extraction, text put there, expected message)
+FAULTS = {
+    # a stripe of xleft drawn on b must not be counted as xleft
+    "swapped_nets": ("X1 tail g a tail", "X1 tail g b tail", "xleft: extracted width 5.000 um against 10.000 um"),
+    "missing_stripe": ("X3 tail g b tail sg13_lv_pmos w=5u l=2u\n", "", "xright: extracted width 5.000 um"),
+    "doubled_width": ("X2 b g tail tail sg13_lv_pmos w=5u", "X2 b g tail tail sg13_lv_pmos w=10u",
+                      "xright: extracted width 15.000 um"),
+    "unknown_device": ("X6 a b vss vss", "X6 a g vss vss", "matches no schematic device"),
+    "absent_device": ("X6 a b vss vss sg13_lv_nmos w=1u l=1u\n", "", "xload has no extracted stripe"),
+    "port_order": ("pair_cell a b g", "pair_cell b a g", "ports differ"),
+    "missing_end": (".ends pair_cell", "", "no complete subcircuit"),
+    "garbled_width": ("w=5u l=2u as=1.7p", "w=five l=2u as=1.7p", "not a number"),
+}
 
 
-def test_doubled_width_fails():
-    doubled = EXTRACTED.replace("X2 b g tail tail sg13_lv_pmos w=5u", "X2 b g tail tail sg13_lv_pmos w=10u")
-    with pytest.raises(FoldError, match="xright: extracted width 15.000 um"):
-        fold(SCHEMATIC, doubled, "pair_cell")
-
-
-def test_unknown_device_fails():
-    stray = EXTRACTED.replace("X6 a b vss vss", "X6 a g vss vss")
-    with pytest.raises(FoldError, match="matches no schematic device"):
-        fold(SCHEMATIC, stray, "pair_cell")
-
-
-def test_absent_device_fails():
-    gone = EXTRACTED.replace("X6 a b vss vss sg13_lv_nmos w=1u l=1u\n", "")
-    with pytest.raises(FoldError, match="xload has no extracted stripe"):
-        fold(SCHEMATIC, gone, "pair_cell")
-
-
-def test_port_order_mismatch_fails():
-    with pytest.raises(FoldError, match="ports differ"):
-        fold(SCHEMATIC, EXTRACTED.replace("pair_cell a b g", "pair_cell b a g", 1), "pair_cell")
-
-
-def test_missing_subcircuit_fails():
-    with pytest.raises(FoldError, match="no complete subcircuit"):
-        fold(SCHEMATIC, EXTRACTED.replace(".ends pair_cell", ""), "pair_cell")
-
-
-def test_garbled_width_fails():
-    with pytest.raises(FoldError, match="not a number"):
-        fold(SCHEMATIC, EXTRACTED.replace("w=5u l=2u as=1.7p", "w=five l=2u as=1.7p"), "pair_cell")
+@pytest.mark.parametrize("old, new, message", FAULTS.values(), ids=FAULTS.keys())
+def test_fault_fails(old, new, message):
+    assert old in EXTRACTED
+    with pytest.raises(FoldError, match=message):
+        fold(SCHEMATIC, EXTRACTED.replace(old, new, 1), "pair_cell")
 
 
 def test_numbers():
