@@ -10,12 +10,15 @@ broken build or run can never pass as a result.
 """
 
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+
+import spice_run  # noqa: E402
+
 BUILD = ROOT / "build" / "logic"
 SOURCES = ("rtl/klaro_ctrl.sv", "tb/klaro_ctrl_tb.sv")
 TOP = "klaro_ctrl_tb"
@@ -93,8 +96,7 @@ def main(runner=subprocess.run):
             print(line, file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.2f}")
+    print(f"cpu_s = {spice_run.children_cpu_s():.2f}")
     return 0
 
 
