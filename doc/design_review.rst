@@ -139,8 +139,10 @@ and the item stands in signoff/pending.
      - A model whose pair split and ring f(I) come from one temperature shows
        no drift for any bias, so it cannot see a bias fault.
      - medium
-     - Pair sweeps and f(I) at each bias temperature.
-     - model unit test with a flat tail (planned, with the model)
+     - Pair split and f(I) from the running rings at four temperatures,
+       interpolated between them.
+     - test_flat_tail_drifts_several_counts in tests/test_model.py (14.4
+       counts at tt); model.drift_counts beside drift.ratio_change_counts
    * - R16
      - A constant ring asymmetry cancels in span_counts and in a sigma, so no
        locked row sees it.

@@ -170,3 +170,26 @@ its cause and its fix. Figures are from the schematic unless stated.
     instead of Magic's, and the fold took each line's width times its finger
     count. *Fix:* ``make extract`` clears that entry for the extraction, and a
     device line counts its width once.
+
+1.25 Pair split from a DC sweep with the rings stopped
+    *Seen:* the model's first cut took the pair's split from a DC sweep of the
+    core. At tt it read -39.8 / 0.1 / 43.3 counts at Ve = -60 / 0 / +50 mV
+    against the transistors' -54 / 0 / 46, and a drift of 7 counts against 1.
+    At Ve = -60 mV the sweep gave ring_p 15.5 uA where the running ring drew
+    13.4 uA. *Cause:* in DC each ring rests with all five stages at their trip
+    point, so its rail sits at another voltage than the running ring's, and
+    the pair's drain conductance moves the split with it. *Fix:* the model
+    bench takes both branch currents as averages over whole ring cycles in the
+    same transient that measures f(I), at five inputs and four temperatures.
+
+1.26 Trim bench transients from a zero state
+    *Seen:* the trim bench took about 110 s of CPU a sample, most of it in
+    five transients of 2.1 us whose first microsecond only brought the bias
+    up and let the ring periods settle from 62 to 47.8 ns. A 0.5 ns step in
+    place of 0.2 ns saved 9 % but moved ln(f_p/f_n) by 6.6e-4 (0.075 mV),
+    because the error control already holds the step near 0.26 ns and the
+    coarser cap lets the periods drift by up to 0.03 ns over 2 us. *Fix:* the
+    transients start from the enabled operating point with node 4 of each
+    ring at 0 V, settle for 0.2 us and time 10 ring cycles at the 0.2 ns step.
+    Over nine samples the CPU time fell to 0.32 to 0.44 of its old value, the
+    trim codes stayed the same, and no figure moved by more than 0.0042 mV.

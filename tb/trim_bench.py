@@ -5,9 +5,10 @@
 """Command bench of the offset rows, run once for each mismatch sample.
 
 Ring frequencies come from short transients of klaro_ref, klaro_core and both
-restorers. The production counts at Ve = 0 are made from those measured
-frequencies by the fixed-number counting model (counting.py) with random start
-phases, and the production trim script picks the code from them.
+restorers, started from the enabled operating point. The production counts at
+Ve = 0 are made from those measured frequencies by the fixed-number counting
+model (model/counting.py) with random start phases, and the production trim
+script picks the code from them.
 """
 
 import math
@@ -21,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "trim"))
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import counting  # noqa: E402
 import klaro_trim  # noqa: E402
@@ -34,8 +36,9 @@ CHECK_CODE = 16
 STEP_MV = 3.0
 CONVERSIONS = 8
 MID_CODE = 15.5
-SETTLE_US = 1.0
-CYCLES = 20
+SETTLE_US = 0.2
+CYCLES = 10
+PERIOD_MAX_US = 0.06      # slowest ring that the transient's length allows, 16.7 MHz
 PAIR = ("xcore.xpair_p", "xcore.xpair_n")   # pair devices feeding rail_p and rail_n
 PAIR_STEPS_MV = (-2.0, 2.0)
 SOURCE_KOHM = 30          # feedback divider and reference output impedance
@@ -48,13 +51,13 @@ def deck(header, netlist, runs):
         "* KLARO trim bench",
         f".include {header}",
         f".include {netlist}",
-        ".param ve=0 b0=0 b1=0 b2=0 b3=0 b4=1 en_dc=0",
+        ".param ve=0 b0=0 b1=0 b2=0 b3=0 b4=1",
         "vdd vdd 0 {vdd}",
         "vvref ref_src 0 0.25",
         "vvin in_src 0 {0.25+ve}",
         f"xrref ref_src vref 0 rppd w=0.5u l={SOURCE_KOHM * 1000 / RPPD_OHM_PER_SQ * 0.5:.2f}u",
         f"xrin in_src vin 0 rppd w=0.5u l={SOURCE_KOHM * 1000 / RPPD_OHM_PER_SQ * 0.5:.2f}u",
-        "ven en 0 pwl(0 {vdd*en_dc} 100n {vdd})",
+        "ven en 0 {vdd}",
         "vt0 trim0 0 {vdd*b0}",
         "vt1 trim1 0 {vdd*b1}",
         "vt2 trim2 0 {vdd*b2}",
@@ -67,11 +70,14 @@ def deck(header, netlist, runs):
         "xrn n4 n5 clk_n vdd 0 klaro_restore",
         "xlp clk_p 0 cap_cmim w=2.6u l=2.6u",
         "xln clk_n 0 cap_cmim w=2.6u l=2.6u",
+        "* With en high from the start, the operating point holds both rings at their",
+        "* metastable point, so node 4 of each ring starts low to kick them.",
+        ".ic v(p4)=0 v(n4)=0",
         ".control",
         "set num_threads=1",
     ]
     pair_p, pair_n = (f"@n.{name}.nsg13_lv_pmos[ids]" for name in PAIR)
-    lines += ["alterparam en_dc=1", "alterparam b4=1"]
+    lines += ["alterparam b4=1"]
     for ve_mv in PAIR_STEPS_MV:
         lines += [
             f"alterparam ve={ve_mv / 1000}",
@@ -82,8 +88,7 @@ def deck(header, netlist, runs):
             f'echo "pair {ve_mv} $&i_p $&i_n"',
             "destroy all",
         ]
-    lines += ["alterparam en_dc=0"]
-    stop = SETTLE_US + 1.1
+    stop = SETTLE_US + (CYCLES + 2) * PERIOD_MAX_US
     for ve_mv, code in runs:
         bits = [(code >> k) & 1 for k in range(5)]
         lines += [f"alterparam ve={ve_mv / 1000}"]
@@ -91,7 +96,7 @@ def deck(header, netlist, runs):
         lines += [
             "reset",
             "save vdd clk_p clk_n",
-            f"tran 0.2n {stop}u {SETTLE_US - 0.2}u",
+            f"tran 0.2n {stop:.2f}u",
             f"meas tran supply find v(vdd) at={SETTLE_US}u",
             "let half = supply / 2",
         ]

@@ -2,6 +2,7 @@
 # test_trim_bench.py  tests of the trim bench's measurement code
 # ============================================================================
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -69,3 +70,11 @@ def test_pair_balance_in_both_orders():
 def test_ngspice_exit_code_fails():
     with pytest.raises(RuntimeError):
         trim_bench.parse_log(LOG, 4, returncode=1)
+
+
+def test_deck_kicks_the_rings_and_fits_the_window():
+    text = trim_bench.deck("header.spice", "cells.spice", [(0.0, 16)])
+    assert ".ic v(p4)=0 v(n4)=0" in text
+    stop_us = float(re.search(r"(?m)^tran 0.2n (\S+)u$", text)[1])
+    last_rise_us = trim_bench.SETTLE_US + (trim_bench.CYCLES + 1) * trim_bench.PERIOD_MAX_US
+    assert stop_us >= last_rise_us
