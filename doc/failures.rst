@@ -193,3 +193,15 @@ its cause and its fix. Figures are from the schematic unless stated.
     ring at 0 V, settle for 0.2 us and time 10 ring cycles at the 0.2 ns step.
     Over nine samples the CPU time fell to 0.32 to 0.44 of its old value, the
     trim codes stayed the same, and no figure moved by more than 0.0042 mV.
+
+1.27 Whole-circuit runs simulated past their last measure
+    *Seen:* the timing and drift decks ran their transients to a fixed end
+    (26 and 23 us) although the last figure is read 10 ns after valid, which
+    rises between 17.8 and 22.5 us. *Fix:* the timing, drift and conv decks
+    stop 50 ns after the valid that they read (ngspice ``stop when`` on valid
+    above 0.5 V after the start, then ``resume`` to 50 ns later). A conversion
+    that never ends still runs to the old end and fails its measure. At tt the
+    timing bench gave the same 5.8391 and 9.2791 us for 338 and 239 s of CPU
+    (445 and 345 s before, in the CI run of e80eaf6's parent), and the drift
+    bench the same codes 47 / 47 / 48 and ratio change 0.45 counts for 809 s
+    (1169 s).

@@ -71,13 +71,8 @@ def main():
         print(f"model_{tag} = {model_codes[ve_mv]:.3f}")
         print(f"count_{tag} = {transistor_codes[ve_mv]}")
     print(f"count_error = {count_error(model_codes, transistor_codes):.3f}")
-    print(f"cpu_s = {spice_run.children_cpu_s():.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, KeyError, ValueError) as error:
-        print(f"agree: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice_run.command_bench("agree", main)

@@ -16,7 +16,14 @@ vstart start_src 0 pulse(0 {vdd} 12.002u 100p 100p 19.8n 9u 3)
 .control
 set num_threads=1
 save v(vdd) v(start) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+* The run ends 50 ns after the third valid, because nothing later is
+* measured. The third start is at 30 us, after the second valid.
+stop when time > 30.1u when v(valid) > 0.5
 tran 2n 39.5u
+let t_end = time[length(time)-1] + 5e-8
+delete all
+stop when time > $&t_end
+resume
 
 * ----------------------------------------------------------------------------
 * Codes at each valid

@@ -10,7 +10,6 @@ by side, so the bench takes as long as its slowest conversion.
 
 import os
 import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -67,13 +66,8 @@ def main():
         print(f"ratio_{temperature}c = {ratio:.3f}")
     print(f"count_change = {spread([code for code, _ in points])}")
     print(f"ratio_change_counts = {spread([ratio for _, ratio in points]):.3f}")
-    print(f"cpu_s = {spice_run.children_cpu_s():.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, KeyError, ValueError) as error:
-        print(f"drift: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice_run.command_bench("drift", main)

@@ -403,13 +403,8 @@ def main():
     (folder / "model_transfer.csv").write_text("ve_mv,code\n" + "".join(f"{ve},{code:.3f}\n" for ve, code in transfer))
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {spice_run.children_cpu_s():.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, KeyError, ValueError) as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice_run.command_bench("model_bench", main)

@@ -10,6 +10,7 @@ both.
 
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 
@@ -30,3 +31,14 @@ def children_cpu_s():
     """User and system CPU seconds of the finished child processes, ngspice's among them."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
+
+
+def command_bench(name, main):
+    """Run a command bench's main, then print its children's CPU time. A failed step exits 1."""
+    try:
+        status = main()
+    except (RuntimeError, KeyError, ValueError, ZeroDivisionError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"cpu_s = {children_cpu_s():.2f}")
+    sys.exit(status)

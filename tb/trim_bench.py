@@ -203,13 +203,8 @@ def main():
     print(f"untrimmed_share = {offset_untrimmed / half_range:.4f}")
     print(f"code = {code}")
     print(f"trim_step_mv = {per_code / per_mv:.4f}")
-    print(f"cpu_s = {spice_run.children_cpu_s():.2f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, KeyError, ValueError, ZeroDivisionError) as error:
-        print(f"trim_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice_run.command_bench("trim_bench", main)

@@ -157,3 +157,30 @@ def test_crossing_deck_exit_code_fails(ngspice, work):
     ngspice("pm_deg = 73.2426\ntail_margin_mv = 273.513\n", code=1)
     row = crossings.run_deck(work, work / "header.spice", work / "cells.spice", "loop")
     assert row == {"pm_deg": "failed", "tail_margin_mv": "failed"}
+
+
+# ----------------------------------------------------------------------------
+# Command bench wrapper
+# ----------------------------------------------------------------------------
+def test_command_bench_prints_cpu_after_the_figures(capsys):
+    def main():
+        print("count_change = 1")
+        return 0
+
+    with pytest.raises(SystemExit) as ended:
+        spice_run.command_bench("drift", main)
+    assert ended.value.code == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "count_change = 1" and lines[1].startswith("cpu_s = ")
+
+
+@pytest.mark.parametrize("error", [RuntimeError("ngspice exited with 1"), KeyError("SIGNOFF_DIR"), ValueError("x")])
+def test_command_bench_failure_exits_1_without_figures(capsys, error):
+    def main():
+        raise error
+
+    with pytest.raises(SystemExit) as ended:
+        spice_run.command_bench("drift", main)
+    assert ended.value.code == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.startswith("drift: ")
