@@ -201,7 +201,8 @@ its cause and its fix. Figures are from the schematic unless stated.
     stop 50 ns after the valid that they read (ngspice ``stop when`` on valid
     above 0.5 V after the start, then ``resume`` to 50 ns later). A conversion
     that never ends still runs to the old end and fails its measure. At tt the
-    timing bench gave the same 5.8391 and 9.2791 us for 338 and 239 s of CPU
-    (445 and 345 s before, in the CI run of e80eaf6's parent), and the drift
-    bench the same codes 47 / 47 / 48 and ratio change 0.45 counts for 809 s
-    (1169 s).
+    timing bench gave the same 5.8391 and 9.2791 us for 338 and 239 s of CPU,
+    and the drift bench the same codes 47 / 47 / 48 and ratio change 0.45
+    counts for 809 s. The CI run of e80eaf6 had taken 590, 345 and 1169 s for
+    the same runs, with eight runs sharing the machine, so the saving is only
+    roughly known.
