@@ -11,7 +11,7 @@ CORE     := signoff/klaro_core.toml
 RTL      := rtl/klaro_ctrl.sv rtl/klaro_ctrl_cosim.sv
 COSIM    := build/rtl/klaro_ctrl_cosim.vvp
 
-.PHONY: all setup build rtl tables layout extract plot test sweep signoff crossings clean
+.PHONY: all setup build rtl tables layout extract plot datasheet flow test sweep signoff crossings clean
 
 all: build
 
@@ -47,6 +47,14 @@ extract: layout
 
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py
+
+# Datasheet plots from the last whole sign-off run
+datasheet:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/klaro
+
+# Controller through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) tb/flow.py
 
 # ----------------------------------------------------------------------------
 # Tests and runs

@@ -206,3 +206,38 @@ its cause and its fix. Figures are from the schematic unless stated.
     counts for 809 s. The CI run of e80eaf6 had taken 590, 345 and 1169 s for
     the same runs, with eight runs sharing the machine, so the saving is only
     roughly known.
+
+1.28 Controller current far over its budget
+    *Seen:* the flow's power report gave 191.5 uA for klaro_ctrl at typical
+    during conversions, against the 20 uA of the architecture's budget, which
+    would have taken the macro to 274 uA against the 200 uA limit. *Cause:*
+    every clk-domain flop of this Liberty costs about 64 fJ a clk cycle at its
+    clock pin, whether its data moves or not, and 41 flops ran at 50 MHz.
+    *Fix:* three integrated clock gates. While the rings count, the
+    synchronisers tick on every fourth clk cycle and the sequencer on every
+    sixteenth, and the code register ticks only at the end. The ready and
+    watchdog counters are one counter, and the subtractor sees the counters
+    only once both have stopped. The flow now reads 63.8 uA. Valid comes up
+    to 0.12 us later, and en low during counting aborts within 9 clk cycles
+    instead of 3.
+
+1.29 Clock gates passed through by synthesis
+    *Seen:* the routed netlist held no clock gate cell and the power did not
+    move. *Cause:* the platform maps OPENROAD_CLKGATE to sg13g2_lgcp_1 only
+    when the define OPENROAD_CLKGATE is set, and otherwise passes the clock
+    straight through with no warning. *Fix:* VERILOG_DEFINES sets it in
+    flow/config.mk.
+
+1.30 Clock tree padded behind the clock gates
+    *Seen:* with the gates in place the flow still read 121.6 uA. *Cause:*
+    the tree builder took each gate as a macro sink and balanced the
+    always-on clk branch with 18 delay buffers, ten of them buf_4 at 50 MHz.
+    *Fix:* CTS_ARGS with -no_insertion_delay, small tree buffers and no dummy
+    loads (CTS_ARGS replaces every default argument, so -buf_list is given
+    inside it).
+
+1.31 Operand isolation folded away by synthesis
+    *Seen:* isolating AND gates in front of the subtractor left the power at
+    79.1 uA. *Cause:* ABC folded them into the subtractor, which then toggled
+    with every ring count. *Fix:* the isolation is a module of its own with
+    keep_hierarchy, and combinational power fell from 23.5 to 7.7 uW.

@@ -17,47 +17,77 @@ module klaro_ctrl (
     output logic       fault
 );
 
-    localparam logic [8:0] READY_CYCLES   = 9'd500;
+    localparam logic [9:0] READY_CYCLES   = 10'd500;
     localparam logic [9:0] TIMEOUT_CYCLES = 10'd800;
     localparam logic [9:0] CLEAR_CYCLES   = 10'd3;
     localparam logic [7:0] PRESET_N       = 8'd2;
     localparam logic [7:0] FINAL_COUNT    = 8'd130;
 
-    // ========================================================================
-    // Reset and enable, clk domain
-    // ========================================================================
-    logic [1:0] sync_reset;
-    logic [1:0] sync_en;
     logic       reset_n;
     logic       enabled;
+    logic       run;
+    logic       ring_clear;
+    logic       stopped;
+    logic       accept;
+    logic       finish;
+    logic       timeout;
+    logic       clear_done;
+    logic [9:0] cycles;
+    logic [9:0] cycles_next;
 
-    always_ff @(posedge clk or negedge rst_n)
+    // ========================================================================
+    // Gated clocks
+    // ========================================================================
+    // While the rings count, the sample clock ticks on every fourth clk cycle
+    // and the state clock on every sixteenth, and both tick on every cycle at
+    // all other times. Every flop on them holds its value over the cycles left
+    // out, so only the synchronisers on the sample clock see the slower rate.
+    // Time-out falls on a state clock tick, so TIMEOUT_CYCLES must stay a
+    // multiple of 16.
+    logic waiting;
+    logic sample_clock;
+    logic state_clock;
+    logic code_clock;
+
+    assign waiting = run & enabled & !stopped;
+
+    klaro_clock_gate sample_gate (
+        .clock       (clk),
+        .enable      (!waiting | (cycles[1:0] == 2'b11)),
+        .gated_clock (sample_clock)
+    );
+
+    klaro_clock_gate state_gate (
+        .clock       (sample_clock),
+        .enable      (!waiting | (cycles[3:2] == 2'b11)),
+        .gated_clock (state_clock)
+    );
+
+    klaro_clock_gate code_gate (
+        .clock       (state_clock),
+        .enable      (enabled & finish),
+        .gated_clock (code_clock)
+    );
+
+    // ========================================================================
+    // Reset and enable
+    // ========================================================================
+    // The reset synchroniser can sit on the state clock, because run is low
+    // throughout a reset and the state clock then ticks on every cycle.
+    logic [1:0] sync_reset;
+    logic [1:0] sync_en;
+
+    always_ff @(posedge state_clock or negedge rst_n)
         if (!rst_n) sync_reset <= 2'b00;
         else        sync_reset <= {sync_reset[0], 1'b1};
 
     assign reset_n = sync_reset[1];
 
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge sample_clock or negedge reset_n)
         if (!reset_n) sync_en <= 2'b00;
         else          sync_en <= {sync_en[0], en};
 
     assign enabled = sync_en[1];
-
-    // Bias settling
-    logic [8:0] ready_count;
-
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            ready_count <= '0;
-            ready       <= 1'b0;
-        end else if (!enabled) begin
-            ready_count <= '0;
-            ready       <= 1'b0;
-        end else if (ready_count != READY_CYCLES) begin
-            ready_count <= ready_count + 9'd1;
-        end else begin
-            ready <= 1'b1;
-        end
 
     // ========================================================================
     // Ring domains
@@ -65,8 +95,6 @@ module klaro_ctrl (
     // Every ring-domain flop is cleared by ring_clear, a clk-domain flop, so a
     // stopped ring is still cleared. Ring_clear is released only while run is
     // low, when every ring-domain flop already holds its clear value.
-    logic       run;
-    logic       ring_clear;
     logic [1:0] sync_run_p;
     logic [1:0] sync_stop_p;
     logic [7:0] count_p;
@@ -120,59 +148,115 @@ module klaro_ctrl (
     // ring_n ends the window, count_p is cut at a random point of its own
     // cycle and reads low by between one half and one count, so one count is
     // added. Without it the code at balance is -1 instead of 0.
+    logic        [7:0] final_p;
+    logic        [7:0] final_n;
     logic              n_ended;
     logic signed [9:0] difference;
     logic        [7:0] code_next;
 
-    assign n_ended    = (count_n == FINAL_COUNT) && (count_p != FINAL_COUNT);
-    assign difference = $signed({2'b00, count_p}) - $signed({2'b00, count_n})
+    // The counters reach the subtractor only once the stopped level reads
+    // high in clk, so it and the code flops stay still while the rings count.
+    klaro_operand_gate gate_p (
+        .value  (count_p),
+        .enable (stopped),
+        .gated  (final_p)
+    );
+
+    klaro_operand_gate gate_n (
+        .value  (count_n),
+        .enable (stopped),
+        .gated  (final_n)
+    );
+
+    assign n_ended    = (final_n == FINAL_COUNT) && (final_p != FINAL_COUNT);
+    assign difference = $signed({2'b00, final_p}) - $signed({2'b00, final_n})
                       + $signed({9'b0, n_ended});
 
     assign code_next = (difference > 10'sd127)  ? 8'h7f
                      : (difference < -10'sd128) ? 8'h80
                      : difference[7:0];
 
+    // Code clock ticks on finish only
+    always_ff @(posedge code_clock or negedge reset_n)
+        if (!reset_n) code <= '0;
+        else          code <= code_next;
+
     // ========================================================================
-    // Sequencer, clk domain
+    // Stopped levels
     // ========================================================================
-    logic [1:0] sync_stopped_p;
-    logic [1:0] sync_stopped_n;
-    logic [9:0] timer;
-    logic       both_stopped;
-    logic       both_cleared;
-    logic       accept;
-    logic       finish;
-    logic       timeout;
-    logic       clear_done;
+    // One synchroniser carries both stopped levels: their AND while run is
+    // high, their OR while it is low. Run switches only when both levels are
+    // equal or right after a clk edge, so any glitch of the mux has settled
+    // long before the next sample. A stale low after a time-out is flushed by
+    // CLEAR_CYCLES, as before.
+    logic       stopped_level;
+    logic [1:0] sync_stopped;
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) sync_stopped_p <= 2'b00;
-        else          sync_stopped_p <= {sync_stopped_p[0], stopped_p};
+    assign stopped_level = run ? (stopped_p & stopped_n) : (stopped_p | stopped_n);
 
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) sync_stopped_n <= 2'b00;
-        else          sync_stopped_n <= {sync_stopped_n[0], stopped_n};
+    always_ff @(posedge sample_clock or negedge reset_n)
+        if (!reset_n) sync_stopped <= 2'b00;
+        else          sync_stopped <= {sync_stopped[0], stopped_level};
 
-    assign both_stopped = sync_stopped_p[1] & sync_stopped_n[1];
-    assign both_cleared = !sync_stopped_p[1] & !sync_stopped_n[1];
+    assign stopped = sync_stopped[1];
 
+    // ========================================================================
+    // Sequencer
+    // ========================================================================
+    // Cycles times bias settling until ready, then the conversion and its
+    // clear. Its two low bits run on clk, the next two on the sample clock and
+    // the rest on the state clock, and each part is clocked whenever it can
+    // change.
     assign accept     = start & ready & !busy;
-    assign finish     = run & both_stopped;
-    assign timeout    = run & !both_stopped & (timer == TIMEOUT_CYCLES - 10'd1);
-    assign clear_done = busy & !run & both_cleared & (timer >= CLEAR_CYCLES);
+    assign finish     = run & stopped;
+    assign timeout    = run & !stopped & (cycles == TIMEOUT_CYCLES - 10'd1);
+    assign clear_done = busy & !run & !stopped & (cycles >= CLEAR_CYCLES);
+
+    always_comb begin
+        cycles_next = cycles;
+        if (!enabled)
+            cycles_next = '0;
+        else if (!ready) begin
+            if (cycles != READY_CYCLES) cycles_next = cycles + 10'd1;
+        end else if (accept || finish || timeout)
+            cycles_next = '0;
+        else if (busy && cycles != TIMEOUT_CYCLES)
+            cycles_next = cycles + 10'd1;
+    end
+
+    logic [1:0] cycles_low;
+    logic [1:0] cycles_middle;
+    logic [5:0] cycles_high;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) cycles_low <= '0;
+        else          cycles_low <= cycles_next[1:0];
+
+    always_ff @(posedge sample_clock or negedge reset_n)
+        if (!reset_n) cycles_middle <= '0;
+        else          cycles_middle <= cycles_next[3:2];
+
+    always_ff @(posedge state_clock or negedge reset_n)
+        if (!reset_n) cycles_high <= '0;
+        else          cycles_high <= cycles_next[9:4];
+
+    assign cycles = {cycles_high, cycles_middle, cycles_low};
+
+    always_ff @(posedge state_clock or negedge reset_n)
+        if (!reset_n)                    ready <= 1'b0;
+        else if (!enabled)               ready <= 1'b0;
+        else if (cycles == READY_CYCLES) ready <= 1'b1;
 
     // After valid or a time-out, busy stays high and the ring domains stay
-    // cleared until both stopped levels read low in clk. A start that closely
+    // cleared until the stopped level reads low in clk. A start that closely
     // follows can then never meet counters that still hold the last result.
-    always_ff @(posedge clk or negedge reset_n)
+    always_ff @(posedge state_clock or negedge reset_n)
         if (!reset_n) begin
             run        <= 1'b0;
             busy       <= 1'b0;
             ring_clear <= 1'b1;
-            timer      <= '0;
             valid      <= 1'b0;
             fault      <= 1'b0;
-            code       <= '0;
         end else begin
             valid <= 1'b0;
 
@@ -180,31 +264,69 @@ module klaro_ctrl (
                 run        <= 1'b0;
                 busy       <= 1'b0;
                 ring_clear <= 1'b1;
-                timer      <= '0;
             end else if (accept) begin
                 run        <= 1'b1;
                 busy       <= 1'b1;
-                timer      <= '0;
                 fault      <= 1'b0;
             end else if (finish) begin
                 run        <= 1'b0;
                 ring_clear <= 1'b1;
-                timer      <= '0;
                 valid      <= 1'b1;
-                code       <= code_next;
             end else if (timeout) begin
                 run        <= 1'b0;
                 ring_clear <= 1'b1;
-                timer      <= '0;
                 fault      <= 1'b1;
             end else if (clear_done) begin
                 busy       <= 1'b0;
                 ring_clear <= 1'b0;
-            end else if (busy) begin
-                if (timer != TIMEOUT_CYCLES) timer <= timer + 10'd1;
-            end else begin
+            end else if (!busy) begin
                 ring_clear <= 1'b0;
             end
         end
+
+endmodule
+
+// ============================================================================
+// Clock gate
+// ============================================================================
+// Synthesis maps OPENROAD_CLKGATE onto the kit's integrated clock gate. The
+// model below is the same latch and AND gate for simulation.
+module klaro_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated_clock
+);
+
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE gate (
+        .CK  (clock),
+        .E   (enable),
+        .GCK (gated_clock)
+    );
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clock) enable_latched <= enable;
+
+    assign gated_clock = clock & enable_latched;
+`endif
+
+endmodule
+
+// ============================================================================
+// Operand gate
+// ============================================================================
+// The AND gates are kept in a module of their own, because synthesis folds
+// them into the subtractor behind them otherwise, and the subtractor then
+// toggles with the counters again.
+(* keep_hierarchy *)
+module klaro_operand_gate (
+    input  logic [7:0] value,
+    input  logic       enable,
+    output logic [7:0] gated
+);
+
+    assign gated = value & {8{enable}};
 
 endmodule

@@ -385,7 +385,10 @@ module klaro_ctrl_tb;
         ring_p.hold = 1'b1;
         ring_n.hold = 1'b1;
         previous = valid_count;
-        repeat (4) @(negedge clk);
+
+        // The en synchroniser samples on every fourth cycle while the rings
+        // count, so busy can take up to nine cycles to fall instead of three.
+        repeat (10) @(negedge clk);
         if (busy) miss("R8", "busy high after en fell");
         expect_quiet("R8", 100, "with en low");
         ring_p.hold = 1'b0;

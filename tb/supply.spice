@@ -17,9 +17,10 @@ tran 2n 15u
 meas tran i_mean avg i(vsupply) from=12.5u to=14.5u
 let idd_analog_ua = -i_mean * 1e6
 
-* The controller runs in Icarus and draws nothing here. Its share is the
-* 20 uA of the supply budget until the flow's power report replaces it.
-let idd_ua = idd_analog_ua + 20
+* The controller runs in Icarus and draws nothing here, so its allowance is
+* added. The flow bench reads 63.8 uA at typical during conversions, and the
+* flow_logic_current row holds that figure at or below the 80 uA added here.
+let idd_ua = idd_analog_ua + 80
 echo "idd_analog_ua = $&idd_analog_ua"
 echo "idd_ua = $&idd_ua"
 
