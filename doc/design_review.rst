@@ -195,3 +195,55 @@ and the item stands in signoff/pending.
        extracted core.
      - signoff/klaro_core.toml; klaro_core's layout and extracted keys in
        signoff/klaro.toml (done)
+
+2. Review of the clock-gated controller
+---------------------------------------
+
+The flow's power report put klaro_ctrl at 191.5 uA, so its clk domain was
+clock gated (doc/failures.rst, note 1.28). The changed RTL was then read by a
+reviewer who had no part in the change, with the pins table, the controller
+section of the architecture and findings R1, R5, R6 and R8, and each case was
+worked in Icarus against the previous RTL. The following table gives the
+faults that were shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The en synchroniser sat on the gated sample clock, which ticks on every
+       fourth clk cycle while the rings count. An en low of one to three
+       cycles between two ticks was missed, so the conversion ended with valid
+       on a tail that had been switched off, and ready stayed high. Of 16
+       one-cycle pulses, 12 were missed.
+     - medium
+     - The en synchroniser is clocked by clk again (two flops, about 5 uA).
+     - logic bench, one-cycle en pulse at 16 offsets during counting, which
+       fails on the previous RTL (done)
+   * - C2
+     - ring_clear clears both counters at the clk edge that loads code
+       through the subtractor, and code's clock sits one gate deeper. OpenSTA
+       leaves clear arcs out by default, so this hold path was never timed.
+       With the arcs on it met by 0.34 ns at the fast corner.
+     - low
+     - The flow bench times the clear arcs (sta_preset_clear_arcs_enabled).
+     - flow bench, hold_slack_ns at both corners (done)
+   * - C3
+     - The supply budget still held 20 uA for the controller, and the
+       conversion time was not run again after the change, which adds 3 to 6
+       clk cycles from the last ring edge to valid.
+     - low
+     - The supply bench adds 80 uA for the controller, held by the
+       flow_logic_current row; the timing bench runs in every sign-off.
+     - supply, timing and flow benches in CI (done)
+
+The reviewer also checked, and found sound, starts at every offset after a
+start, valid width and code stability, codes against the previous RTL over 600
+conversions, rst_n release at 40 phases, the watchdog at exactly 800 cycles,
+the gate enables, the AND/OR stopped-level mux, the behavioural gate model
+against sg13g2_lgcp_1 and the clock-gating checks of OpenSTA.

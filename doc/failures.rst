@@ -217,9 +217,9 @@ its cause and its fix. Figures are from the schematic unless stated.
     synchronisers tick on every fourth clk cycle and the sequencer on every
     sixteenth, and the code register ticks only at the end. The ready and
     watchdog counters are one counter, and the subtractor sees the counters
-    only once both have stopped. The flow now reads 63.8 uA. Valid comes up
-    to 0.12 us later, and en low during counting aborts within 9 clk cycles
-    instead of 3.
+    only once both have stopped. The flow read 63.8 uA, and 68.5 uA once the
+    en synchroniser went back to clk (doc/design_review.rst, C1). Valid comes
+    up to 0.12 us later.
 
 1.29 Clock gates passed through by synthesis
     *Seen:* the routed netlist held no clock gate cell and the power did not

@@ -83,7 +83,9 @@ module klaro_ctrl (
 
     assign reset_n = sync_reset[1];
 
-    always_ff @(posedge sample_clock or negedge reset_n)
+    // The enable synchroniser stays on clk, so that an en low of one clk
+    // cycle always aborts a conversion, gated clocks or not.
+    always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) sync_en <= 2'b00;
         else          sync_en <= {sync_en[0], en};
 

@@ -201,10 +201,16 @@ def kit_drc(folder, gds):
 
 def corner_slacks(folder, platform, results):
     """{corner: (setup, hold)}, each corner loaded alone in a session of its
-    own. The 5 % derate comes with the SDC."""
+    own. The 5 % derate comes with the SDC.
+
+    ring_clear clears both counters at the clk edge that loads code through
+    the subtractor, so the clear arcs are timed too. OpenSTA leaves them out
+    unless sta_preset_clear_arcs_enabled is set.
+    """
     slacks = {}
     for corner, liberty in CORNERS.items():
-        script = (f"read_liberty {platform / 'lib' / liberty}\n"
+        script = ("set sta_preset_clear_arcs_enabled 1\n"
+                  f"read_liberty {platform / 'lib' / liberty}\n"
                   f"read_db {results / '6_final.odb'}\n"
                   f"read_sdc {SDC}\n"
                   "set_propagated_clock [all_clocks]\n"

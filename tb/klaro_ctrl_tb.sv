@@ -385,10 +385,7 @@ module klaro_ctrl_tb;
         ring_p.hold = 1'b1;
         ring_n.hold = 1'b1;
         previous = valid_count;
-
-        // The en synchroniser samples on every fourth cycle while the rings
-        // count, so busy can take up to nine cycles to fall instead of three.
-        repeat (10) @(negedge clk);
+        repeat (4) @(negedge clk);
         if (busy) miss("R8", "busy high after en fell");
         expect_quiet("R8", 100, "with en low");
         ring_p.hold = 1'b0;
@@ -413,6 +410,22 @@ module klaro_ctrl_tb;
         rst_n = 1'b1;
         wait_ready("R8");
         if (valid_count != previous) miss("R8", "valid after an abort by rst_n");
+        good_conversion("R8");
+
+        // en low for one clk cycle, at every phase of the gated clocks
+        $display("R8   one-cycle en pulse mid-conversion");
+        for (int offset = 0; offset < 16; offset++) begin
+            shift_rings();
+            pulse_start();
+            repeat (60 + offset) @(negedge clk);
+            previous = valid_count;
+            en = 1'b0;
+            @(negedge clk) en = 1'b1;
+            repeat (6) @(negedge clk);
+            if (busy || ready) miss("R8", $sformatf("one-cycle en pulse at offset %0d not seen", offset));
+            wait_ready("R8");
+            if (valid_count != previous) miss("R8", "valid after a one-cycle en pulse");
+        end
         good_conversion("R8");
 
         // start while busy

@@ -18,7 +18,7 @@ meas tran i_mean avg i(vsupply) from=12.5u to=14.5u
 let idd_analog_ua = -i_mean * 1e6
 
 * The controller runs in Icarus and draws nothing here, so its allowance is
-* added. The flow bench reads 63.8 uA at typical during conversions, and the
+* added. The flow bench reads 68.5 uA at typical during conversions, and the
 * flow_logic_current row holds that figure at or below the 80 uA added here.
 let idd_ua = idd_analog_ua + 80
 echo "idd_analog_ua = $&idd_analog_ua"
