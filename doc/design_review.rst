@@ -13,8 +13,7 @@ had no part in it, each hunting one kind of failure, and later by a second
 reading of the plan alone. Every finding below was worked as a concrete case
 against the plan. The table gives the failing case, its severity, the fix that
 was built, and the test or run that covers it. Status "done" means the test or
-run exists and was run in this repository; "planned" means it is not built yet
-and the item stands in signoff/pending.
+run exists and was run in this repository.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,626 @@
+.. ============================================================================
+.. datasheet.rst  KLARO windowed ring-oscillator ADC datasheet
+.. ============================================================================
+
+KLARO windowed ring-oscillator ADC
+==================================
+
+1. Description
+--------------
+
+KLARO is a hard macro on IHP SG13G2 that digitises the error Ve = vin - vref
+between a buck converter's feedback divider and its reference into a signed
+8-bit code. Two current-starved ring oscillators run on the drain currents of a
+PMOS differential pair. A fixed-number controller starts both ring counters
+together and stops them when the first reaches 128, so the code depends only on
+the ratio of the two ring frequencies, which follows the ratio of the branch
+currents. A CTAT tail current holds the pair's overdrive, and with it that
+ratio, flat from 0 to 100 C. This is the technique of "A Novel Technique for
+Improving Temperature Independence of Ring-ADCs" (Li, Chen and Zhou), sections
+3 to 5. The offset is trimmed once in production through a 5-bit steering DAC.
+
+The signal path is shown below.
+
+::
+
+   vref --+                      rail_p +--------+ p4,p5 +-----------+ clk_p +------------+
+          |  +-----------------+ ------>| ring_p |------>| restore_p |------>|            | code[7:0]
+          +->| pair, tail and  |        +--------+       +-----------+       | klaro_ctrl | valid
+   vin ----->| 5-bit trim DAC  | rail_n +--------+ n4,n5 +-----------+ clk_n | (fixed     | busy
+             |                 | ------>| ring_n |------>| restore_n |------>|  number)   | ready
+             +--------^--------+        +--------+       +-----------+       +-----^------+ fault
+                      | vbp          klaro_core                                    | clk rst_n start
+             +--------+--------+
+   en ------>| klaro_ref and   |  I_T = k_A VBE/R_A - k_B I_B
+             | klaro_amp       |
+             +-----------------+
+
+The blocks are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - function
+   * - klaro_ref, klaro_amp
+     - CTAT tail bias: an npn13G2 VBE across an rppd resistor, held by the
+       VBE/R amplifier, minus a square-law current from a beta multiplier;
+       start-up and enable
+   * - klaro_core
+     - PMOS input pair, tail, 31-unit steering trim DAC and both five-stage
+       rings with their node capacitors, drawn as one matched layout
+   * - klaro_restore
+     - DCVS level restorer from a ring's reduced swing to vdd, used twice
+   * - klaro_ctrl
+     - counters and fixed-number controller, SystemVerilog
+
+Every figure in this datasheet names its source: the Python model
+(model/klaro_model.py, parameters from block simulations at the same corner),
+the transistors with the drawn core's extracted netlist ("extracted"; klaro_ref,
+klaro_amp and the restorers are then schematics with estimated wire loads), or
+the transistors from schematics alone ("schematic"). Unless stated, the run is
+the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS). The plots are drawn by ``doc/plot_datasheet.py`` from that
+run's folder (``make datasheet`` after a whole sign-off run).
+
+2. Pins
+-------
+
+The pins are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vin
+     - analog input
+     - feedback divider output, 0.25 V common mode
+   * - vref
+     - analog input
+     - reference, 0.25 V
+   * - en
+     - input
+     - high enables the bias; low stops every static current and aborts a
+       conversion
+   * - clk
+     - input
+     - controller clock, 50 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - one clk pulse starts a conversion
+   * - trim[4:0]
+     - input
+     - static trim code; 16 steers one more unit to ring_p than to ring_n
+   * - code[7:0]
+     - output
+     - count_p - count_n, two's complement, saturated at -128 and +127
+   * - valid
+     - output
+     - one clk pulse when code is updated
+   * - busy
+     - output
+     - high from an accepted start until the ring domains read back cleared
+       after valid or a time-out
+   * - ready
+     - output
+     - high 500 clk cycles (10 us) after en and rst_n rose; start is ignored while it is
+       low
+   * - fault
+     - output
+     - high when the last conversion timed out (800 clk cycles (16 us)); cleared by the
+       next start
+
+3. Operating conditions
+-----------------------
+
+The operating conditions are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - 0 to 100 C
+   * - input common mode (vin, vref)
+     - 0.25 V
+   * - input error Ve
+     - -60 to +60 mV
+   * - source impedance of vin and vref
+     - 20 kohm and 5 kohm (the benches' divider and reference)
+   * - clk
+     - 50 MHz, 50 % duty
+   * - process corners judged
+     - tt at 1.2 V, 27 C; ss at 1.08 V, 0 C with wcs passives and HBT; ff at
+       1.32 V, 100 C with bcs passives and HBT
+
+4. Electrical characteristics
+-----------------------------
+
+The rows of the specification and the project's own rows are given in the
+following table, with the worst figure over the corners (tt, ss_cold, ff_hot),
+the temperatures that each row names and the mismatch samples. The run is
+the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 18 20
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - source
+   * - drift_p50, spread of the codes at Ve = +50 mV at 0, 50, 100 C
+     - at most 3 counts
+     - 1
+     - tt, ss_cold
+     - extracted
+   * - drift_p50_extracted (stretch)
+     - at most 1 count
+     - 1
+     - tt
+     - extracted
+   * - model_drift (own), model's spread at +50 mV at 0, 25, 50, 75, 100 C
+     - at most 3 counts
+     - 0.81
+     - ss_cold
+     - model
+   * - offset_trimmed, after the production trim
+     - -2 to +2 mV
+     - -0.189 mV
+     - tt, sample 16 of 30
+     - extracted
+   * - trim_range, sigma of the untrimmed offset over the half-range
+     - at most 0.25
+     - 0.062
+     - tt, 30 samples
+     - extracted
+   * - trim_share (own), untrimmed offset over the half-range, every sample
+     - -1 to +1
+     - -0.127
+     - tt, sample 21 of 30
+     - extracted
+   * - offset_untrimmed, sigma (reported)
+     - none
+     - 0.251 mV
+     - tt, 30 samples
+     - extracted
+   * - monotonic, smaller of count(0) - count(-60 mV) and count(+50 mV) - count(0)
+     - at least 1 count
+     - 44
+     - ff_hot
+     - extracted
+   * - model_monotonic, smallest step of the model over +-60 mV in 2 mV steps
+     - at least 0
+     - 1.125 counts
+     - ss_cold
+     - model
+   * - conversion_time at Ve = 0, 0 and 100 C
+     - at most 12 us
+     - 10.60 us
+     - ss_cold, 100 C
+     - extracted
+   * - lsb_typical, count(+50 mV) - count(-60 mV)
+     - at least 55 counts
+     - 100
+     - tt
+     - extracted
+   * - lsb_corners, count(+50 mV) - count(-60 mV)
+     - at least 36 counts
+     - 96
+     - ff_hot
+     - extracted
+   * - model_agreement, largest model-transistor difference at -60, 0, +50 mV
+     - at most 2 counts
+     - 0.89
+     - tt
+     - model and extracted
+   * - supply_current, 1.2 V, 27 C
+     - at most 200 uA
+     - 162.3 uA
+     - tt
+     - extracted (82.3 uA) and the controller's allowance (80 uA)
+   * - bias_loop_pm, 0 and 100 C
+     - at least 60 deg
+     - 70.9 deg
+     - ff_hot, 0 C
+     - schematic
+   * - bias_startup, 0 and 100 C
+     - at most 10 us
+     - 0.53 us
+     - ss_cold, 100 C
+     - schematic
+   * - logic_bench, logic_reset
+     - 0
+     - 0
+     - Icarus
+     - RTL
+   * - flow_violations, flow_setup_slack, flow_hold_slack
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 8.63 ns, 0.126 ns
+     - slow and fast Liberty
+     - routed netlist
+   * - flow_gate_bench, flow_gate_reset (own)
+     - 0
+     - 0
+     - Icarus
+     - routed netlist
+   * - flow_logic_current (own), controller during conversions
+     - at most 80 uA
+     - 68.5 uA
+     - typical Liberty, 1.2 V
+     - routed netlist
+   * - balance_point (own, drawn core), code_est_0
+     - -0.85 to +1.15 counts
+     - 0.153
+     - tt
+     - extracted
+
+The drawn core's own configuration judges the rings bench on the extracted
+core with klaro_ref, klaro_amp and both restorers as schematic fixtures.
+
+5. Transfer
+-----------
+
+The code rises with Ve at about 1.1 counts per mV near zero and compresses
+towards the ends of the range, because the pair's current split follows a
+square law and the ring frequency grows slower than its current. The following
+figure gives the model's transfer at the corner's own temperature, averaged
+over the start phase of ring_n, with the transistors' single conversions at
+-60, 0 and +50 mV (extracted core).
+
+.. image:: datasheet_transfer.png
+
+The model and the transistors are given side by side in the following table
+(model codes averaged over the start phase, transistor codes from one
+conversion each, trim code 16).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model at -60 / 0 / +50 mV
+     - transistors at -60 / 0 / +50 mV
+     - model span, +50 to -60 mV
+   * - tt
+     - -53.45 / 0.16 / 46.89
+     - -54 / 0 / 46
+     - 100.3
+   * - ss_cold
+     - -56.00 / 0.16 / 49.39
+     - -56 / 0 / 50
+     - 105.4
+   * - ff_hot
+     - -51.00 / 0.14 / 44.67
+     - -51 / 1 / 45
+     - 95.7
+
+The model's smallest step over -60 to +60 mV in 2 mV steps is the
+model_monotonic row. The agree bench runs the model and three whole-circuit
+conversions at tt in the same run and gives a largest difference of
+0.89 counts against the limit of 2 (model_agreement).
+
+6. Temperature behaviour
+------------------------
+
+The fixed-number count depends only on the ratio of the two ring frequencies.
+The CTAT tail falls from 47.2 uA at 0 C to 22.8 uA at 100 C at tt, about
+as fast as the PMOS mobility, so the pair's overdrive, and with it the current
+ratio at a given Ve, stays nearly constant. The following table gives the spread of
+the code at Ve = +50 mV over temperature. The transistor figure is the drift
+bench's spread of single conversions at 0, 50 and 100 C, and its ring-ratio
+figure is the spread of 128 (1 - f_n/f_p) from measured ring periods, free of
+quantization. The model's figures cover 0, 25, 50, 75 and 100 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistor codes at 0 / 50 / 100 C
+     - transistor ring-ratio spread
+     - model codes at 0 / 25 / 50 / 75 / 100 C
+     - model spread
+   * - tt
+     - 47 / 47 / 48
+     - 0.45
+     - 47.08 / 46.89 / 47.11 / 47.36 / 47.55
+     - 0.66
+   * - ss_cold
+     - 49 / 49 / 48
+     - 0.82
+     - 49.39 / 48.81 / 48.66 / 48.59 / 48.58
+     - 0.81
+   * - ff_hot
+     - 45 / 45 / 45
+     - 0.39
+     - 44.64 / 44.72 / 45.03 / 44.98 / 44.67
+     - 0.39
+
+The figure below gives the code at +50 mV against temperature, with the model
+as lines and the transistors' conversions as points.
+
+The model sees a bias fault. The planted fault square_law_width draws the
+beta multiplier's diode in klaro_ref at twice its width, which takes the CTAT
+shape out of the tail. The model's drift then reads 4.7 to 5.9 counts over the
+three corners, and the model_drift row catches it.
+
+The model also runs the reference's fixed-time algorithm, in which both
+counters stop after a fixed window, with the same rings and a tail held at its
+27 C value. The window is that of a fixed-number conversion at Ve = 0 and
+27 C, so both algorithms have the same gain there. The following table sets
+both beside the reference's Table 1, which gives the bin that each reaches
+over 0 to 100 C and a 120 mV span ("A Novel Technique for Improving
+Temperature Independence of Ring-ADCs", section 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - algorithm and tail
+     - code change at +50 mV, 0 to 100 C, tt
+     - ss_cold
+     - ff_hot
+   * - fixed number, CTAT tail (KLARO)
+     - 0.66
+     - 0.81
+     - 0.39
+   * - fixed number, tail held at 27 C
+     - 14.4
+     - 14.3
+     - 13.7
+   * - fixed time, tail held at 27 C
+     - 17.9
+     - 18.0
+     - 16.8
+
+The reference reports a 2 mV bin over 0 to 100 C for its fixed-number
+converter with a CTAT tail and a 16 mV bin for the fixed-time converter with a
+conventional bias, both over a 120 mV span, in a 0.35 um process. KLARO's
+model gives the same ordering in this kit. Either algorithm alone leaves more
+than 13 counts, about 12 mV at the gain of 1.14 counts per mV, and only their
+combination holds the code within one count. The flat-tail case is also the
+model's own test of finding R15 (tests/test_model.py).
+
+.. image:: datasheet_drift.png
+
+7. Offset and production trim
+-----------------------------
+
+The input offset is defined as the Ve at which the two ring frequencies are
+equal, so that ring mismatch is included. The trim DAC steers 31 unit
+currents, mirrored from vbp so that they track the tail over temperature,
+between the two rails. Trim code c puts c units on rail_p and 31 - c on
+rail_n, so one code step moves 0.257 to 0.268 mV at the input and the range is
+15.5 steps either side of the code-15.5 midpoint (about 4.1 mV).
+
+The production trim reads several conversions at Ve = 0 at three trim codes
+(8 at each of 8, 16 and 24), fits the mean code against the trim code, and
+picks the code whose fitted code is closest to zero (``trim/klaro_trim.py``).
+The trim bench makes those tester counts from short ring-frequency runs of
+each mismatch sample through the counting model, runs the script, and measures
+the residual offset at the chosen code. The following table gives its figures
+over 30 mismatch samples at tt, 27 C, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - trim step
+     - 0.257 to 0.268 mV
+   * - untrimmed offset, sigma
+     - 0.251 mV
+   * - untrimmed offset, range
+     - -0.509 to +0.479 mV
+   * - offset after the trim, range
+     - -0.189 to +0.169 mV
+   * - chosen trim codes
+     - 14 to 18
+   * - untrimmed share of the half-range, sigma
+     - 0.062
+
+The figure below gives every sample's offset before and after the trim, with
+the limit of +-2 mV.
+
+.. image:: datasheet_offsets.png
+
+8. Noise
+--------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the code noise is an estimate from .noise runs of the model
+bench at the corner's own temperature. Two terms are estimated.
+
+* The input-referred noise of the pair and its source impedances, from a
+  .noise run of the whole front end with the rings at rest (input vin,
+  output the rail difference). A conversion averages Ve over its window T, so
+  the density is weighted by sinc^2(pi f T) and integrated from 1 Hz. Slower
+  flicker noise is part of the offset.
+* Ring jitter, from a .noise run of one ring stage (the core's own devices)
+  at its trip point carrying the ring's branch current. A white current noise
+  S_i gives each stage delay t_d a variance of (S_i / 2) t_d / I^2, and the
+  10 x 128 stage delays of a window and the two rings add.
+
+The following table gives both terms and their sum in counts at Ve = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - input noise over one window (uV rms)
+     - as counts
+     - ring jitter (counts rms)
+     - code noise (counts rms)
+   * - tt
+     - 21.2
+     - 0.024
+     - 0.009
+     - 0.026
+   * - ss_cold
+     - 25.2
+     - 0.030
+     - 0.008
+     - 0.032
+   * - ff_hot
+     - 20.3
+     - 0.022
+     - 0.011
+     - 0.024
+
+The window is 6.3 us at tt. Flicker noise dominates the input term, and the
+20 kohm source impedance of vin adds 18 nV per root hertz of white noise.
+
+Both terms are far below the quantization of one conversion. The one
+remaining start phase spreads the code of a fixed input over at most 1 count,
+about 0.29 counts rms, and the production trim averages eight conversions for
+each code.
+
+9. Timing of a conversion
+-------------------------
+
+A conversion runs as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - duration
+   * - ready rises after en and rst_n rose
+     - 500 clk cycles (10 us)
+   * - start accepted, busy rises
+     - next clk edge
+   * - busy reaches the ring_p domain, counter_p starts
+     - two ring_p cycles
+   * - counter_p's start reaches ring_n, counter_n starts with its preset of 2
+     - two ring_n cycles
+   * - the faster counter reaches 128
+     - 128 cycles of the faster ring
+   * - the OR of both MSBs stops both counters
+     - two cycles of each ring
+   * - both stopped levels reach clk, code is latched and valid pulses
+     - 100 to 180 ns (two ticks of the gated synchroniser clock)
+   * - the ring domains are cleared and read back, busy falls
+     - a few clk cycles
+
+The conversion time, from the start pulse to valid, is longest at the balance
+point (Ve = 0), where both rings run at half the tail current, and at 100 C,
+where the CTAT tail is lowest. The following table gives the timing bench's
+conversion at Ve = 0 at both temperature ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0 C
+     - 100 C
+   * - tt
+     - 5.96 us
+     - 9.40 us
+   * - ss_cold
+     - 7.00 us
+     - 10.60 us
+   * - ff_hot
+     - 5.00 us
+     - 7.56 us
+
+A conversion whose rings stop (en low, a broken ring) ends through the
+watchdog after 800 clk cycles (16 us), with fault high and no valid. en or rst_n low
+clears the ring domains at once and aborts a conversion without valid.
+
+10. Layout
+----------
+
+klaro_core is drawn by ``layout/klaro_core.py`` from the kit's PCells and
+measures 185.3 um by 59.0 um. The input pair sits in the centre in two rows in
+common centroid (ABBA over BAAB) with end dummies, the tail above it, and the
+trim DAC below it as a 4 x 8 array inside a ring of dummy units. ring_p and
+ring_n are mirror images at the left and right, each in its own rail well with
+every node capacitor stacked over its own inverter. The kit's KLayout deck
+finds no error, signoff matches the layout against the schematic, and every
+bench of the whole circuit simulates the extracted netlist, folded back into
+the schematic's devices with every wiring capacitor kept. The wiring slows
+both rings by 5.5 % and moves the balance point by 0.003 count
+(doc/closing.rst, section 4). The drawn core's own rows, from the rings bench
+on the extracted core in the same run, are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f at Ve = 0 (MHz)
+     - span_counts (at least 55 at tt, 36)
+     - code_est_0 (-0.85 to +1.15)
+   * - tt
+     - 20.31
+     - 100.6
+     - 0.153
+   * - ss_cold
+     - 19.23
+     - 105.8
+     - 0.152
+   * - ff_hot
+     - 17.64
+     - 96.0
+     - 0.151
+
+The planted layout fault, node p3 of ring_p routed round the core, moves
+code_est_0 outside its row and is caught.
+
+.. image:: klaro_core_layout.png
+
+11. Controller implementation
+-----------------------------
+
+klaro_ctrl goes through the kit's stock OpenROAD flow (ihp-sg13g2 platform)
+by ``flow/run.sh``, with its constraints in ``flow/klaro_ctrl.sdc``. clk has a
+20 ns period, and clk_p and clk_n are clocks of their own at 12.5 ns, more than
+twice the fastest ring at any corner and input. The three clocks are
+asynchronous groups, and every crossing is a two-stage synchroniser or the
+code bus, which clk reads only after both stopped levels are synchronised.
+While the rings count, three of the kit's integrated clock gates run the
+clk domain's synchronisers on every fourth clk cycle, its sequencer on every
+sixteenth and its code register only at the end, because every flop of this
+library costs about 64 fJ a clk cycle at its clock pin (doc/failures.rst, note
+1.28). The en synchroniser and a two-bit prescaler stay on clk. The flow bench (``tb/flow.py``) gives the figures in the
+following table, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - router violations and KLayout DRC markers
+     - 0
+   * - worst setup slack, slow / fast corner
+     - 8.63 / 10.48 ns
+   * - worst hold slack, slow / fast corner
+     - 0.312 / 0.126 ns
+   * - testbench and reset test on the routed netlist (Icarus, kit cell models)
+     - 0 failures, 0 unknown outputs
+   * - supply current during conversions, typical, 1.2 V (rings at 22 MHz, clk at 50 MHz)
+     - 68.5 uA
+   * - cells (standard cells without fill), of them flip-flops and clock gates
+     - 370, 54 and 3
+   * - cell area, die
+     - 5830 um2 in a core of 11583 um2 (50 % used), die 150 x 150 um
+
+The current comes from OpenROAD's power report with the activities of a VCD
+of ten back-to-back conversions of the routed netlist in Icarus.
+
+The kit's KLayout deck runs on the final GDS with its extra and antenna
+rules. Its density rules are left out, because a block of 150 um with no
+Activ fill can't meet them, and density is judged on the whole chip after its
+own fill. The supply bench adds an allowance of 80 uA for the
+controller to the analog blocks' current, because the controller runs in
+Icarus and draws nothing in the transistor runs. The project's row
+flow_logic_current holds the flow's figure at or below that allowance.

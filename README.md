@@ -47,7 +47,8 @@ The macro's pins are listed in the following table.
 
 Note that busy stays high for a few clk cycles after valid, until both ring
 domains read back cleared, so that a start right after valid always meets
-zeroed counters.
+zeroed counters. While the rings count, most of the controller's clk domain
+is clock gated, so valid follows the last ring edge by 100 to 180 ns.
 
 ## 2. Results
 
@@ -57,32 +58,37 @@ devices). klaro_ref, klaro_amp and klaro_restore are simulated from their
 schematics with estimated wire loads between the blocks. signoff's own table
 labels each row of the whole circuit "on the schematic" because those three
 blocks are not drawn. The figures are from the sign-off runs inside `.ci/run`
-on a clean clone of main 3c8549e with an empty HOME, on 2026-12-23:
-`signoff run signoff/klaro.toml` ended SIGNOFF OPEN, with only the rows of the
-unbuilt model and flow open, and `signoff run signoff/klaro_core.toml` ended
-SIGNOFF PASS. Rows not met or not built yet are listed in `signoff/pending`.
+on a clean clone of main 5b0eeac with an empty HOME, on 2026-12-23:
+`signoff run signoff/klaro.toml` and `signoff run signoff/klaro_core.toml`
+both ended SIGNOFF PASS, and `signoff/pending` is empty. The datasheet,
+`doc/datasheet.rst`, gives every figure with its source and plots of the
+transfer, the temperature behaviour and the offsets.
 
 The specification's rows are given in the following table, with the worst case
 over corners, temperatures and mismatch samples.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| drift_p50, code spread at Ve = +50 mV over 0, 50, 100 C | at most 3 counts | 1 | tt, ss_cold |
-| drift_p50_extracted (stretch) | at most 1 count | 1 | tt |
-| offset_trimmed, after the production trim | within +-2 mV | -0.186 mV | tt, sample 16 of 30 |
-| trim_range, sigma of untrimmed offset over the half-range | at most 0.25 | 0.062 | tt, 30 samples |
-| offset_untrimmed, sigma (reported) | none | 0.251 mV | tt, 30 samples |
-| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 44 counts | ff_hot |
-| conversion_time at the balance point, 0 and 100 C | at most 12 us | 10.52 us | ss_cold, 100 C |
-| lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 100 counts | tt |
-| lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 96 counts | ff_hot |
-| supply_current, 1.2 V, 27 C | at most 200 uA | 102.3 uA | tt |
-| bias_loop_pm, 0 and 100 C | at least 60 deg | 70.9 deg | ff_hot, 0 C |
-| bias_startup, 0 and 100 C | at most 10 us | 0.53 us | ss_cold, 100 C |
-| logic_bench failures, logic_reset unknown outputs | 0 | 0 | Icarus |
-| trim_share (own), untrimmed offset over the half-range, every sample | -1 to +1 | -0.127 | tt, sample 21 of 30 |
-| model_monotonic, model_agreement | | not built | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | | not built | pending |
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| drift_p50, code spread at Ve = +50 mV over 0, 50, 100 C | at most 3 counts | 1 | tt, ss_cold | extracted |
+| drift_p50_extracted (stretch) | at most 1 count | 1 | tt | extracted |
+| offset_trimmed, after the production trim | within +-2 mV | -0.189 mV | tt, sample 16 of 30 | extracted |
+| trim_range, sigma of untrimmed offset over the half-range | at most 0.25 | 0.062 | tt, 30 samples | extracted |
+| offset_untrimmed, sigma (reported) | none | 0.251 mV | tt, 30 samples | extracted |
+| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 44 counts | ff_hot | extracted |
+| conversion_time at the balance point, 0 and 100 C | at most 12 us | 10.60 us | ss_cold, 100 C | extracted |
+| lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 100 counts | tt | extracted |
+| lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 96 counts | ff_hot | extracted |
+| supply_current, 1.2 V, 27 C | at most 200 uA | 162.3 uA | tt | extracted plus the controller's allowance |
+| bias_loop_pm, 0 and 100 C | at least 60 deg | 70.9 deg | ff_hot, 0 C | schematic |
+| bias_startup, 0 and 100 C | at most 10 us | 0.53 us | ss_cold, 100 C | schematic |
+| model_monotonic, smallest step of the model over +-60 mV in 2 mV steps | at least 0 | 1.125 counts | ss_cold | model |
+| model_agreement, model against transistors at -60, 0, +50 mV | at most 2 counts | 0.89 | tt | model and extracted |
+| logic_bench failures, logic_reset unknown outputs | 0 | 0 | Icarus | RTL |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 8.63 ns, 0.126 ns | slow and fast Liberty | routed netlist |
+| trim_share (own), untrimmed offset over the half-range, every sample | -1 to +1 | -0.127 | tt, sample 21 of 30 | extracted |
+| model_drift (own), model's code spread at +50 mV over 0 to 100 C | at most 3 counts | 0.81 | ss_cold | model |
+| flow_gate_bench, flow_gate_reset (own) | 0 | 0 | Icarus | routed netlist |
+| flow_logic_current (own) | at most 80 uA | 68.5 uA | typical Liberty | routed netlist |
 
 The drawn core's own rows, from its extracted netlist with klaro_ref,
 klaro_amp and both restorers as schematic fixtures, are given in the following
@@ -94,19 +100,21 @@ table.
 | balance_point (own): code_est_0 | -0.85 to +1.15 counts | 0.153 | 0.152 | 0.151 |
 | drc, lvs | no error, match | passed | | |
 
-The conversions of the conv bench and the codes of the drift bench are given in
-the following table (trim code 16, whole circuit with the controller in Icarus).
+The conversions of the conv bench, the codes of the drift bench and the
+model's figures are given in the following table (trim code 16, whole circuit
+with the controller in Icarus, model averaged over the start phase).
 
-| corner | code at -60 / 0 / +50 mV | time at 0 mV | drift codes at 0 / 50 / 100 C | ring ratio change |
-|---|---|---|---|---|
-| tt | -54 / 0 / 46 | 6.54 us | 47 / 47 / 48 | 0.45 counts |
-| ss_cold | -56 / 0 / 50 | 6.86 us | 49 / 49 / 48 | 0.82 counts |
-| ff_hot | -51 / 1 / 45 | 7.54 us | 45 / 45 / 45 | 0.39 counts |
+| corner | code at -60 / 0 / +50 mV | model at -60 / 0 / +50 mV | drift codes at 0 / 50 / 100 C | ring ratio change | model drift |
+|---|---|---|---|---|---|
+| tt | -54 / 0 / 46 | -53.45 / 0.16 / 46.89 | 47 / 47 / 48 | 0.45 counts | 0.66 counts |
+| ss_cold | -56 / 0 / 50 | -56.00 / 0.16 / 49.39 | 49 / 49 / 48 | 0.82 counts | 0.81 counts |
+| ff_hot | -51 / 1 / 45 | -51.00 / 0.14 / 44.67 | 45 / 45 / 45 | 0.39 counts | 0.39 counts |
 
 The headroom run of design review R7 (`signoff sim signoff/klaro.toml core_dc
 --corner CORNER` on the extracted core, the core and both restorers on the real
 bias, Ve = +-60 mV, worst of both inputs) gives the margins in the following
-table.
+table. It was run in the earlier round that closed the corners and was not
+repeated, because no analog block has changed since.
 
 | corner | tail V_SD - V_DSsat (at least 50 mV) | pair V_SD - V_DSsat (at least 0) | V_G + abs(V_TP) - rail (at least 50 mV) | slow rail - V_TN of restorer (at least 100 mV) |
 |---|---|---|---|---|
@@ -116,13 +124,18 @@ table.
 
 The gain near Ve = 0 is about 1.1 counts per mV, because the pair runs at a gm/ID
 of 12 with a 125 mV overdrive. The trim step is 0.26 mV over a half-range of
-4.1 mV. The supply current of 102.3 uA is 82.3 uA measured on the analog blocks
-plus the 20 uA budgeted for the controller, which runs in Icarus and draws
-nothing in the simulation, until the flow's power report replaces that
-estimate. The runs that closed the corners and drew the core are recorded in
-`doc/closing.rst`, the runs at corner crossings outside CI in
-`doc/crossings.rst`, and the design review findings with their tests in
-`doc/design_review.rst`.
+4.1 mV. The supply current of 162.3 uA is 82.3 uA measured on the analog blocks
+plus an allowance of 80 uA for the controller, which runs in Icarus and draws
+nothing in the simulation. The flow bench reads 68.5 uA for the
+controller during conversions at the typical Liberty corner, after clock
+gating took it down from 191.5 uA (doc/failures.rst, note 1.28). The model
+(`model/klaro_model.py`) takes its parameters from block simulations of the
+same run at each corner. With the tail held at its 27 C value it drifts by
+14.4 counts at tt, and the reference's fixed-time algorithm by 17.9 counts,
+against 0.66 counts for KLARO (doc/datasheet.rst, section 6). The runs that
+closed the corners and drew the core are recorded in `doc/closing.rst`, the
+runs at corner crossings outside CI in `doc/crossings.rst`, and the design
+review findings with their tests in `doc/design_review.rst`.
 
 ![Layout of klaro_core, 185.3 um x 59.0 um](doc/klaro_core_layout.png)
 
@@ -153,12 +166,16 @@ table to the locked ones.
 |---|---|---|---|---|
 | trim_share | klaro.toml | untrimmed offset over the trim half-range, every sample | -1 to +1 | trim_range judges a sigma, which leaves out the mean and any single sample |
 | balance_point | klaro_core.toml | rings.code_est_0, the code estimate at Ve = 0 | -0.85 to +1.15 counts | a ring asymmetry cancels in the span and shows only here; the schematic reads 0.15 |
+| model_drift | klaro.toml | model.drift_counts, spread of the model's codes at +50 mV at 0, 25, 50, 75, 100 C | at most 3 counts | the model covers the temperatures between the transistor runs |
+| flow_gate_bench, flow_gate_reset | klaro.toml | flow.gate_failures, flow.gate_unknown_outputs | 0 | the testbench and reset test also run on the routed netlist |
+| flow_logic_current | klaro.toml | flow.logic_ua, the controller's current during conversions at typical | at most 80 uA | the supply bench adds 80 uA for the controller, which draws nothing in Icarus |
 
-Three planted faults are built so far. The bias amplifier's compensation
-capacitor drawn at a tenth of its area must fail bias_loop_pm, counter_n left
-without its preset must fail the logic bench, and node p3 of ring_p routed the
-long way round the drawn core must fail balance_point. The circuit fault that
-moves a figure of the model waits for the model.
+Four planted faults are built. The bias amplifier's compensation capacitor
+drawn at a tenth of its area must fail bias_loop_pm. The beta multiplier's
+diode in klaro_ref drawn at twice its width takes the CTAT shape out of the
+tail and must fail model_drift, a figure of the model. Counter_n left without
+its preset must fail the logic bench, and node p3 of ring_p routed the long way
+round the drawn core must fail balance_point.
 
 ## 4. Set-up and use
 
@@ -175,7 +192,10 @@ make test      # the project's unit tests
 `make layout` draws the core into `build/gds/klaro_core.gds`, `make extract`
 extracts it and folds the extraction back into the schematic's devices
 (`build/extracted/klaro_core_folded.spice`), and `make plot` redraws
-`doc/klaro_core_layout.png`. `make crossings` runs the timing, drift, loop,
+`doc/klaro_core_layout.png`. `make flow` runs the controller through the
+kit's OpenROAD flow into `build/flow` and prints the flow bench's figures, and
+`make datasheet` redraws the datasheet's plots from the last whole sign-off
+run in `build/signoff/klaro`. `make crossings` runs the timing, drift, loop,
 startup and core_dc benches once at the corner crossings outside the locked
 corners, and `make tables` regenerates the sizing tables and checks them
 against the committed ones. `make setup` installs the Python packages, and
@@ -202,10 +222,12 @@ trim code, or an offset outside the trim range.
 | `tb/` | ngspice decks, the Icarus bench and the command benches |
 | `tables/` | gm/ID, V_T and intrinsic delay tables and their generator |
 | `trim/` | the production trim script |
+| `model/` | the Python model of errors and noise, and the counting model of klaro_ctrl |
+| `flow/` | the controller's OpenROAD configuration, constraints and run script |
 | `layout/` | the core's layout script, the fold of its extraction and the layout plot |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | closure runs and the drawn core, corner crossings, design review table, design failure notes |
+| `doc/` | the datasheet and its plot script, closure runs and the drawn core, corner crossings, design review table, design failure notes |
 
 ## 6. Bench CPU time
 
@@ -217,23 +239,28 @@ makes the table from the run folders.
 
 | bench | runs | total (core-minutes) | longest run (core-minutes) |
 |---|---|---|---|
-| drift | 3 | 57.4 | 21.5 |
-| trim | 30 | 54.7 | 2.1 |
-| timing | 6 | 44.1 | 10.7 |
-| conv | 3 | 35.7 | 13.3 |
-| supply | 1 | 4.6 | 4.6 |
-| logic | 1 | 0.6 | 0.6 |
-| startup | 6 | 0.3 | 0.05 |
+| drift | 3 | 41.3 | 14.6 |
+| timing | 6 | 27.6 | 5.8 |
+| conv | 3 | 27.5 | 10.0 |
+| trim | 30 | 24.8 | 0.95 |
+| agree | 1 | 11.7 | 11.7 |
+| model | 3 | 6.5 | 2.4 |
+| supply | 1 | 3.8 | 3.8 |
+| flow | 1 | 3.0 | 3.0 |
+| logic | 1 | 0.45 | 0.45 |
+| startup | 6 | 0.2 | 0.04 |
 | loop | 6 | under 0.1 | under 0.02 |
-| total | 56 | 197.4 | |
+| total | 61 | 146.9 | |
 
 A drift run holds three conversions side by side, each in its own ngspice
-session. The drawn core's configuration adds its DRC, LVS, three rings runs of
-7.2 core-minutes in all, and the ring_detour fault, which extracts the faulted
-layout and runs the rings bench again at every corner. The whole circuit's
-benches run at reltol 1e-4 (doc/closing.rst, section 1), which costs about 1.7
-times the CPU time of the first cut's 1e-3. `.ci/run` on a clean clone of main
-3c8549e with an empty HOME took 29.0 minutes of wall time (1740 s, 211 minutes
-of user CPU time) on 8 cores, with the two configurations side by side, and
-caught the three planted faults. An earlier run with 6 cores given to the
-whole circuit took 34.6 minutes.
+session, and a model run six block sessions. The planted faults rerun their
+rows at every corner and are not in the table. The drawn core's configuration
+adds its DRC, LVS, three rings runs and the ring_detour fault, which extracts
+the faulted layout and runs the rings bench again at every corner. The trim
+bench's transients start from the enabled operating point, and the
+whole-circuit decks stop 50 ns after the last valid that they read
+(doc/failures.rst, notes 1.26 and 1.27), which took the table from 197 to 147
+core-minutes while the model, agree and flow benches were added. `.ci/run` on
+a clean clone of main 5b0eeac with an empty HOME took 28.6 minutes of wall
+time (1716 s, 169 minutes of user CPU time) on 8 cores, with the two
+configurations side by side, and caught the four planted faults.
