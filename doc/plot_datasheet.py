@@ -71,6 +71,16 @@ def transfer_table(path):
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
+def save(figure, axes, xlabel, ylabel, path, columns=2):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, ncol=columns)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def plot_transfer(run, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
@@ -80,13 +90,7 @@ def plot_transfer(run, out):
         values = figures(log)
         points = [need(values, name, log) for name in ("count_m60", "count_0", "count_p50")]
         axes.plot([-60, 0, 50], points, "o", color=COLOURS[corner], label=f"transistors, {corner}")
-    axes.set_xlabel("Ve (mV)")
-    axes.set_ylabel("code (counts)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_transfer.png", dpi=100)
-    plt.close(figure)
+    save(figure, axes, "Ve (mV)", "code (counts)", out / "datasheet_transfer.png")
 
 
 def plot_drift(run, out):
@@ -100,13 +104,7 @@ def plot_drift(run, out):
         drift = figures(log)
         axes.plot(TRANSISTOR_TEMPERATURES, [need(drift, f"code_{t}c", log) for t in TRANSISTOR_TEMPERATURES],
                   "o", color=COLOURS[corner], label=f"transistors, {corner}")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("code at Ve = +50 mV (counts)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_drift.png", dpi=100)
-    plt.close(figure)
+    save(figure, axes, "temperature (C)", "code at Ve = +50 mV (counts)", out / "datasheet_drift.png")
 
 
 def plot_offsets(run, out):
@@ -122,13 +120,7 @@ def plot_offsets(run, out):
     axes.plot(samples, trimmed, "s", color="tab:blue", label="after the production trim")
     for limit in (-2, 2):
         axes.axhline(limit, color="tab:red", linewidth=0.8)
-    axes.set_xlabel("mismatch sample")
-    axes.set_ylabel("input offset (mV)")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_offsets.png", dpi=100)
-    plt.close(figure)
+    save(figure, axes, "mismatch sample", "input offset (mV)", out / "datasheet_offsets.png", columns=1)
 
 
 def main(arguments):

@@ -174,13 +174,10 @@ class Model:
     # ------------------------------------------------------------------------
     # Counting
     # ------------------------------------------------------------------------
-    def code(self, ve_mv, temperature, phase, trim=16):
-        """One conversion with ring_n's start phase in (0, 1)."""
-        return counting.code(*self.frequencies(ve_mv, temperature, trim), phase)
-
     def mean_code(self, ve_mv, temperature, trim=16):
         """Code averaged over evenly spaced start phases of ring_n."""
-        return sum(self.code(ve_mv, temperature, (k + 0.5) / PHASES, trim) for k in range(PHASES)) / PHASES
+        f_p, f_n = self.frequencies(ve_mv, temperature, trim)
+        return sum(counting.code(f_p, f_n, (k + 0.5) / PHASES) for k in range(PHASES)) / PHASES
 
     def ratio_counts(self, ve_mv, temperature, trim=16):
         """128 (1 - f_n/f_p), the drift bench's ratio figure."""

@@ -26,14 +26,9 @@ CONVERSION_DECK = ROOT / "tb" / "conv.spice"
 INPUTS_MV = {"m60": -60, "0": 0, "p50": 50}
 
 
-def conversion_deck(header, netlist):
-    body = drift.inline(CONVERSION_DECK)
-    return "\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:]]) + "\n"
-
-
 def parse_conversions(text, returncode=0):
     """{Ve in mV: code} of the three conversions. An error or a missing code fails."""
-    model_bench.check_log(text, returncode)
+    spice_run.check_log(text, returncode)
     codes = {}
     for tag, ve_mv in INPUTS_MV.items():
         found = re.findall(rf"(?m)^count_{tag} = (-?\d+)$", text)
@@ -57,7 +52,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     def conversions():
-        done = spice_run.run(folder, "conversions", conversion_deck(header, netlist))
+        done = spice_run.run(folder, "conversions", drift.with_cells(CONVERSION_DECK, header, netlist))
         return parse_conversions(done.stdout + done.stderr, done.returncode)
 
     with ThreadPoolExecutor(2) as pool:

@@ -29,9 +29,14 @@ def inline(path):
     return lines
 
 
+def with_cells(path, header, netlist, *extra):
+    """A deck written out with signoff's header and cells, and extra lines, after its title."""
+    body = inline(path)
+    return "\n".join([body[0], f".include {header}", f".include {netlist}", *extra, *body[1:]]) + "\n"
+
+
 def deck(header, netlist, temperature):
-    body = inline(POINT_DECK)
-    return "\n".join([body[0], f".include {header}", f".include {netlist}", f".temp {temperature}", *body[1:]]) + "\n"
+    return with_cells(POINT_DECK, header, netlist, f".temp {temperature}")
 
 
 def run(folder, header, netlist, temperature):
@@ -41,10 +46,7 @@ def run(folder, header, netlist, temperature):
 
 def parse_point(text, returncode=0):
     """(code, ratio_counts) of one run. An error, a failed measure or a missing figure fails."""
-    if returncode != 0:
-        raise RuntimeError(f"ngspice exited with {returncode}")
-    if re.search(r"(?im)^\s*error\b|failed!|timestep too small|can not be reused", text):
-        raise RuntimeError("ngspice reported an error or a failed measure")
+    spice_run.check_log(text, returncode)
     code = re.findall(r"(?m)^code = (-?\d+)$", text)
     ratio = re.findall(r"(?m)^ratio_counts = (\S+)$", text)
     if len(code) != 1 or len(ratio) != 1:

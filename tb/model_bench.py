@@ -51,7 +51,6 @@ REFERENCE = {
     "i_b": "xref.xbeta_mirror",     # square-law branch
     "k_a_i_a": "xref.xdiff_source",
     "k_b_i_b": "xref.xdiff_sink",
-    "i_out": "xref.xout_diode",
 }
 NMOS_DEVICES = {"xref.xdiff_sink"}
 
@@ -151,7 +150,7 @@ def control(temperature, corner_temperature, rings):
     if rings:
         stop = RING_START_US + len(RING_STEPS_MV) * RING_STEP_US
         ring_devices = [PAIR["p"], *STEER["p"]]
-        lines += [f"save v(vdd) v(clk_p) v(xcore.rail_p) {' '.join(probe(device) for device in [*ring_devices, PAIR['n']])}",
+        lines += [f"save v(vdd) v(clk_p) {' '.join(probe(device) for device in [*ring_devices, PAIR['n']])}",
                   f"tran 0.5n {stop:.3f}u",
                   "let half = v(vdd)[0] / 2",
                   f"let ring_current = {' + '.join(probe(device) for device in ring_devices)}",
@@ -170,8 +169,6 @@ def control(temperature, corner_temperature, rings):
                 f"let frequency = {RING_CYCLES} / (t1 - t0)",
                 f'echo "ring {ve_mv} $&current_p $&current_n $&current $&frequency $&t0 $&t1"',
             ]
-            if ve_mv == 0:
-                lines += ["meas tran rail avg v(xcore.rail_p) from=$&t0 to=$&t1", 'echo "rail p $&rail"']
     lines += [".endc", ".end"]
     return lines
 
@@ -222,14 +219,6 @@ def stage_deck(header, netlist_text, current, vdd, temperature):
 # ----------------------------------------------------------------------------
 # Logs
 # ----------------------------------------------------------------------------
-def check_log(text, returncode):
-    if returncode != 0:
-        raise RuntimeError(f"ngspice exited with {returncode}")
-    found = re.search(r"(?im)^\s*(error|fatal).*$|^.*(failed!|timestep too small).*$", text)
-    if found:
-        raise RuntimeError(f"ngspice reported: {found[0].strip()}")
-
-
 def numbers(line, count):
     fields = line.split()
     if len(fields) != count:
@@ -261,9 +250,9 @@ def read_table(path, columns):
     return rows
 
 
-def parse_session(text, folder, temperature, ring_temperature, returncode=0):
+def parse_session(text, temperature, ring_temperature, returncode=0):
     """The block parameters of one temperature's session."""
-    check_log(text, returncode)
+    spice_run.check_log(text, returncode)
     reference = {}
     for line in text.splitlines():
         if line.startswith("reference "):
@@ -298,10 +287,6 @@ def parse_session(text, folder, temperature, ring_temperature, returncode=0):
         "unit": unit,
     }
     if ring_temperature:
-        rails = tagged(text, "rail p", 1)
-        if len(rails) != 1:
-            raise RuntimeError(f"expected one rail line at {temperature} C")
-        parameters["rail_p"] = rails[0][0]
         rings = tagged(text, "ring", 7)
         if [ve for ve, *_ in rings] != list(RING_STEPS_MV):
             raise RuntimeError(f"expected ring lines at {RING_STEPS_MV} mV at {temperature} C")
@@ -322,7 +307,7 @@ def parse_noise(folder):
 
 def parse_stage(text, folder, current, returncode=0):
     """Current noise density of one stage at its trip point: S_v G^2."""
-    check_log(text, returncode)
+    spice_run.check_log(text, returncode)
     stage = tagged(text, "stage", 3)
     if len(stage) != 1:
         raise RuntimeError("expected one stage line")
@@ -345,7 +330,7 @@ def block_parameters(folder, header, netlist, corner_temperature, vdd):
     def session(temperature):
         rings = temperature in ring_temperatures
         done = spice_run.run(folder, f"model_{temperature:g}c", deck(header, netlist, temperature, corner_temperature, rings))
-        return parse_session(done.stdout + done.stderr, folder, temperature, rings, done.returncode)
+        return parse_session(done.stdout + done.stderr, temperature, rings, done.returncode)
 
     with ThreadPoolExecutor(len(temperatures)) as pool:
         sessions = dict(zip(temperatures, pool.map(session, temperatures)))
@@ -377,9 +362,10 @@ def figures(model, corner_temperature):
         "code_0": codes[0],
         "code_p50": codes[50],
     }
-    values.update({f"code_p50_{temperature}c": model.mean_code(DRIFT_MV, temperature) for temperature in DRIFT_TEMPERATURES})
+    drift = {temperature: model.mean_code(DRIFT_MV, temperature) for temperature in DRIFT_TEMPERATURES}
+    values.update({f"code_p50_{temperature}c": code for temperature, code in drift.items()})
     values.update({
-        "drift_counts": model.drift(DRIFT_MV, DRIFT_TEMPERATURES),
+        "drift_counts": klaro_model.spread(drift.values()),
         "ratio_change_counts": klaro_model.spread(ratios),
         "drift_flat_tail_counts": flat.drift(DRIFT_MV, DRIFT_TEMPERATURES),
         "drift_fixed_time_counts": flat.fixed_time_drift(DRIFT_MV, DRIFT_TEMPERATURES, window),

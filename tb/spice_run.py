@@ -8,6 +8,7 @@ its "Error:" lines to stderr and its figures to stdout, so a parser must read
 both.
 """
 
+import re
 import resource
 import subprocess
 import sys
@@ -25,6 +26,15 @@ def run(folder, name, text):
         raise RuntimeError(f"ngspice did not start: {error}") from None
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     return done
+
+
+def check_log(text, returncode):
+    """Fail on a non-zero exit, an ngspice error line, a failed measure or a stalled step."""
+    if returncode != 0:
+        raise RuntimeError(f"ngspice exited with {returncode}")
+    found = re.search(r"(?im)^\s*(error|fatal).*$|^.*(failed!|timestep too small|can not be reused).*$", text)
+    if found:
+        raise RuntimeError(f"ngspice reported an error or a failed measure: {found[0].strip()}")
 
 
 def children_cpu_s():

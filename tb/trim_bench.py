@@ -118,10 +118,7 @@ def simulate(folder, name, runs):
 
 def parse_log(text, expected_runs, returncode=0):
     """The pair balance (mV) and {(ve_mv, code): (f_p, f_n)} from a session's log. Anything missing fails."""
-    if returncode != 0:
-        raise RuntimeError(f"ngspice exited with {returncode}")
-    if re.search(r"(?im)^\s*(error|fatal)|failed!|timestep too small", text):
-        raise RuntimeError("ngspice reported an error or a failed measure")
+    spice_run.check_log(text, returncode)
     pair = [tuple(map(float, found)) for found in re.findall(r"(?m)^pair (\S+) (\S+) (\S+)$", text)]
     rings = {}
     for ve, code, f_p, f_n in re.findall(r"(?m)^ring (\S+) (\d+) (\S+) (\S+)$", text):

@@ -18,9 +18,7 @@ reference i_a 5E-06
 reference i_b 6E-06
 reference k_a_i_a 7E-06
 reference k_b_i_b 3E-06
-reference i_out 3.9E-06
 reference vbe 0.7
-rail p 0.59
 code 16 4E-05 2E-05 2E-05 5.2E-07 4.8E-07
 code 15 4E-05 2E-05 2E-05 4.8E-07 5.2E-07
 ring -60 1.3E-05 2.7E-05 1.35E-05 1.47E+07 4.9E-07 6.9E-07
@@ -38,8 +36,8 @@ step_min = 46
 """
 
 
-def test_session_known_answer(tmp_path):
-    parameters = model_bench.parse_session(SESSION, tmp_path, 27, True)
+def test_session_known_answer():
+    parameters = model_bench.parse_session(SESSION, 27, True)
     assert parameters["bias"]["k_a"] == pytest.approx(1.4)
     assert parameters["bias"]["k_b"] == pytest.approx(0.5)
     assert parameters["bias"]["mirror"] == pytest.approx(10.0)
@@ -48,8 +46,8 @@ def test_session_known_answer(tmp_path):
     assert parameters["rings"]["f_p"][-1] == pytest.approx(25.5e6)
 
 
-def test_session_without_rings(tmp_path):
-    parameters = model_bench.parse_session(SESSION.split("ring -60")[0], tmp_path, 25, False)
+def test_session_without_rings():
+    parameters = model_bench.parse_session(SESSION.split("ring -60")[0], 25, False)
     assert "rings" not in parameters
 
 
@@ -57,20 +55,20 @@ def test_session_without_rings(tmp_path):
     "",
     SESSION.replace("reference k_b_i_b 3E-06\n", ""),
     SESSION.replace("code 15", "code 14"),
-    SESSION.replace("0.59", "0.5x9"),
+    SESSION.replace("vbe 0.7", "vbe 0.7x"),
     SESSION.replace("ring 30 ", "ring 31 "),
     SESSION.replace("3.09E-06 3.21E-06", "3.09E-06 3.6E-06"),
     SESSION.replace("code 15 4E-05 2E-05 2E-05 4.8E-07 5.2E-07", "code 15 4E-05 2E-05 2E-05 5.2E-07 4.8E-07"),
     SESSION + "Error: no such vector ring_current\n",
 ])
-def test_bad_session_fails(tmp_path, text):
+def test_bad_session_fails(text):
     with pytest.raises(RuntimeError):
-        model_bench.parse_session(text, tmp_path, 27, True)
+        model_bench.parse_session(text, 27, True)
 
 
-def test_failed_run_fails(tmp_path):
+def test_failed_run_fails():
     with pytest.raises(RuntimeError):
-        model_bench.parse_session(SESSION, tmp_path, 27, True, returncode=1)
+        model_bench.parse_session(SESSION, 27, True, returncode=1)
 
 
 def test_noise_table(tmp_path):
