@@ -8,8 +8,16 @@ Magic writes one device for each gate stripe under generated names. Each one is
 matched to the schematic device with the same model, length and terminal nets
 (drain and source either way round), the widths of a device's stripes must add
 up to the schematic's width, and the device is written once, under the
-schematic's name, width and finger count. A layout-only dummy with its drain
-and source on one net is dropped. Every capacitor of the extraction is kept.
+schematic's name, as m equal fingers of one stripe's width. It carries the
+drawn junctions (as, ad, ps, pd) of its stripes, summed in its own orientation
+and shared evenly among its fingers, and pre_layout=0, because the kit's
+pre-layout allowance for overlap and fringe capacitance would come on top of
+the extracted wiring. A layout-only dummy with its drain and source on one net
+is dropped. Every capacitor of the extraction is kept.
+
+The fingers are given as m, not ng, because the kit divides a device's outer
+fringe capacitance by ng. Written with ng, the ring devices lose about 13 fF a
+node against their stripes and the rings run 5 % fast.
 """
 
 import argparse
@@ -19,6 +27,8 @@ from collections import defaultdict
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+JUNCTIONS = ("as", "ad", "ps", "pd")
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 WIDTH_TOLERANCE = 0.01
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -91,6 +101,28 @@ def mos_key(model, nodes, length):
     return model, gate, bulk, frozenset((drain, source)), round(length * 1e9)
 
 
+def junctions(name, params):
+    """{as, ad, ps, pd} of one stripe in m2 and m."""
+    missing = [key for key in JUNCTIONS if key not in params]
+    if missing:
+        raise FoldError(f"{name} carries no {', '.join(missing)}")
+    found = {}
+    for key in JUNCTIONS:
+        try:
+            found[key] = number(params[key])
+        except FoldError as error:
+            raise FoldError(f"{name}: {key}: {error}") from None
+        if found[key] < 0:
+            raise FoldError(f"{name}: {key}: negative {params[key]!r}")
+    return found
+
+
+def spice_value(value, key):
+    """An area in p (um2), or a width or perimeter in u, to ten digits."""
+    suffix, scale = ("p", 1e-12) if key in ("as", "ad") else ("u", 1e-6)
+    return f"{value / scale:.10g}{suffix}"
+
+
 def fold(schematic_text, extracted_text, cell):
     """The folded netlist's text and a summary {name: stripes}."""
     schematic_ports, schematic_body = subcircuit(schematic_text, cell)
@@ -113,6 +145,9 @@ def fold(schematic_text, extracted_text, cell):
 
     # extracted stripes to schematic devices
     width = defaultdict(float)
+    finger = {}
+    fingers = defaultdict(int)
+    junction = defaultdict(lambda: dict.fromkeys(JUNCTIONS, 0.0))
     stripes = defaultdict(int)
     kept, dropped = [], 0
     for line in extracted_body:
@@ -132,8 +167,21 @@ def fold(schematic_text, extracted_text, cell):
                 dropped += 1
                 continue
             raise FoldError(f"extracted {name} on {nodes} matches no schematic device")
-        width[owner] += number(params["w"]) * int(number(params.get("m", "1")))
+        count = int(number(params.get("m", "1")))
+        stripe = number(params["w"])
+        finger.setdefault(owner, stripe)
+        if abs(stripe - finger[owner]) > WIDTH_TOLERANCE * finger[owner]:
+            raise FoldError(f"{owner}: stripes of {finger[owner] * 1e6:.3f} um and {stripe * 1e6:.3f} um "
+                            "cannot be written as equal fingers")
+        width[owner] += stripe * count
+        fingers[owner] += count
         stripes[owner] += 1
+
+        # A stripe drawn with drain and source the other way round brings its
+        # source junction to the device's drain.
+        swapped = nodes[0] != devices[owner][0][0]
+        for key, value in junctions(name, params).items():
+            junction[owner][SWAPPED[key] if swapped else key] += value * count
 
     # widths against the schematic
     lines = []
@@ -143,8 +191,19 @@ def fold(schematic_text, extracted_text, cell):
             raise FoldError(f"schematic device {name} has no extracted stripe")
         if abs(width[name] - drawn) > WIDTH_TOLERANCE * drawn:
             raise FoldError(f"{name}: extracted width {width[name] * 1e6:.3f} um against {drawn * 1e6:.3f} um")
-        settings = " ".join(f"{key}={value}" for key, value in params.items())
-        lines.append(f"{name} {' '.join(nodes)} {model} {settings}")
+
+        # device line
+        count = fingers[name]
+        settings = []
+        for key, value in params.items():
+            if key == "w":
+                settings.append(f"w={spice_value(drawn / count, key)}")
+            elif key not in ("ng", "m", "pre_layout", *JUNCTIONS):
+                settings.append(f"{key}={value}")
+        if count > 1:
+            settings.append(f"m={count}")
+        settings += [f"{key}={spice_value(junction[name][key] / count, key)}" for key in JUNCTIONS]
+        lines.append(f"{name} {' '.join(nodes)} {model} {' '.join(settings)} pre_layout=0")
 
     text = "\n".join([
         f"* {cell} folded from the extracted layout by layout/fold_extracted.py",

@@ -5,21 +5,32 @@
 .include $ROOT/tb/harness.spice
 .include $ROOT/ip/klaro.spice
 
-* ----------------------------------------------------------------------------
-* Stimulus
-* ----------------------------------------------------------------------------
-* ready rises about 10 us after rst_n, so the first start is at 12 us and
-* the next two follow every 9 us. Vin moves 1 us before each start.
-vvin   vin_src   0 pwl(0 0.19 20u 0.19 20.1u 0.25 29u 0.25 29.1u 0.30)
-vstart start_src 0 pulse(0 {vdd} 12.002u 100p 100p 19.8n 9u 3)
+vvin vin_src 0 0.19
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-* The run ends 50 ns after the third valid, because nothing later is
-* measured. The third start is at 30 us, after the second valid.
-stop when time > 30.1u when v(valid) > 0.5
-tran 2n 39.5u
+save v(vdd) v(start) v(valid) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+
+* Ve of -60, 0 and +50 mV
+* Vin steps at each valid, and the tester starts the next conversion when
+* busy falls, at least 100 ns later, which is over ten time constants of the
+* 20 kohm source into the pair's gate.
+* The dac bridge holds valid at vdd/2 until reset, and no conversion can end
+* before the power-on wait does, near 11.58 us, hence the time condition.
+stop when time > 11u when v(valid) > 0.5
+tran 2n 60u
+alter vvin 0.25
+let t_next = time[length(time)-1] + 1e-7
+delete all
+stop when time > $&t_next when v(valid) > 0.5
+resume
+alter vvin 0.30
+let t_next = time[length(time)-1] + 1e-7
+delete all
+stop when time > $&t_next when v(valid) > 0.5
+resume
+
+* The run ends 50 ns after the third valid, because nothing later is measured.
 let t_end = time[length(time)-1] + 5e-8
 delete all
 stop when time > $&t_end
@@ -28,7 +39,7 @@ resume
 * ----------------------------------------------------------------------------
 * Codes at each valid
 * ----------------------------------------------------------------------------
-meas tran supply find v(vdd) at=11u
+meas tran supply find v(vdd) at=2u
 let half = supply / 2
 let codes = vector(3)
 let times = vector(3)

@@ -16,6 +16,8 @@ from fold_extracted import FoldError, fold  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 SCHEMATIC = (CASES / "fold_schematic.spice").read_text()
 EXTRACTED = (CASES / "fold_extracted.spice").read_text()
+STRIPE_SCHEMATIC = (CASES / "fold_junction_schematic.spice").read_text()
+STRIPE_EXTRACTED = (CASES / "fold_junction_extracted.spice").read_text()
 
 
 def devices(text):
@@ -28,9 +30,11 @@ def devices(text):
 def test_stripes_fold_into_schematic_devices():
     text, summary = fold(SCHEMATIC, EXTRACTED, "pair_cell")
     found = devices(text)
-    assert found["xleft"] == "xleft a g tail tail sg13_lv_pmos w=10u l=2u ng=2"
-    assert found["xright"] == "xright b g tail tail sg13_lv_pmos w=10u l=2u ng=2"
-    assert found["xload"] == "xload a b vss vss sg13_lv_nmos w=1u l=1u"
+    assert found["xleft"] == ("xleft a g tail tail sg13_lv_pmos w=5u l=2u m=2"
+                              " as=1.325p ad=0.85p ps=8.03u pd=5.34u pre_layout=0")
+    assert found["xright"] == ("xright b g tail tail sg13_lv_pmos w=5u l=2u m=2"
+                               " as=1.325p ad=0.95p ps=8.03u pd=5.38u pre_layout=0")
+    assert found["xload"] == "xload a b vss vss sg13_lv_nmos w=1u l=1u as=0.19p ad=0.34p ps=1.38u pd=2.68u pre_layout=0"
     assert summary == {"devices": 3, "stripes": 5, "dummies": 2, "others": 3}
 
 
@@ -46,11 +50,60 @@ def test_ports_keep_the_schematic_order():
 
 
 def test_folding_twice_changes_nothing():
-    # a device line carries its whole width, whatever its finger count
+    # a device line carries its whole width as m fingers
     once, _ = fold(SCHEMATIC, EXTRACTED, "pair_cell")
     twice, summary = fold(SCHEMATIC, once, "pair_cell")
     assert devices(twice) == devices(once)
     assert summary["stripes"] == 3
+
+
+# ----------------------------------------------------------------------------
+# Junctions
+# ----------------------------------------------------------------------------
+# X0 runs the schematic's way round and X1 has drain and source swapped, so
+# X1's source junction (1.36p, 8.68u) lands on the device's source side. The
+# sums are as 3.06p, ad 1.35p, ps 19.36u and pd 7.48u over two fingers.
+STRIPE_DEVICE = "xdev out in vss vss sg13_lv_nmos w=5u l=1u m=2 as=1.53p ad=0.675p ps=9.68u pd=3.74u pre_layout=0"
+SUMS = {"as": 3.06e-12, "ad": 1.35e-12, "ps": 19.36e-6, "pd": 7.48e-6}
+
+
+def test_junctions_add_up_in_the_device_orientation():
+    text, summary = fold(STRIPE_SCHEMATIC, STRIPE_EXTRACTED, "stripe_cell")
+    assert devices(text) == {"xdev": STRIPE_DEVICE}
+    params = dict(word.split("=") for word in STRIPE_DEVICE.split() if "=" in word)
+    fingers = int(params["m"])
+    for key, total in SUMS.items():
+        assert fingers * fold_extracted.number(params[key]) == pytest.approx(total, rel=1e-12)
+    assert params["pre_layout"] == "0"
+    assert "C0 out vss 0.82f" in text
+    assert summary == {"devices": 1, "stripes": 2, "dummies": 0, "others": 1}
+
+
+def test_junctions_do_not_depend_on_stripe_order():
+    lines = STRIPE_EXTRACTED.splitlines(keepends=True)
+    first = next(index for index, line in enumerate(lines) if line.startswith("X0 "))
+    lines[first], lines[first + 1] = lines[first + 1], lines[first]
+    reordered = "".join(lines)
+    assert reordered.index("X1 ") < reordered.index("X0 ")
+    text, _ = fold(STRIPE_SCHEMATIC, reordered, "stripe_cell")
+    assert devices(text) == {"xdev": STRIPE_DEVICE}
+
+
+# (text replaced in the extraction, text put there, expected message)
+JUNCTION_FAULTS = {
+    "missing_ps": ("as=0.4p ps=2.1u ", "as=0.4p ", "X1 carries no ps"),
+    "missing_all": ("ad=0.95p pd=5.38u as=1.7p ps=10.68u ", "", "X0 carries no as, ad, ps, pd"),
+    "garbled_ad": ("ad=0.95p", "ad=0.9.5p", "X0: ad: not a number"),
+    "empty_as": ("as=0.4p", "as=", "X1: as: not a number"),
+    "negative_pd": ("pd=8.68u", "pd=-8.68u", "X1: pd: negative"),
+}
+
+
+@pytest.mark.parametrize("old, new, message", JUNCTION_FAULTS.values(), ids=JUNCTION_FAULTS.keys())
+def test_junction_fault_fails(old, new, message):
+    assert old in STRIPE_EXTRACTED
+    with pytest.raises(FoldError, match=message):
+        fold(STRIPE_SCHEMATIC, STRIPE_EXTRACTED.replace(old, new, 1), "stripe_cell")
 
 
 # ----------------------------------------------------------------------------
@@ -60,11 +113,18 @@ def test_folding_twice_changes_nothing():
 FAULTS = {
     # a stripe of xleft drawn on b must not be counted as xleft
     "swapped_nets": ("X1 tail g a tail", "X1 tail g b tail", "xleft: extracted width 5.000 um against 10.000 um"),
-    "missing_stripe": ("X3 tail g b tail sg13_lv_pmos w=5u l=2u\n", "", "xright: extracted width 5.000 um"),
-    "doubled_width": ("X2 b g tail tail sg13_lv_pmos w=5u", "X2 b g tail tail sg13_lv_pmos w=10u",
+    "missing_stripe": ("X3 tail g b tail sg13_lv_pmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u l=2u pre_layout=0\n", "",
+                       "xright: extracted width 5.000 um"),
+    "doubled_width": ("X2 b g tail tail sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u",
+                      "X2 b g tail tail sg13_lv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u m=2",
                       "xright: extracted width 15.000 um"),
+    # m fingers of one width cannot stand for stripes of two widths
+    "unequal_stripes": ("X3 tail g b tail sg13_lv_pmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=5u",
+                        "X3 tail g b tail sg13_lv_pmos ad=1.7p pd=10.68u as=0.95p ps=5.38u w=4u",
+                        "xright: stripes of 5.000 um and 4.000 um"),
     "unknown_device": ("X6 a b vss vss", "X6 a g vss vss", "matches no schematic device"),
-    "absent_device": ("X6 a b vss vss sg13_lv_nmos w=1u l=1u\n", "", "xload has no extracted stripe"),
+    "absent_device": ("X6 a b vss vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.19p ps=1.38u w=1u l=1u pre_layout=0\n", "",
+                      "xload has no extracted stripe"),
     "port_order": ("pair_cell a b g", "pair_cell b a g", "ports differ"),
     "missing_end": (".ends pair_cell", "", "no complete subcircuit"),
     "garbled_width": ("w=5u l=2u as=1.7p", "w=five l=2u as=1.7p", "not a number"),
