@@ -17,7 +17,8 @@ module klaro_ctrl (
     output logic       fault
 );
 
-    localparam logic [9:0] READY_CYCLES   = 10'd500;
+    localparam logic [9:0] POWER_CYCLES   = 10'd500;
+    localparam logic [7:0] WAKE_CYCLES    = 8'd150;
     localparam logic [9:0] TIMEOUT_CYCLES = 10'd800;
     localparam logic [9:0] CLEAR_CYCLES   = 10'd3;
     localparam logic [7:0] PRESET_N       = 8'd2;
@@ -25,6 +26,8 @@ module klaro_ctrl (
 
     logic       reset_n;
     logic       enabled;
+    logic       powered;
+    logic [7:0] wake;
     logic       run;
     logic       ring_clear;
     logic       stopped;
@@ -75,7 +78,7 @@ module klaro_ctrl (
     // The reset synchroniser can sit on the state clock, because run is low
     // throughout a reset and the state clock then ticks on every cycle.
     logic [1:0] sync_reset;
-    logic [1:0] sync_en;
+    logic [2:0] sync_en;
 
     always_ff @(posedge state_clock or negedge rst_n)
         if (!rst_n) sync_reset <= 2'b00;
@@ -84,12 +87,16 @@ module klaro_ctrl (
     assign reset_n = sync_reset[1];
 
     // The enable synchroniser stays on clk, so that an en low of one clk
-    // cycle always aborts a conversion, gated clocks or not.
+    // cycle always aborts a conversion, gated clocks or not. Its last two
+    // stages are ANDed, which stretches such a low to two cycles. The state
+    // flops sit two clock gates behind clk, and in the routed netlist's
+    // simulation, which has no cell delays, some of them missed a one-cycle
+    // low that others caught.
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) sync_en <= 2'b00;
-        else          sync_en <= {sync_en[0], en};
+        if (!reset_n) sync_en <= 3'b000;
+        else          sync_en <= {sync_en[1:0], en};
 
-    assign enabled = sync_en[1];
+    assign enabled = sync_en[2] & sync_en[1];
 
     // ========================================================================
     // Ring domains
@@ -205,22 +212,23 @@ module klaro_ctrl (
     // ========================================================================
     // Sequencer
     // ========================================================================
-    // Cycles times bias settling until ready, then the conversion and its
-    // clear. Its two low bits run on clk, the next two on the sample clock and
-    // the rest on the state clock, and each part is clocked whenever it can
-    // change.
+    // Cycles times the power-on wait, then each conversion and its clear. Its
+    // two low bits run on clk, the next two on the sample clock and the rest
+    // on the state clock, and each part is clocked whenever it can change.
     assign accept     = start & ready & !busy;
     assign finish     = run & stopped;
     assign timeout    = run & !stopped & (cycles == TIMEOUT_CYCLES - 10'd1);
     assign clear_done = busy & !run & !stopped & (cycles >= CLEAR_CYCLES);
 
+    // The power-on wait runs with en low too, because the supply may still
+    // be ramping when rst_n rises, whatever en does.
     always_comb begin
         cycles_next = cycles;
-        if (!enabled)
+        if (!powered) begin
+            if (cycles != POWER_CYCLES) cycles_next = cycles + 10'd1;
+        end else if (!enabled)
             cycles_next = '0;
-        else if (!ready) begin
-            if (cycles != READY_CYCLES) cycles_next = cycles + 10'd1;
-        end else if (accept || finish || timeout)
+        else if (accept || finish || timeout)
             cycles_next = '0;
         else if (busy && cycles != TIMEOUT_CYCLES)
             cycles_next = cycles + 10'd1;
@@ -245,9 +253,19 @@ module klaro_ctrl (
     assign cycles = {cycles_high, cycles_middle, cycles_low};
 
     always_ff @(posedge state_clock or negedge reset_n)
-        if (!reset_n)                    ready <= 1'b0;
-        else if (!enabled)               ready <= 1'b0;
-        else if (cycles == READY_CYCLES) ready <= 1'b1;
+        if (!reset_n)                    powered <= 1'b0;
+        else if (cycles == POWER_CYCLES) powered <= 1'b1;
+
+    // Bias wake-up after en, counted beside the power-on wait
+    always_ff @(posedge state_clock or negedge reset_n)
+        if (!reset_n)                 wake <= '0;
+        else if (!enabled)            wake <= '0;
+        else if (wake != WAKE_CYCLES) wake <= wake + 8'd1;
+
+    always_ff @(posedge state_clock or negedge reset_n)
+        if (!reset_n)                            ready <= 1'b0;
+        else if (!enabled)                       ready <= 1'b0;
+        else if (powered && wake == WAKE_CYCLES) ready <= 1'b1;
 
     // After valid or a time-out, busy stays high and the ring domains stay
     // cleared until the stopped level reads low in clk. A start that closely

@@ -53,6 +53,9 @@ module klaro_ctrl_tb;
     localparam int          R1_RUNS      = 1000;
     localparam int          MAX_PRINTED  = 40;
     localparam int          MAX_FAILURES = 200;
+    localparam int          POWER_CYCLES = 500;
+    localparam int          WAKE_CYCLES  = 150;
+    localparam int          READY_SLACK  = 7;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -96,8 +99,10 @@ module klaro_ctrl_tb;
     // Monitors
     // ========================================================================
     logic [11:0] outputs;
+    int          reset_cycles   = 0;
     int          enabled_cycles = 0;
     logic        ready_seen     = 1'b0;
+    string       section        = "RST";
 
     assign outputs = {fault, ready, busy, valid, code};
 
@@ -107,11 +112,28 @@ module klaro_ctrl_tb;
         if (reset_released)
             for (int i = 0; i < 12; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
+    end
 
+    // Both waits are counted in clk edges seen with the input high. Stimulus
+    // changes at negedge clk, so counting at posedge and judging ready as it
+    // changes leaves no race between a case and this monitor.
+    always @(posedge clk) begin
+        if (rst_n !== 1'b1)                reset_cycles = 0;
+        else                               reset_cycles++;
         if (rst_n !== 1'b1 || en !== 1'b1) enabled_cycles = 0;
         else                               enabled_cycles++;
-        if (reset_released && ready === 1'b1 && ready_seen === 1'b0 && enabled_cycles < 500)
-            miss("R8", $sformatf("ready after only %0d cycles", enabled_cycles));
+    end
+
+    // Ready rises once both waits are over, within the slack of the later
+    always @(ready) begin
+        if (reset_released && ready === 1'b1 && ready_seen !== 1'b1) begin
+            if (reset_cycles < POWER_CYCLES || enabled_cycles < WAKE_CYCLES)
+                miss(section, $sformatf("ready early, %0d cycles after rst_n and %0d after en",
+                                        reset_cycles, enabled_cycles));
+            else if (reset_cycles - POWER_CYCLES > READY_SLACK && enabled_cycles - WAKE_CYCLES > READY_SLACK)
+                miss(section, $sformatf("ready late, %0d cycles after rst_n and %0d after en",
+                                        reset_cycles, enabled_cycles));
+        end
         ready_seen = ready;
     end
 
@@ -169,16 +191,16 @@ module klaro_ctrl_tb;
         @(negedge clk) start = 1'b0;
     endtask
 
-    // Ready must follow en and rst_n by 500 to 507 cycles
+    // The monitor judges when ready rises. The limit here is longer than
+    // either wait, so a late ready is reported as late rather than missing.
     task automatic wait_ready(input string label);
         int cycles;
         cycles = 0;
-        while (!ready && cycles < 600) begin
+        while (!ready && cycles < POWER_CYCLES + WAKE_CYCLES) begin
             @(negedge clk);
             cycles++;
         end
-        if (!ready)                   miss(label, "ready never rose");
-        else if (enabled_cycles > 507) miss(label, $sformatf("ready after %0d cycles", enabled_cycles));
+        if (!ready) miss(label, "ready never rose");
     endtask
 
     // Wait for busy low, return the cycles waited
@@ -506,6 +528,106 @@ module klaro_ctrl_tb;
     endtask
 
     // ========================================================================
+    // R8a-f  power-on and wake waits before ready
+    // ========================================================================
+    // Reset pulse ending at a negedge, en set on release
+    task automatic power_up(input bit enable);
+        @(negedge clk) rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        en    = enable;
+    endtask
+
+    task automatic expect_not_ready(input string label, input int cycles, input string what);
+        repeat (cycles) begin
+            @(negedge clk);
+            if (ready) begin
+                miss(label, $sformatf("ready high %s", what));
+                break;
+            end
+        end
+    endtask
+
+    task automatic case_ready();
+        int pauses[3][2] = '{'{200, 300}, '{300, 450}, '{400, 700}};
+
+        ring_p.period = period_of(24.0);
+        ring_n.period = period_of(19.0);
+
+        // en raised together with rst_n, power-on wait ends later
+        section = "R8a";
+        $display("R8a  en raised with rst_n");
+        en = 1'b0;
+        power_up(1'b1);
+        wait_ready("R8a");
+        good_conversion("R8a");
+
+        // en raised long after rst_n
+        section = "R8b";
+        $display("R8b  en raised 2000 cycles after rst_n");
+        en = 1'b0;
+        power_up(1'b0);
+        expect_not_ready("R8b", 2000, "with en low");
+        en = 1'b1;
+        wait_ready("R8b");
+        good_conversion("R8b");
+
+        // en raised 400 cycles after rst_n, wake wait ends later
+        section = "R8c";
+        $display("R8c  en raised 400 cycles after rst_n");
+        en = 1'b0;
+        power_up(1'b0);
+        expect_not_ready("R8c", 400, "with en low");
+        en = 1'b1;
+        wait_ready("R8c");
+        good_conversion("R8c");
+
+        // en dropped and raised again after ready, no new power-on wait
+        section = "R8d";
+        $display("R8d  en dropped and raised after ready");
+        for (int low = 1; low <= 100; low *= 10) begin
+            @(negedge clk) en = 1'b0;
+            if (low > 3) begin
+                repeat (3) @(negedge clk);
+                expect_not_ready("R8d", low - 3, "with en low");
+            end else
+                repeat (low) @(negedge clk);
+            en = 1'b1;
+            repeat (3) @(negedge clk);
+            if (ready) miss("R8d", $sformatf("ready still high after en low for %0d cycles", low));
+            wait_ready("R8d");
+        end
+        good_conversion("R8d");
+
+        // en dropped and raised again during the power-on wait
+        section = "R8e";
+        $display("R8e  en dropped and raised during the power-on wait");
+        foreach (pauses[i]) begin
+            en = 1'b0;
+            power_up(1'b1);
+            repeat (pauses[i][0]) @(negedge clk);
+            en = 1'b0;
+            expect_not_ready("R8e", pauses[i][1] - pauses[i][0], "with en low");
+            en = 1'b1;
+            wait_ready("R8e");
+        end
+        good_conversion("R8e");
+
+        // rst_n pulsed low again after ready, new power-on wait
+        section = "R8f";
+        $display("R8f  rst_n pulsed low after ready");
+        repeat (20) @(negedge clk);
+        #($urandom % (2 * CLK_HALF));
+        rst_n = 1'b0;
+        #1;
+        if (ready !== 1'b0) miss("R8f", "ready not cleared by rst_n");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        wait_ready("R8f");
+        good_conversion("R8f");
+    endtask
+
+    // ========================================================================
     // Sequence
     // ========================================================================
     int misses_before;
@@ -538,14 +660,20 @@ module klaro_ctrl_tb;
         wait_ready("RST");
 
         misses_before = failures;
+        section = "R1";
         case_r1();
         summary("R1");
+        section = "R5";
         case_r5();
         summary("R5");
+        section = "R6";
         case_r6();
         summary("R6");
+        section = "R8";
         case_r8();
         summary("R8");
+        case_ready();
+        summary("R8a-f");
 
         finish_run();
     end
