@@ -8,7 +8,6 @@
 * en falls 2 us into the conversion, while both counters run.
 .param t_en_off = 14u
 vvin     vin_src   0 0.25
-vstart   start_src 0 pwl(0 0 12.002u 0 12.0021u {vdd} 12.0219u {vdd} 12.022u 0)
 
 .control
 set num_threads=1

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "tables"))
 
+import conversion  # noqa: E402
 import drift  # noqa: E402
 import gmid  # noqa: E402
 import spice_run  # noqa: E402
@@ -35,10 +36,16 @@ CROSSINGS = [
     ("ss_passives_bcs", "ss", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "drift", "loop", "startup", "core_dc")),
     ("ff_passives_wcs", "ff", 1.32, 100, "wcs", "wcs", "wcs", ("timing", "drift", "loop", "startup", "core_dc")),
     ("tt_between",      "tt", 1.20,  27, "typ", "typ", "typ", ("drift_between",)),
+    ("tt_supply_ramp",  "tt", 1.20,  27, "typ", "typ", "typ", ("supply_ramp",)),
+    ("ss_hot_ramp",     "ss", 1.08, 100, "wcs", "wcs", "wcs", ("supply_ramp",)),
 ]
 
 # The bias's bow peaks between the drift bench's temperatures.
 BETWEEN = (25, 75)
+
+# A 10 us supply ramp with en tied to the supply and rst_n released 1.5 us
+# into it, so that the power-on wait alone holds ready back
+SUPPLY_RAMP = (".param t_ramp = 10u t_en = 0 t_en_rise = 10u",)
 
 
 def header(folder, process, vdd, temperature, res, cap, hbt):
@@ -57,7 +64,7 @@ DECKS = {"timing": ("time_us",), "loop": ("pm_deg", "tail_margin_mv"), "startup"
 
 
 def run_deck(folder, head, cells, bench):
-    body = drift.inline(ROOT / "tb" / f"{bench}.spice")
+    body = conversion.inline(ROOT / "tb" / f"{bench}.spice")
     done = spice_run.run(folder, bench, "\n".join([body[0], f".include {head}", f".include {cells}", *body[1:]]) + "\n")
     return parse_figures(done.stdout + done.stderr, DECKS[bench], done.returncode)
 
@@ -77,10 +84,24 @@ def run_drift(folder, head, cells, temperatures=drift.TEMPERATURES):
         points = [drift.run(folder, head, cells, temperature) for temperature in temperatures]
     except RuntimeError as error:
         return {"count_change": f"failed: {error}"}
-    return {"count_change": drift.spread([code for code, _ in points]),
-            "ratio_change_counts": round(drift.spread([ratio for _, ratio in points]), 3),
-            "codes": " ".join(str(code) for code, _ in points),
-            "ratios": " ".join(f"{ratio:.3f}" for _, ratio in points)}
+    codes = [point["code"] for point in points]
+    ratios = [point["ratio_counts"] for point in points]
+    row = {"count_change": drift.spread(codes),
+           "ratio_change_counts": round(drift.spread(ratios), 3),
+           "codes": " ".join(str(code) for code in codes),
+           "ratios": " ".join(f"{ratio:.3f}" for ratio in ratios)}
+    for point in points:
+        if "code_next" in point:
+            row["wake_code_step"] = abs(point["code_next"] - point["code"])
+    return row
+
+
+def run_supply_ramp(folder, head, cells):
+    try:
+        point = conversion.run(folder, "supply_ramp", head, cells, drift.VE_MV, conversions=2, settings=SUPPLY_RAMP)
+    except RuntimeError as error:
+        return {"ramp_codes": f"failed: {error}"}
+    return {"ramp_codes": f"{point['code']} {point['code_next']}", "ramp_code_step": drift.wake_code_step(point)}
 
 
 def crossing(entry):
@@ -100,6 +121,8 @@ def crossing(entry):
         row |= run_drift(folder, head, cells)
     if "drift_between" in benches:
         row |= run_drift(folder, head, cells, BETWEEN)
+    if "supply_ramp" in benches:
+        row |= run_supply_ramp(folder, head, cells)
     print(row, flush=True)
     return row
 
@@ -118,7 +141,7 @@ def main():
     with ThreadPoolExecutor(args.jobs) as pool:
         rows = list(pool.map(crossing, chosen))
     fields = ["crossing", "process", "vdd", "temp_c", "passives", "time_us", "count_change", "ratio_change_counts", "codes",
-              "ratios", "pm_deg", "tail_margin_mv", "settle_us", *DECKS["core_dc"]]
+              "ratios", "wake_code_step", "ramp_codes", "ramp_code_step", "pm_deg", "tail_margin_mv", "settle_us", *DECKS["core_dc"]]
     with open(args.out, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()

@@ -3,59 +3,35 @@
 # drift.py  code drift at Ve = +50 mV over temperature
 # ============================================================================
 """Command bench of the drift row: one whole-circuit conversion at each of
-0, 50 and 100 C, each in its own ngspice session, because the controller's
-Icarus simulation can run only once in a session. The three sessions run side
-by side, so the bench takes as long as its slowest conversion.
+0, 50 and 100 C, each in its own session, side by side. The 100 C session
+converts a second time as soon as busy falls, and the difference of its two
+codes is the wake-up's code step.
 """
 
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import conversion
 import spice_run
 
-ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURES = (0, 50, 100)
-POINT_DECK = ROOT / "tb" / "drift_point.spice"
-
-
-def inline(path):
-    """A deck's text with its $ROOT includes written out, as signoff does for decks."""
-    lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
-        found = re.match(r"\.include\s+(\S+)", line, re.I)
-        lines.extend(inline(Path(found[1])) if found else [line])
-    return lines
-
-
-def with_cells(path, header, netlist, *extra):
-    """A deck written out with signoff's header and cells, and extra lines, after its title."""
-    body = inline(path)
-    return "\n".join([body[0], f".include {header}", f".include {netlist}", *extra, *body[1:]]) + "\n"
-
-
-def deck(header, netlist, temperature):
-    return with_cells(POINT_DECK, header, netlist, f".temp {temperature}")
+VE_MV = 50
+WAKE_TEMPERATURE = 100
 
 
 def run(folder, header, netlist, temperature):
-    done = spice_run.run(folder, f"drift_{temperature}c", deck(header, netlist, temperature))
-    return parse_point(done.stdout + done.stderr, done.returncode)
-
-
-def parse_point(text, returncode=0):
-    """(code, ratio_counts) of one run. An error, a failed measure or a missing figure fails."""
-    spice_run.check_log(text, returncode)
-    code = re.findall(r"(?m)^code = (-?\d+)$", text)
-    ratio = re.findall(r"(?m)^ratio_counts = (\S+)$", text)
-    if len(code) != 1 or len(ratio) != 1:
-        raise RuntimeError(f"expected one code and one ratio_counts line, got {len(code)} and {len(ratio)}")
-    return int(code[0]), float(ratio[0])
+    conversions = 2 if temperature == WAKE_TEMPERATURE else 1
+    return conversion.run(folder, f"drift_{temperature}c", header, netlist, VE_MV, temperature, conversions)
 
 
 def spread(values):
     return max(values) - min(values)
+
+
+def wake_code_step(point):
+    """Size of the change from the first code after the wake to the next one."""
+    return abs(point["code_next"] - point["code"])
 
 
 def main():
@@ -63,11 +39,14 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
         points = list(pool.map(lambda temperature: run(folder, header, netlist, temperature), TEMPERATURES))
-    for temperature, (code, ratio) in zip(TEMPERATURES, points):
-        print(f"code_{temperature}c = {code}")
-        print(f"ratio_{temperature}c = {ratio:.3f}")
-    print(f"count_change = {spread([code for code, _ in points])}")
-    print(f"ratio_change_counts = {spread([ratio for _, ratio in points]):.3f}")
+    for temperature, point in zip(TEMPERATURES, points):
+        print(f"code_{temperature}c = {point['code']}")
+        print(f"ratio_{temperature}c = {point['ratio_counts']:.3f}")
+    print(f"count_change = {spread([point['code'] for point in points])}")
+    print(f"ratio_change_counts = {spread([point['ratio_counts'] for point in points]):.3f}")
+    wake = points[TEMPERATURES.index(WAKE_TEMPERATURE)]
+    print(f"code_next_{WAKE_TEMPERATURE}c = {wake['code_next']}")
+    print(f"wake_code_step = {wake_code_step(wake)}")
     return 0
 
 

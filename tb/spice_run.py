@@ -28,13 +28,34 @@ def run(folder, name, text):
     return done
 
 
+ITERATION_LIMIT = "too many iterations without convergence"
+STOP_MET = re.compile(r"\d+\s*: condition met: stop\b", re.I)
+PAUSED = re.compile(r"(\w+ )?simulation interrupted", re.I)
+
+
 def check_log(text, returncode):
-    """Fail on a non-zero exit, an ngspice error line, a failed measure or a stalled step."""
+    """Fail on a non-zero exit, an ngspice error line, a failed measure, a stalled step or an iteration limit."""
     if returncode != 0:
         raise RuntimeError(f"ngspice exited with {returncode}")
     found = re.search(r"(?im)^\s*(error|fatal).*$|^.*(failed!|timestep too small|can not be reused).*$", text)
     if found:
         raise RuntimeError(f"ngspice reported an error or a failed measure: {found[0].strip()}")
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    for index, line in enumerate(lines):
+        if ITERATION_LIMIT in line.lower() and not at_stop(lines, index):
+            raise RuntimeError(f"ngspice reported an iteration limit: {line}")
+
+
+def at_stop(lines, index):
+    """True if lines[index] is the doAnalyses line of a pause that a stop condition caused."""
+    # ngspice keeps the message of the operating point's failed Newton solve,
+    # which gmin stepping then rescued, and prints it in place of "pause
+    # requested" at the first pause. Only there, between the met stop and the
+    # interrupted simulation, is the line harmless.
+    return (lines[index].lower() == f"doanalyses: {ITERATION_LIMIT}"
+            and 0 < index < len(lines) - 1
+            and STOP_MET.match(lines[index - 1]) is not None
+            and PAUSED.fullmatch(lines[index + 1]) is not None)
 
 
 def children_cpu_s():

@@ -5,13 +5,12 @@
 .include $ROOT/tb/harness.spice
 .include $ROOT/ip/klaro.spice
 
-vvin   vin_src   0 0.25
-vstart start_src 0 pwl(0 0 12.002u 0 12.0021u {vdd} 12.0219u {vdd} 12.022u 0)
+vvin vin_src 0 0.25
 
 .control
 set num_threads=1
 save v(vdd) v(start) i(vsupply)
-tran 2n 15u
+tran 2n 14.5u
 * The source's current flows into its positive node, so the supply current
 * is its negative.
 meas tran i_mean avg i(vsupply) from=12.5u to=14.5u

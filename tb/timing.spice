@@ -5,21 +5,21 @@
 .include $ROOT/tb/harness.spice
 .include $ROOT/ip/klaro.spice
 
-vvin   vin_src   0 0.25
-vstart start_src 0 pwl(0 0 12.002u 0 12.0021u {vdd} 12.0219u {vdd} 12.022u 0)
+vvin vin_src 0 0.25
 
 .control
 set num_threads=1
 save v(vdd) v(start) v(valid)
 * The run ends 50 ns after valid rises, because nothing later is measured.
-* The dac bridge holds valid at vdd/2 until reset, hence the time condition.
-stop when time > 13u when v(valid) > 0.5
-tran 2n 26u
+* The dac bridge holds valid at vdd/2 until reset, and no conversion can end
+* before the power-on wait does, near 11.58 us, hence the time condition.
+stop when time > 11u when v(valid) > 0.5
+tran 2n 30u
 let t_end = time[length(time)-1] + 5e-8
 delete all
 stop when time > $&t_end
 resume
-meas tran supply find v(vdd) at=11u
+meas tran supply find v(vdd) at=2u
 let half = supply / 2
 meas tran t_start when v(start)=$&half rise=1
 meas tran t_valid when v(valid)=$&half rise=1

@@ -28,13 +28,6 @@ ring 30 2.4E-05 1.6E-05 2.45E-05 2.3E+07 2.44E-06 2.57E-06
 ring 60 2.7E-05 1.3E-05 2.75E-05 2.55E+07 3.09E-06 3.21E-06
 """
 
-CONVERSIONS = """\
-count_m60 = -54
-count_0 = 0
-count_p50 = 46
-step_min = 46
-"""
-
 
 def test_session_known_answer():
     parameters = model_bench.parse_session(SESSION, 27, True)
@@ -101,22 +94,6 @@ def test_bad_stage_fails(tmp_path, text):
 # ----------------------------------------------------------------------------
 # Agreement
 # ----------------------------------------------------------------------------
-def test_conversions_known_answer():
-    assert agree.parse_conversions(CONVERSIONS) == {-60: -54, 0: 0, 50: 46}
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    CONVERSIONS.replace("count_0 = 0\n", ""),
-    CONVERSIONS + "count_p50 = 45\n",
-    CONVERSIONS.replace("46", "4x6"),
-    CONVERSIONS + "Error: measure t_valid failed!\n",
-])
-def test_bad_conversions_fail(text):
-    with pytest.raises(RuntimeError):
-        agree.parse_conversions(text)
-
-
 def test_count_error_in_both_orders():
     transistors = {-60: -54, 0: 0, 50: 46}
     assert agree.count_error({-60: -51.5, 0: 0.2, 50: 46.4}, transistors) == pytest.approx(2.5)

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "tables"))
 
+import conversion  # noqa: E402
 import crossings  # noqa: E402
 import drift  # noqa: E402
 import spice_run  # noqa: E402
@@ -94,16 +95,69 @@ def test_children_cpu_time_counts_a_finished_child():
 
 
 # ----------------------------------------------------------------------------
+# Iteration limit at a stop
+# ----------------------------------------------------------------------------
+# The timing bench at tt and 100 C, where gmin stepping found the operating
+# point and the first pause prints the stale iteration message.
+STOP_LOG = (ROOT / "tests" / "cases" / "spice_log_timing_100c.txt").read_text()
+STALE = "doAnalyses: Too many iterations without convergence\n"
+
+
+def test_iteration_limit_at_a_stop_passes():
+    spice_run.check_log(STOP_LOG, 0)
+
+
+def test_iteration_limit_on_stderr_after_stdout_passes(ngspice, work):
+    # the command benches check stdout and stderr joined, not interleaved
+    stderr = ("4 : condition met: stop  when time > 1.3e-05 when v(valid) > 0.5\n" + STALE
+              + "\ntran simulation interrupted\n5 : condition met: stop  when time > 2.14512e-05\n"
+              "doAnalyses: pause requested\n\nsimulation interrupted\n")
+    ngspice("Initial Transient Solution\ntime_us = 9.39908\n", stderr=stderr)
+    done = spice_run.run(work, "timing", "* title\n")
+    spice_run.check_log(done.stdout + done.stderr, done.returncode)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("tran simulation interrupted", "tran simulation(s) aborted"),
+    ("4 : condition met: stop  when time > 1.3e-05 when v(valid) > 0.5\n", ""),
+    ("Note: Dynamic gmin stepping completed\n", "Note: Dynamic gmin stepping completed\n" + STALE),
+    ("tran simulation interrupted\n", ""),
+    ("cpu_s = 239.86\n", "cpu_s = 239.86\n" + STALE),
+])
+def test_iteration_limit_away_from_a_stop_fails(old, new):
+    assert old in STOP_LOG
+    with pytest.raises(RuntimeError, match="iteration limit"):
+        spice_run.check_log(STOP_LOG.replace(old, new), 0)
+
+
+def test_iteration_limit_is_matched_in_any_case():
+    with pytest.raises(RuntimeError, match="iteration limit"):
+        spice_run.check_log("dc sweep: TOO MANY ITERATIONS WITHOUT CONVERGENCE\ntime_us = 9.4\n", 0)
+
+
+# ----------------------------------------------------------------------------
 # Callers through the stand-in
 # ----------------------------------------------------------------------------
+POINT = "code = 46\ntime_us = 6.04\nratio_counts = 45.9821\n"
+
+
 def test_drift_point_known_answer(ngspice, work):
-    ngspice("code = 46\nratio_counts = 45.9821\n")
-    assert drift.run(work, "/h/header.spice", "/h/cells.spice", 50) == (46, pytest.approx(45.9821))
-    assert (work / "drift_50c.sp").read_text() == drift.deck("/h/header.spice", "/h/cells.spice", 50)
+    ngspice(POINT)
+    point = drift.run(work, "/h/header.spice", "/h/cells.spice", 50)
+    assert (point["code"], point["ratio_counts"]) == (46, pytest.approx(45.9821))
+    deck = conversion.deck("/h/header.spice", "/h/cells.spice", 50, 50, 1)
+    assert (work / "drift_50c.sp").read_text() == deck
     assert (work / "drift_50c.log").exists()
 
 
-@pytest.mark.parametrize("text, code", [("code = 46\nratio_counts = 45.9821\n", 1), ("code = 46\n", 0)])
+def test_drift_hot_point_converts_twice(ngspice, work):
+    ngspice(POINT + "code_next = 47\n")
+    point = drift.run(work, "/h/header.spice", "/h/cells.spice", 100)
+    assert (point["code"], point["code_next"]) == (46, 47)
+    assert ".csparam conversions = 2" in (work / "drift_100c.sp").read_text()
+
+
+@pytest.mark.parametrize("text, code", [(POINT, 1), ("code = 46\n", 0)])
 def test_drift_point_failure(ngspice, work, text, code):
     ngspice(text, code)
     with pytest.raises(RuntimeError):
@@ -112,7 +166,7 @@ def test_drift_point_failure(ngspice, work, text, code):
 
 def test_drift_point_error_on_stderr_fails(ngspice, work):
     # ngspice prints its errors on stderr and may still exit 0
-    ngspice("code = 46\nratio_counts = 45.9821\n", stderr="Error: no such vector v(xklaro.clk_p)\n")
+    ngspice(POINT, stderr="Error: no such vector v(xklaro.clk_p)\n")
     with pytest.raises(RuntimeError, match="error"):
         drift.run(work, "/h/header.spice", "/h/cells.spice", 50)
 

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+# ============================================================================
+# conversion.py  whole-circuit conversion sessions at one input
+# ============================================================================
+"""Write and run tb/conversion.spice with signoff's header and cells, and read
+its codes. The controller's Icarus simulation can run only once in an ngspice
+session, so every input or temperature gets a session of its own, and
+sessions at several inputs run side by side.
+"""
+
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import spice_run
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tb" / "conversion.spice"
+
+
+def inline(path):
+    """A deck's text with its $ROOT includes written out, as signoff does for decks."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        found = re.match(r"\.include\s+(\S+)", line, re.I)
+        lines.extend(inline(Path(found[1])) if found else [line])
+    return lines
+
+
+def with_cells(path, header, netlist, *extra, settings=()):
+    """A deck written out with signoff's header and cells, and extra lines, after its title.
+
+    settings go right before the control block, after the fixture's own
+    parameters, so that they take the place of those.
+    """
+    body = inline(path)
+    control = next(index for index, line in enumerate(body) if line.lower().startswith(".control"))
+    lines = [body[0], f".include {header}", f".include {netlist}", *extra, *body[1:control], *settings, *body[control:]]
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, ve_mv, temperature=None, conversions=1, settings=()):
+    """The conversion deck at Ve = ve_mv, at the header's temperature unless one is given."""
+    extra = [f".param ve = {ve_mv / 1000:g}", f".csparam conversions = {conversions}"]
+    if temperature is not None:
+        extra.insert(0, f".temp {temperature}")
+    return with_cells(DECK, header, netlist, *extra, settings=settings)
+
+
+def parse(text, returncode=0, conversions=1):
+    """{figure: value} of one session. An error, a failed measure or a missing figure fails."""
+    spice_run.check_log(text, returncode)
+    names = ["code", "time_us", "ratio_counts"]
+    if conversions > 1:
+        names.append("code_next")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{name} = (\S+)$", text)
+        if len(found) != 1:
+            raise RuntimeError(f"expected one {name} line, got {len(found)}")
+        figures[name] = float(found[0])
+    for name in ("code", "code_next"):
+        if name in figures:
+            if not figures[name].is_integer():
+                raise RuntimeError(f"{name} is not a whole count: {figures[name]}")
+            figures[name] = int(figures[name])
+    return figures
+
+
+def run(folder, name, header, netlist, ve_mv, temperature=None, conversions=1, settings=()):
+    """Run one session in folder as NAME.sp and return its figures."""
+    done = spice_run.run(folder, name, deck(header, netlist, ve_mv, temperature, conversions, settings))
+    return parse(done.stdout + done.stderr, done.returncode, conversions)
+
+
+def side_by_side(folder, header, netlist, inputs_mv):
+    """{Ve in mV: figures} of one conversion at each input, each in its own session."""
+    def one(ve_mv):
+        sign = "m" if ve_mv < 0 else "p" if ve_mv > 0 else ""
+        return run(folder, f"conversion_{sign}{abs(ve_mv)}mv", header, netlist, ve_mv)
+
+    with ThreadPoolExecutor(len(inputs_mv)) as pool:
+        return dict(zip(inputs_mv, pool.map(one, inputs_mv)))

@@ -1,0 +1,86 @@
+# ============================================================================
+# test_conversion.py  tests of the conversion sessions' measurement code
+# ============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
+
+import conversion  # noqa: E402
+
+LOG = """\
+t_valid             =  1.654113e-05
+code = 46
+time_us = 6.0421
+ratio_counts = 45.9821
+"""
+
+TWO = LOG + "code_next = 47\n"
+
+
+def test_known_session():
+    assert conversion.parse(LOG) == {"code": 46, "time_us": pytest.approx(6.0421), "ratio_counts": pytest.approx(45.9821)}
+
+
+def test_negative_code():
+    assert conversion.parse(LOG.replace("code = 46", "code = -12"))["code"] == -12
+
+
+def test_second_conversion():
+    figures = conversion.parse(TWO, conversions=2)
+    assert (figures["code"], figures["code_next"]) == (46, 47)
+
+
+@pytest.mark.parametrize("text, conversions", [
+    ("", 1),
+    (LOG.replace("code = 46\n", ""), 1),
+    (LOG.replace("time_us = 6.0421\n", ""), 1),
+    (LOG.replace("ratio_counts = 45.9821\n", ""), 1),
+    (LOG + "code = 45\n", 1),
+    (LOG.replace("46", "4x6"), 1),
+    (LOG.replace("code = 46", "code = 46.5"), 1),
+    (LOG, 2),
+    (TWO.replace("code_next = 47", "code_next = 4.7e"), 2),
+    (LOG + " meas tran t_valid when v(valid)=0.6 rise=1 failed!\n", 1),
+    (LOG + "Error: measure  t_valid  when(WHEN) : out of interval\n", 1),
+    (LOG + "This VVP simulation has already run and can not be reused\n", 1),
+])
+def test_missing_or_garbled_log_fails(text, conversions):
+    with pytest.raises((RuntimeError, ValueError)):
+        conversion.parse(text, conversions=conversions)
+
+
+def test_exit_code_fails():
+    with pytest.raises(RuntimeError):
+        conversion.parse(LOG, returncode=1)
+
+
+def test_deck_sets_input_temperature_and_count_after_header():
+    text = conversion.deck("/h/header.spice", "/h/cells.spice", -60, 100, 2)
+    lines = text.splitlines()
+    assert lines.index(".include /h/header.spice") < lines.index(".temp 100")
+    assert ".param ve = -0.06" in lines
+    assert ".csparam conversions = 2" in lines
+    assert "$ROOT" not in text
+    assert ".subckt klaro " in text
+
+
+def test_deck_keeps_the_header_temperature():
+    assert ".temp" not in conversion.deck("/h/header.spice", "/h/cells.spice", 50)
+
+
+def test_side_by_side_names_each_session(monkeypatch):
+    names = []
+    monkeypatch.setattr(conversion, "run", lambda folder, name, *rest: names.append(name) or {"code": len(name)})
+    points = conversion.side_by_side("/work", "/h/header.spice", "/h/cells.spice", [-60, 0, 50])
+    assert sorted(names) == ["conversion_0mv", "conversion_m60mv", "conversion_p50mv"]
+    assert list(points) == [-60, 0, 50]
+
+
+def test_settings_follow_the_fixture_parameters():
+    text = conversion.deck("/h/header.spice", "/h/cells.spice", 50, settings=(".param t_ramp = 10u",))
+    lines = text.splitlines()
+    fixture = next(index for index, line in enumerate(lines) if line.startswith(".param t_ramp = 1u"))
+    assert fixture < lines.index(".param t_ramp = 10u") < lines.index(".control")
