@@ -239,3 +239,68 @@ the schematic conv run at the same reltol, so the folded netlist adds no CPU
 time that the machine's load does not hide. A drift point at tt took 410 s
 with the default solver and 415 s with KLU, with equal results, so the
 default solver stays.
+
+5. Folded extraction
+--------------------
+
+The folded netlist gives each device the drawn junctions (as, ad, ps, pd) of
+its stripes, summed in the device's own orientation, and pre_layout=0, so the
+kit adds no overlap and fringe allowance on top of the extracted wiring. Each
+device is written as m equal fingers of one stripe's width rather than with
+ng, because the kit divides a device's outer fringe capacitance by ng, while
+Magic writes every stripe as a device of one finger. Written with ng and the
+junctions, each ring node carried about 13 fF less than its stripes and ring_p
+ran at 22.11 MHz against 21.08 MHz. The drawn junctions equal the kit's own
+estimates for these PCell devices, and the 35 dummies move no frequency by more
+than 0.01 %. The kit scales the threshold and mobility mismatch of a device by
+m l w, as it scales those of ng fingers by their whole width, so only its
+4 nm width mismatch now falls on one finger instead of the whole device.
+
+The following table gives the rings bench at tt on the schematic, on the
+folded netlist and on signoff's own extraction of the layout, with frequencies
+in MHz as f_p / f_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - f at -60 mV
+     - f at 0 mV
+     - f at +50 mV
+     - span_counts
+     - code_est_0
+     - CPU (s)
+   * - schematic
+     - 15.605 / 26.780
+     - 21.501 / 21.476
+     - 25.963 / 16.504
+     - 100.05
+     - 0.151
+     - 147
+   * - folded
+     - 15.267 / 26.304
+     - 21.083 / 21.058
+     - 25.495 / 16.152
+     - 100.62
+     - 0.156
+     - 145
+   * - signoff's own extraction
+     - 15.264 / 26.307
+     - 21.083 / 21.059
+     - 25.499 / 16.149
+     - 100.67
+     - 0.149
+     - 341
+
+The folded netlist agrees with the extraction within 0.02 % in every ring
+frequency and 0.006 count in code_est_0, at less than half the CPU time. The
+previous fold, with ng and the kit's pre-layout allowance, ran ring_p at
+20.31 MHz. The comparison is rerun with the following commands::
+
+   make extract
+   signoff sim signoff/klaro_core.toml rings --corner tt --out build/fold/folded
+   signoff sim signoff/klaro_core.toml rings --corner tt -D folded= --out build/fold/magic
+   signoff sim signoff/klaro_core.toml rings --corner tt --schematic --out build/fold/schematic
+
+With this fold, ring_detour moves code_est_0 at tt to -1.622, outside the
+balance_point row.

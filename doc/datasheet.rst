@@ -110,8 +110,9 @@ The pins are given in the following table.
        after valid or a time-out
    * - ready
      - output
-     - high 500 clk cycles (10 us) after en and rst_n rose; start is ignored while it is
-       low
+     - high once 500 clk cycles (10 us) have passed since rst_n rose and 150 clk
+       cycles (3 us) since en rose, low while en is low; start is ignored while it
+       is low
    * - fault
      - output
      - high when the last conversion timed out (800 clk cycles (16 us)); cleared by the
@@ -494,8 +495,10 @@ A conversion runs as given in the following table.
 
    * - step
      - duration
-   * - ready rises after en and rst_n rose
+   * - ready rises after rst_n rose (power-on wait, counted with en low too)
      - 500 clk cycles (10 us)
+   * - ready rises after en rose (bias wake-up), whichever of the two waits ends later
+     - 150 clk cycles (3 us)
    * - start accepted, busy rises
      - next clk edge
    * - busy reaches the ring_p domain, counter_p starts
@@ -575,6 +578,10 @@ on the extracted core in the same run, are given in the following table.
 The planted layout fault, node p3 of ring_p routed round the core, moves
 code_est_0 outside its row and is caught.
 
+Two checks are not run on the core. signoff runs no antenna rules on a drawn
+block, and the extraction holds capacitance only, so the wire resistance of
+the rails, ring nodes and bias line is not simulated.
+
 .. image:: klaro_core_layout.png
 
 11. Controller implementation
@@ -615,7 +622,10 @@ Liberty corners with a 5 % derate.
      - 5830 um2 in a core of 11583 um2 (50 % used), die 150 x 150 um
 
 The current comes from OpenROAD's power report with the activities of a VCD
-of ten back-to-back conversions of the routed netlist in Icarus.
+of ten back-to-back conversions of the routed netlist in Icarus. Both Liberty
+corners are timed with the one parasitic extraction of the routed design
+(6_final.spef), because the ihp-sg13g2 platform gives a single set of RC
+rules and no RC corners.
 
 The kit's KLayout deck runs on the final GDS with its extra and antenna
 rules. Its density rules are left out, because a block of 150 um with no

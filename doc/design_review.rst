@@ -160,6 +160,88 @@ run exists and was run in this repository.
        the nets between klaro_ref and klaro_amp), so all stay. The core's own
        wiring comes from its extraction.
      - ip/klaro.spice read against the extracted core's nets (done)
+   * - R18
+     - The folded extraction kept the kit's pre-layout allowance for overlap,
+       fringe and junction capacitance on top of the extracted wiring, so
+       ring_p ran at 20.31 MHz on the folded netlist against 21.08 MHz on
+       signoff's own extraction at tt and Ve = 0.
+     - high
+     - Each folded device carries the as, ad, ps and pd of its stripes,
+       summed with drain and source in the schematic's orientation, and
+       pre_layout=0.
+     - unit tests of the fold on two known stripes in both orders and with
+       a missing junction; rings bench at tt on both netlists,
+       doc/closing.rst section 5 (done)
+   * - R19
+     - The 100 C whole-circuit logs printed "Too many iterations without
+       convergence" at their first stop, and the log check passed a line of
+       unknown cause.
+     - medium
+     - The line is the operating point's rescued Newton message, printed at
+       the first pause. The log check accepts it only between a met stop and
+       its "simulation interrupted" line (doc/failures.rst, note 1.32).
+     - timing at tt and 100 C with the stop, with it moved and without it;
+       log check tests at a stop and elsewhere (done)
+   * - R20
+     - CI took 29.5 minutes and 170 core-minutes, about 85 minutes on 2
+       cores, with no room for the fine mode.
+     - high
+     - rst_n is released first and en rises 3 us before the first start, so
+       the rings run only for the wake and the conversions. The agree bench
+       runs its three conversions side by side, and conversions in one
+       session start when busy falls.
+     - timed ``.ci/run`` on a clean clone with an empty HOME and the bench
+       CPU table in the README (done)
+   * - R21
+     - The figures at the corner crossings came from sizes before the 1 uA
+       trim DAC, the amplifier's own block and reltol 1e-4.
+     - medium
+     - ``make crossings`` on the final sizes, folded extraction and
+       controller.
+     - doc/crossings.rst, final table (done, outside CI)
+   * - R22
+     - The datasheet did not say that antenna rules are not run on the core
+       and that wire resistance is not extracted.
+     - low
+     - The datasheet's layout section states both.
+     - doc/datasheet.rst, section 10 (done)
+   * - R23
+     - Once klaro_ref and klaro_amp have layout keys, circuit faults that
+       patch only their schematics no longer reach the simulation.
+     - high
+     - A circuit fault in a drawn block patches the layout script too and
+       rebuilds with ``make extract``.
+     - open: klaro_ref, klaro_amp and klaro_restore are not drawn yet
+   * - R24
+     - The fine mode's whole-circuit conversions and the drawn bias add about
+       36 core-minutes to a run of about 140.
+     - medium
+     - One whole-circuit fine conversion a session, the fine span from ring
+       periods, and the wake_code_step conversion in the drift bench's 100 C
+       session.
+     - wake_code_step row in CI (done); fine-mode rows open with the fine
+       mode
+   * - R25
+     - With en following a 10 us supply ramp, a ready 150 cycles after rst_n
+       and en could come before the bias settles.
+     - medium
+     - Two waits before ready: 500 clk cycles after rst_n rises, counted with
+       en low too, and 150 after en rises, whichever ends later.
+     - logic bench cases R8a to R8f; whole circuit with the 10 us ramp and
+       en tied to the supply, doc/crossings.rst (done, the ramp outside CI)
+   * - R26
+     - The inline '$' notes of ip/klaro_ref.spice and ip/klaro_amp.spice would
+       be read as names by the layout-versus-schematic reader.
+     - low
+     - Notes above the device lines before those blocks are drawn.
+     - open: klaro_ref and klaro_amp are not drawn yet
+   * - R27
+     - The flow bench times both Liberty corners with one nominal RC
+       extraction, and the datasheet did not say so.
+     - low
+     - The datasheet's controller section states it. The ihp-sg13g2 platform
+       gives one set of RC rules and no RC corners.
+     - doc/datasheet.rst, section 11 (done)
    * - D1
      - A start soon after valid finds busy low for only 20 to 40 ns, shorter
        than a ring_p period, so the counters keep their old values and the

@@ -241,3 +241,40 @@ its cause and its fix. Figures are from the schematic unless stated.
     79.1 uA. *Cause:* ABC folded them into the subtractor, which then toggled
     with every ring count. *Fix:* the isolation is a module of its own with
     keep_hierarchy, and combinational power fell from 23.5 to 7.7 uW.
+
+1.32 Non-convergence line at the first stop of the hot runs
+    *Seen:* every whole-circuit log at 100 C printed "doAnalyses: Too many
+    iterations without convergence" where its first ``stop when`` condition
+    was met, and the 0 C runs printed "pause requested" there. *Cause:* at
+    100 C the first Newton attempt of the initial operating point fails (the
+    HBT's temperature limiting function receives NaN) and gmin stepping then
+    solves it. ngspice keeps that attempt's message and prints it at the
+    next pause in place of "pause requested". Timing at tt and 100 C read
+    9.39908 us with the stop, 9.39908 us with the stop moved to 5 us, where
+    the line moved along, and 9.39911 us with no stop, and the drift point's
+    code and ring ratio did not move. *Fix:* none to the circuit.
+    ``check_log`` fails on the line anywhere except between a met stop and
+    its "simulation interrupted" line, with a test for both places.
+
+1.33 One-cycle en low split across the state flops
+    *Seen:* with the two waits before ready in the controller, the routed
+    netlist's run of the testbench gave 200 failures. After a one-cycle en
+    low during a conversion, run stayed high while busy, wake and ready
+    were cleared, so the state clock stayed at one tick in sixteen and ready
+    never returned. *Cause:* enabled changes on clk, and in a simulation
+    without cell delays its new value reached run's input before the state
+    clock edge, which passes two clock gates and the tree's buffers. Static
+    timing met hold with 0.11 ns. *Fix:* the en synchroniser has a third
+    stage and enabled is the AND of the last two, so a one-cycle low lasts
+    two cycles for every state flop. The wake wait ends one cycle later, and
+    the routed netlist's run reads 0 failures.
+
+1.34 Folded core faster than its own extraction
+    *Seen:* with the drawn junctions summed into each folded device and
+    pre_layout=0, ring_p at tt ran at 22.11 MHz on the folded netlist and
+    21.08 MHz on signoff's own extraction, where the fold with the kit's
+    pre-layout allowance had read 20.31 MHz. *Cause:* the kit divides a
+    device's outer fringe capacitance by ng, and Magic writes each stripe as
+    a device of one finger, so the ng form left about 13 fF off each ring
+    node. *Fix:* the fold writes each device as m equal fingers of the
+    stripe width, and the two netlists agree within 0.02 %.

@@ -42,7 +42,7 @@ The macro's pins are listed in the following table.
 | code[7:0] | output | count_p - count_n, two's complement, saturated |
 | valid | output | one clk pulse when code is updated |
 | busy | output | high from an accepted start until the ring domains are cleared after valid or a time-out |
-| ready | output | high 500 clk cycles (10 us) after en and rst_n rose; start is ignored while it is low |
+| ready | output | high once 500 clk cycles (10 us) have passed since rst_n rose and 150 clk cycles (3 us) since en rose, low while en is low; start is ignored while it is low |
 | fault | output | high when the last conversion timed out after 800 clk cycles (16 us); cleared by the next start |
 
 Note that busy stays high for a few clk cycles after valid, until both ring
