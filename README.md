@@ -50,6 +50,11 @@ domains read back cleared, so that a start right after valid always meets
 zeroed counters. While the rings count, most of the controller's clk domain
 is clock gated, so valid follows the last ring edge by 100 to 180 ns.
 
+The bias and both rings draw no current while en is low. A buck controller
+can therefore drop en between conversions at light load and raise it 3 us
+(150 clk cycles) before the next start, which is when ready returns. The
+500-cycle power-on wait after rst_n runs once, whatever en does.
+
 ## 2. Results
 
 klaro_core is drawn, and every bench of the whole circuit simulates its
@@ -197,7 +202,8 @@ kit's OpenROAD flow into `build/flow` and prints the flow bench's figures, and
 `make datasheet` redraws the datasheet's plots from the last whole sign-off
 run in `build/signoff/klaro`. `make crossings` runs the timing, drift, loop,
 startup and core_dc benches once at the corner crossings outside the locked
-corners, and `make tables` regenerates the sizing tables and checks them
+corners, and two conversions after a 10 us supply ramp with en tied to the
+supply, and `make tables` regenerates the sizing tables and checks them
 against the committed ones. `make setup` installs the Python packages, and
 gdstk into `$PYTHON_EXE` too, which runs the layout script with KLayout's
 module.
