@@ -304,3 +304,14 @@ previous fold, with ng and the kit's pre-layout allowance, ran ring_p at
 
 With this fold, ring_detour moves code_est_0 at tt to -1.622, outside the
 balance_point row.
+
+The trim bench's untrimmed sigma over its 30 samples on the extracted core
+rose from 0.251 mV with the previous fold to 0.328 mV in the sign-off run of
+main 9ced5cd, and trim_range from 0.062 to 0.080 against its limit of 0.25.
+The kit draws one width error of 4 nm for a device, so with m fingers it falls
+on one finger's width, where with ng it fell on the whole width. Independent
+fingers would lie between the two. The two causes, this and the changed draw of
+each sample, were not separated. Four samples on each netlist
+(``signoff sim signoff/klaro.toml trim --corner tt --samples 4``, with and
+without ``--schematic``) gave 0.344 mV on the schematic and 0.214 mV on the
+extracted core, too few samples to tell.

@@ -258,3 +258,80 @@ from the schematic and the others from the extracted core. From one source,
 the extracted core's ratio_temp run at tt (doc/closing.rst, section 4) gives
 47.100, 46.889, 47.117 and 47.515 counts at 0, 27, 50 and 100 C, a spread of
 0.63 count with its lowest point near 27 C.
+
+1.4 Two waits before ready
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every crossing was run again by ``make crossings`` on the tree of main
+bb5adba, with the controller's two waits before ready, en raised 3 us before
+the first start and the final sizes, on the schematic. The following table
+gives the conversion time at Ve = 0 and the crossing's temperature, the bias
+loop and start-up, and the drift where the crossing runs it. Every figure
+meets its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - time_us (limit 12)
+     - pm_deg (limit 60)
+     - settle_us (limit 10)
+     - count_change (limit 3), codes at 0, 50, 100 C
+     - ratio_change_counts
+   * - ss_hot
+     - 10.12
+     - 79.3
+     - 0.532
+     -
+     -
+   * - ff_low_hot
+     - 6.92
+     - 76.6
+     - 0.449
+     -
+     -
+   * - ff_cold (0 C)
+     - 4.76
+     - 70.9
+     - 0.233
+     -
+     -
+   * - tt_passives_wcs
+     - 9.24
+     - 78.1
+     - 0.469
+     -
+     -
+   * - tt_passives_bcs
+     - 8.28
+     - 76.7
+     - 0.443
+     -
+     -
+   * - ss_passives_bcs
+     - 8.28
+     - 78.8
+     - 0.476
+     - 2, 47 / 47 / 45
+     - 1.514
+   * - ff_passives_wcs
+     - 7.88
+     - 77.1
+     - 0.422
+     - 2, 47 / 46 / 45
+     - 0.974
+
+The headroom margins of core_dc came out equal to those of section 1.3 to the
+last digit given there, because no analog block changed. The amplifier tail's
+V_DS margin was least at ss_passives_bcs, 87.1 mV. The 100 C drift sessions
+also converted a second time as soon as busy fell, and the two codes differed
+by 0 counts at ss_passives_bcs and 1 count at ff_passives_wcs, within the
+wake_code_step row. At tt_between the codes at 25 and 75 C read 46 and 47
+(ratio 46.630 and 47.288 counts).
+
+The whole circuit was also run with a 10 us supply ramp, en tied to the supply
+and rst_n released 1.5 us into the ramp, so that the power-on wait alone held
+ready back while the bias started with the supply (the ``supply_ramp`` entries
+of ``tb/crossings.py``). The first conversion after ready and a second one
+started as soon as busy fell read 47 and 47 at tt, 27 C, and 49 and 48 at ss,
+1.08 V, 100 C with wcs passives, within 1 count of each other.

@@ -59,7 +59,7 @@ Every figure in this datasheet names its source: the Python model
 the transistors with the drawn core's extracted netlist ("extracted"; klaro_ref,
 klaro_amp and the restorers are then schematics with estimated wire loads), or
 the transistors from schematics alone ("schematic"). Unless stated, the run is
-the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS). The plots are drawn by ``doc/plot_datasheet.py`` from that
+the sign-off run inside ``.ci/run`` on a clean clone of main 9ced5cd with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS). The plots are drawn by ``doc/plot_datasheet.py`` from that
 run's folder (``make datasheet`` after a whole sign-off run).
 
 2. Pins
@@ -150,7 +150,7 @@ The operating conditions are given in the following table.
 The rows of the specification and the project's own rows are given in the
 following table, with the worst figure over the corners (tt, ss_cold, ff_hot),
 the temperatures that each row names and the mismatch samples. The run is
-the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS).
+the sign-off run inside ``.ci/run`` on a clean clone of main 9ced5cd with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -163,8 +163,8 @@ the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an emp
      - source
    * - drift_p50, spread of the codes at Ve = +50 mV at 0, 50, 100 C
      - at most 3 counts
-     - 1
-     - tt, ss_cold
+     - 2
+     - ss_cold
      - extracted
    * - drift_p50_extracted (stretch)
      - at most 1 count
@@ -173,47 +173,47 @@ the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an emp
      - extracted
    * - model_drift (own), model's spread at +50 mV at 0, 25, 50, 75, 100 C
      - at most 3 counts
-     - 0.81
+     - 0.80
      - ss_cold
      - model
    * - offset_trimmed, after the production trim
      - -2 to +2 mV
-     - -0.189 mV
-     - tt, sample 16 of 30
+     - +0.234 mV
+     - tt, sample 10 of 30
      - extracted
    * - trim_range, sigma of the untrimmed offset over the half-range
      - at most 0.25
-     - 0.062
+     - 0.080
      - tt, 30 samples
      - extracted
    * - trim_share (own), untrimmed offset over the half-range, every sample
      - -1 to +1
-     - -0.127
-     - tt, sample 21 of 30
+     - +0.227
+     - tt, sample 24 of 30
      - extracted
    * - offset_untrimmed, sigma (reported)
      - none
-     - 0.251 mV
+     - 0.328 mV
      - tt, 30 samples
      - extracted
    * - monotonic, smaller of count(0) - count(-60 mV) and count(+50 mV) - count(0)
      - at least 1 count
-     - 44
+     - 45
      - ff_hot
      - extracted
    * - model_monotonic, smallest step of the model over +-60 mV in 2 mV steps
      - at least 0
-     - 1.125 counts
+     - 1.06 counts
      - ss_cold
      - model
    * - conversion_time at Ve = 0, 0 and 100 C
      - at most 12 us
-     - 10.60 us
+     - 10.28 us
      - ss_cold, 100 C
      - extracted
    * - lsb_typical, count(+50 mV) - count(-60 mV)
      - at least 55 counts
-     - 100
+     - 101
      - tt
      - extracted
    * - lsb_corners, count(+50 mV) - count(-60 mV)
@@ -223,14 +223,14 @@ the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an emp
      - extracted
    * - model_agreement, largest model-transistor difference at -60, 0, +50 mV
      - at most 2 counts
-     - 0.89
+     - 0.52
      - tt
      - model and extracted
    * - supply_current, 1.2 V, 27 C
      - at most 200 uA
-     - 162.3 uA
+     - 162.4 uA
      - tt
-     - extracted (82.3 uA) and the controller's allowance (80 uA)
+     - extracted (82.4 uA) and the controller's allowance (80 uA)
    * - bias_loop_pm, 0 and 100 C
      - at least 60 deg
      - 70.9 deg
@@ -248,7 +248,7 @@ the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an emp
      - RTL
    * - flow_violations, flow_setup_slack, flow_hold_slack
      - 0, at least 0 ns, at least 0 ns
-     - 0, 8.63 ns, 0.126 ns
+     - 0, 8.42 ns, 0.137 ns
      - slow and fast Liberty
      - routed netlist
    * - flow_gate_bench, flow_gate_reset (own)
@@ -258,13 +258,18 @@ the sign-off run inside ``.ci/run`` on a clean clone of main 5b0eeac with an emp
      - routed netlist
    * - flow_logic_current (own), controller during conversions
      - at most 80 uA
-     - 68.5 uA
+     - 73.9 uA
      - typical Liberty, 1.2 V
      - routed netlist
    * - balance_point (own, drawn core), code_est_0
      - -0.85 to +1.15 counts
-     - 0.153
+     - 0.156
      - tt
+     - extracted
+   * - wake_code_step (own), first code after en rose against the next one, +50 mV, 100 C
+     - at most 1 count
+     - 1
+     - ff_hot
      - extracted
 
 The drawn core's own configuration judges the rings bench on the extracted
@@ -294,22 +299,22 @@ conversion each, trim code 16).
      - transistors at -60 / 0 / +50 mV
      - model span, +50 to -60 mV
    * - tt
-     - -53.45 / 0.16 / 46.89
-     - -54 / 0 / 46
-     - 100.3
+     - -53.48 / 0.16 / 46.89
+     - -54 / 0 / 47
+     - 100.4
    * - ss_cold
-     - -56.00 / 0.16 / 49.39
+     - -56.00 / 0.16 / 49.41
      - -56 / 0 / 50
      - 105.4
    * - ff_hot
-     - -51.00 / 0.14 / 44.67
-     - -51 / 1 / 45
+     - -51.00 / 0.14 / 44.69
+     - -51 / 0 / 45
      - 95.7
 
 The model's smallest step over -60 to +60 mV in 2 mV steps is the
 model_monotonic row. The agree bench runs the model and three whole-circuit
-conversions at tt in the same run and gives a largest difference of
-0.89 counts against the limit of 2 (model_agreement).
+conversions at tt in the same run, each in a session of its own, and gives a
+largest difference of 0.52 counts against the limit of 2 (model_agreement).
 
 6. Temperature behaviour
 ------------------------
@@ -332,19 +337,19 @@ quantization. The model's figures cover 0, 25, 50, 75 and 100 C.
      - model codes at 0 / 25 / 50 / 75 / 100 C
      - model spread
    * - tt
-     - 47 / 47 / 48
-     - 0.45
-     - 47.08 / 46.89 / 47.11 / 47.36 / 47.55
-     - 0.66
+     - 48 / 47 / 48
+     - 0.47
+     - 47.09 / 46.89 / 47.13 / 47.36 / 47.58
+     - 0.69
    * - ss_cold
-     - 49 / 49 / 48
-     - 0.82
-     - 49.39 / 48.81 / 48.66 / 48.59 / 48.58
+     - 50 / 48 / 49
      - 0.81
+     - 49.41 / 48.83 / 48.67 / 48.61 / 48.61
+     - 0.80
    * - ff_hot
-     - 45 / 45 / 45
-     - 0.39
-     - 44.64 / 44.72 / 45.03 / 44.98 / 44.67
+     - 44 / 45 / 44
+     - 0.40
+     - 44.66 / 44.73 / 45.05 / 45.02 / 44.69
      - 0.39
 
 The figure below gives the code at +50 mV against temperature, with the model
@@ -371,8 +376,8 @@ Temperature Independence of Ring-ADCs", section 6).
      - ss_cold
      - ff_hot
    * - fixed number, CTAT tail (KLARO)
-     - 0.66
-     - 0.81
+     - 0.69
+     - 0.80
      - 0.39
    * - fixed number, tail held at 27 C
      - 14.4
@@ -381,7 +386,7 @@ Temperature Independence of Ring-ADCs", section 6).
    * - fixed time, tail held at 27 C
      - 17.9
      - 18.0
-     - 16.8
+     - 17.0
 
 The reference reports a 2 mV bin over 0 to 100 C for its fixed-number
 converter with a CTAT tail and a 16 mV bin for the fixed-time converter with a
@@ -400,7 +405,7 @@ The input offset is defined as the Ve at which the two ring frequencies are
 equal, so that ring mismatch is included. The trim DAC steers 31 unit
 currents, mirrored from vbp so that they track the tail over temperature,
 between the two rails. Trim code c puts c units on rail_p and 31 - c on
-rail_n, so one code step moves 0.257 to 0.268 mV at the input and the range is
+rail_n, so one code step moves 0.248 to 0.272 mV at the input and the range is
 15.5 steps either side of the code-15.5 midpoint (about 4.1 mV).
 
 The production trim reads several conversions at Ve = 0 at three trim codes
@@ -416,21 +421,24 @@ over 30 mismatch samples at tt, 27 C, on the extracted core.
 
    * - figure
      - value
-   * - trim step
-     - 0.257 to 0.268 mV
+   * - trim step (model bench, three corners)
+     - 0.248 to 0.272 mV
    * - untrimmed offset, sigma
-     - 0.251 mV
+     - 0.328 mV
    * - untrimmed offset, range
-     - -0.509 to +0.479 mV
+     - -0.462 to +0.944 mV
    * - offset after the trim, range
-     - -0.189 to +0.169 mV
+     - -0.173 to +0.234 mV
    * - chosen trim codes
-     - 14 to 18
+     - 13 to 19
    * - untrimmed share of the half-range, sigma
-     - 0.062
+     - 0.080
 
-The figure below gives every sample's offset before and after the trim, with
-the limit of +-2 mV.
+The kit draws one width error for each device, and the extracted core writes
+a device as m equal fingers, so that error falls on one finger's width. The
+untrimmed sigma on the extracted core is therefore pessimistic against fingers
+with independent edges (doc/closing.rst, section 5). The figure below gives
+every sample's offset before and after the trim, with the limit of +-2 mV.
 
 .. image:: datasheet_offsets.png
 
@@ -462,20 +470,20 @@ The following table gives both terms and their sum in counts at Ve = 0.
      - ring jitter (counts rms)
      - code noise (counts rms)
    * - tt
-     - 21.2
+     - 21.3
      - 0.024
      - 0.009
      - 0.026
    * - ss_cold
      - 25.2
-     - 0.030
+     - 0.031
      - 0.008
      - 0.032
    * - ff_hot
-     - 20.3
+     - 20.4
      - 0.022
      - 0.011
-     - 0.024
+     - 0.025
 
 The window is 6.3 us at tt. Flicker noise dominates the input term, and the
 20 kohm source impedance of vin adds 18 nV per root hertz of white noise.
@@ -526,14 +534,26 @@ conversion at Ve = 0 at both temperature ends.
      - 0 C
      - 100 C
    * - tt
-     - 5.96 us
-     - 9.40 us
+     - 5.72 us
+     - 9.00 us
    * - ss_cold
-     - 7.00 us
-     - 10.60 us
+     - 6.76 us
+     - 10.28 us
    * - ff_hot
-     - 5.00 us
-     - 7.56 us
+     - 4.84 us
+     - 7.32 us
+
+The bias and both rings are off while en is low, and ready returns 150 clk
+cycles (3 us) after en rises, once the 500-cycle power-on wait after rst_n is
+over. The bias settles within 0.53 us of en at every corner (bias_startup), so
+a buck controller can drop en between conversions and raise it 3 us before
+the next start. Every whole-circuit bench wakes this way, with en raised
+3 us before its first start. The drift bench's 100 C session then starts a
+second conversion as soon as busy falls, and the wake_code_step row holds the
+two codes within 1 count of each other. They read 48 and 48 at tt, 49 and 49
+at ss_cold and 44 and 45 at ff_hot. Outside CI, a 10 us supply ramp with en
+tied to the supply gave 47 and 47 at tt and 49 and 48 at ss, 1.08 V, 100 C
+(doc/crossings.rst, section 1.4, schematic).
 
 A conversion whose rings stop (en low, a broken ring) ends through the
 watchdog after 800 clk cycles (16 us), with fault high and no valid. en or rst_n low
@@ -550,9 +570,11 @@ ring_n are mirror images at the left and right, each in its own rail well with
 every node capacitor stacked over its own inverter. The kit's KLayout deck
 finds no error, signoff matches the layout against the schematic, and every
 bench of the whole circuit simulates the extracted netlist, folded back into
-the schematic's devices with every wiring capacitor kept. The wiring slows
-both rings by 5.5 % and moves the balance point by 0.003 count
-(doc/closing.rst, section 4). The drawn core's own rows, from the rings bench
+the schematic's devices with every wiring capacitor kept. Each folded device
+carries its drawn junctions and pre_layout=0, and is written as m equal
+fingers, so that it agrees with signoff's own extraction within 0.02 % in ring
+frequency. The layout slows both rings by 1.9 % against the schematic and
+moves the balance point by 0.005 count (doc/closing.rst, section 5). The drawn core's own rows, from the rings bench
 on the extracted core in the same run, are given in the following table.
 
 .. list-table::
@@ -563,17 +585,17 @@ on the extracted core in the same run, are given in the following table.
      - span_counts (at least 55 at tt, 36)
      - code_est_0 (-0.85 to +1.15)
    * - tt
-     - 20.31
+     - 21.08
      - 100.6
-     - 0.153
+     - 0.156
    * - ss_cold
-     - 19.23
+     - 19.90
      - 105.8
      - 0.152
    * - ff_hot
-     - 17.64
+     - 18.34
      - 96.0
-     - 0.151
+     - 0.150
 
 The planted layout fault, node p3 of ring_p routed round the core, moves
 code_est_0 outside its row and is caught.
@@ -597,7 +619,7 @@ While the rings count, three of the kit's integrated clock gates run the
 clk domain's synchronisers on every fourth clk cycle, its sequencer on every
 sixteenth and its code register only at the end, because every flop of this
 library costs about 64 fJ a clk cycle at its clock pin (doc/failures.rst, note
-1.28). The en synchroniser and a two-bit prescaler stay on clk. The flow bench (``tb/flow.py``) gives the figures in the
+1.28). The three-stage en synchroniser and a two-bit prescaler stay on clk. The flow bench (``tb/flow.py``) gives the figures in the
 following table, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners with a 5 % derate.
 
@@ -609,17 +631,17 @@ Liberty corners with a 5 % derate.
    * - router violations and KLayout DRC markers
      - 0
    * - worst setup slack, slow / fast corner
-     - 8.63 / 10.48 ns
+     - 8.42 / 10.39 ns
    * - worst hold slack, slow / fast corner
-     - 0.312 / 0.126 ns
+     - 0.268 / 0.137 ns
    * - testbench and reset test on the routed netlist (Icarus, kit cell models)
      - 0 failures, 0 unknown outputs
    * - supply current during conversions, typical, 1.2 V (rings at 22 MHz, clk at 50 MHz)
-     - 68.5 uA
+     - 73.9 uA
    * - cells (standard cells without fill), of them flip-flops and clock gates
-     - 370, 54 and 3
+     - 414, 64 and 3
    * - cell area, die
-     - 5830 um2 in a core of 11583 um2 (50 % used), die 150 x 150 um
+     - 6746 um2 in a core of 11583 um2 (58 % used), die 150 x 150 um
 
 The current comes from OpenROAD's power report with the activities of a VCD
 of ten back-to-back conversions of the routed netlist in Icarus. Both Liberty

@@ -63,7 +63,7 @@ devices). klaro_ref, klaro_amp and klaro_restore are simulated from their
 schematics with estimated wire loads between the blocks. signoff's own table
 labels each row of the whole circuit "on the schematic" because those three
 blocks are not drawn. The figures are from the sign-off runs inside `.ci/run`
-on a clean clone of main 5b0eeac with an empty HOME, on 2026-12-23:
+on a clean clone of main 9ced5cd with an empty HOME, on 2026-12-23:
 `signoff run signoff/klaro.toml` and `signoff run signoff/klaro_core.toml`
 both ended SIGNOFF PASS, and `signoff/pending` is empty. The datasheet,
 `doc/datasheet.rst`, gives every figure with its source and plots of the
@@ -74,26 +74,27 @@ over corners, temperatures and mismatch samples.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| drift_p50, code spread at Ve = +50 mV over 0, 50, 100 C | at most 3 counts | 1 | tt, ss_cold | extracted |
+| drift_p50, code spread at Ve = +50 mV over 0, 50, 100 C | at most 3 counts | 2 | ss_cold | extracted |
 | drift_p50_extracted (stretch) | at most 1 count | 1 | tt | extracted |
-| offset_trimmed, after the production trim | within +-2 mV | -0.189 mV | tt, sample 16 of 30 | extracted |
-| trim_range, sigma of untrimmed offset over the half-range | at most 0.25 | 0.062 | tt, 30 samples | extracted |
-| offset_untrimmed, sigma (reported) | none | 0.251 mV | tt, 30 samples | extracted |
-| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 44 counts | ff_hot | extracted |
-| conversion_time at the balance point, 0 and 100 C | at most 12 us | 10.60 us | ss_cold, 100 C | extracted |
-| lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 100 counts | tt | extracted |
+| offset_trimmed, after the production trim | within +-2 mV | +0.234 mV | tt, sample 10 of 30 | extracted |
+| trim_range, sigma of untrimmed offset over the half-range | at most 0.25 | 0.080 | tt, 30 samples | extracted |
+| offset_untrimmed, sigma (reported) | none | 0.328 mV | tt, 30 samples | extracted |
+| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 45 counts | ff_hot | extracted |
+| conversion_time at the balance point, 0 and 100 C | at most 12 us | 10.28 us | ss_cold, 100 C | extracted |
+| lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 101 counts | tt | extracted |
 | lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 96 counts | ff_hot | extracted |
-| supply_current, 1.2 V, 27 C | at most 200 uA | 162.3 uA | tt | extracted plus the controller's allowance |
+| supply_current, 1.2 V, 27 C | at most 200 uA | 162.4 uA | tt | extracted plus the controller's allowance |
 | bias_loop_pm, 0 and 100 C | at least 60 deg | 70.9 deg | ff_hot, 0 C | schematic |
 | bias_startup, 0 and 100 C | at most 10 us | 0.53 us | ss_cold, 100 C | schematic |
-| model_monotonic, smallest step of the model over +-60 mV in 2 mV steps | at least 0 | 1.125 counts | ss_cold | model |
-| model_agreement, model against transistors at -60, 0, +50 mV | at most 2 counts | 0.89 | tt | model and extracted |
+| model_monotonic, smallest step of the model over +-60 mV in 2 mV steps | at least 0 | 1.06 counts | ss_cold | model |
+| model_agreement, model against transistors at -60, 0, +50 mV | at most 2 counts | 0.52 | tt | model and extracted |
 | logic_bench failures, logic_reset unknown outputs | 0 | 0 | Icarus | RTL |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 8.63 ns, 0.126 ns | slow and fast Liberty | routed netlist |
-| trim_share (own), untrimmed offset over the half-range, every sample | -1 to +1 | -0.127 | tt, sample 21 of 30 | extracted |
-| model_drift (own), model's code spread at +50 mV over 0 to 100 C | at most 3 counts | 0.81 | ss_cold | model |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 8.42 ns, 0.137 ns | slow and fast Liberty | routed netlist |
+| trim_share (own), untrimmed offset over the half-range, every sample | -1 to +1 | +0.227 | tt, sample 24 of 30 | extracted |
+| model_drift (own), model's code spread at +50 mV over 0 to 100 C | at most 3 counts | 0.80 | ss_cold | model |
+| wake_code_step (own), first code after en rose against the next, +50 mV, 100 C | at most 1 count | 1 | ff_hot | extracted |
 | flow_gate_bench, flow_gate_reset (own) | 0 | 0 | Icarus | routed netlist |
-| flow_logic_current (own) | at most 80 uA | 68.5 uA | typical Liberty | routed netlist |
+| flow_logic_current (own) | at most 80 uA | 73.9 uA | typical Liberty | routed netlist |
 
 The drawn core's own rows, from its extracted netlist with klaro_ref,
 klaro_amp and both restorers as schematic fixtures, are given in the following
@@ -102,7 +103,7 @@ table.
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | lsb_typical, lsb_corners: span_counts | at least 55 (tt), 36 | 100.6 | 105.8 | 96.0 |
-| balance_point (own): code_est_0 | -0.85 to +1.15 counts | 0.153 | 0.152 | 0.151 |
+| balance_point (own): code_est_0 | -0.85 to +1.15 counts | 0.156 | 0.152 | 0.150 |
 | drc, lvs | no error, match | passed | | |
 
 The conversions of the conv bench, the codes of the drift bench and the
@@ -111,33 +112,34 @@ with the controller in Icarus, model averaged over the start phase).
 
 | corner | code at -60 / 0 / +50 mV | model at -60 / 0 / +50 mV | drift codes at 0 / 50 / 100 C | ring ratio change | model drift |
 |---|---|---|---|---|---|
-| tt | -54 / 0 / 46 | -53.45 / 0.16 / 46.89 | 47 / 47 / 48 | 0.45 counts | 0.66 counts |
-| ss_cold | -56 / 0 / 50 | -56.00 / 0.16 / 49.39 | 49 / 49 / 48 | 0.82 counts | 0.81 counts |
-| ff_hot | -51 / 1 / 45 | -51.00 / 0.14 / 44.67 | 45 / 45 / 45 | 0.39 counts | 0.39 counts |
+| tt | -54 / 0 / 47 | -53.48 / 0.16 / 46.89 | 48 / 47 / 48 | 0.47 counts | 0.69 counts |
+| ss_cold | -56 / 0 / 50 | -56.00 / 0.16 / 49.41 | 50 / 48 / 49 | 0.81 counts | 0.80 counts |
+| ff_hot | -51 / 0 / 45 | -51.00 / 0.14 / 44.69 | 44 / 45 / 44 | 0.40 counts | 0.39 counts |
 
 The headroom run of design review R7 (`signoff sim signoff/klaro.toml core_dc
 --corner CORNER` on the extracted core, the core and both restorers on the real
 bias, Ve = +-60 mV, worst of both inputs) gives the margins in the following
-table. It was run in the earlier round that closed the corners and was not
-repeated, because no analog block has changed since.
+table. It was run again on the extracted core of the final fold (the tree of
+main 9ced5cd, outside CI), and every margin came out within 0.1 mV of the
+earlier round that closed the corners.
 
 | corner | tail V_SD - V_DSsat (at least 50 mV) | pair V_SD - V_DSsat (at least 0) | V_G + abs(V_TP) - rail (at least 50 mV) | slow rail - V_TN of restorer (at least 100 mV) |
 |---|---|---|---|---|
-| tt | 282.7 mV | 62.1 mV | 84.1 mV | 186.2 mV |
-| ss_cold | 104.6 mV | 67.3 mV | 79.6 mV | 193.3 mV |
+| tt | 282.7 mV | 62.1 mV | 84.1 mV | 186.3 mV |
+| ss_cold | 104.6 mV | 67.3 mV | 79.6 mV | 193.4 mV |
 | ff_hot | 519.3 mV | 54.6 mV | 115.9 mV | 150.1 mV |
 
 The gain near Ve = 0 is about 1.1 counts per mV, because the pair runs at a gm/ID
 of 12 with a 125 mV overdrive. The trim step is 0.26 mV over a half-range of
-4.1 mV. The supply current of 162.3 uA is 82.3 uA measured on the analog blocks
+4.1 mV. The supply current of 162.4 uA is 82.4 uA measured on the analog blocks
 plus an allowance of 80 uA for the controller, which runs in Icarus and draws
-nothing in the simulation. The flow bench reads 68.5 uA for the
+nothing in the simulation. The flow bench reads 73.9 uA for the
 controller during conversions at the typical Liberty corner, after clock
 gating took it down from 191.5 uA (doc/failures.rst, note 1.28). The model
 (`model/klaro_model.py`) takes its parameters from block simulations of the
 same run at each corner. With the tail held at its 27 C value it drifts by
 14.4 counts at tt, and the reference's fixed-time algorithm by 17.9 counts,
-against 0.66 counts for KLARO (doc/datasheet.rst, section 6). The runs that
+against 0.69 counts for KLARO (doc/datasheet.rst, section 6). The runs that
 closed the corners and drew the core are recorded in `doc/closing.rst`, the
 runs at corner crossings outside CI in `doc/crossings.rst`, and the design
 review findings with their tests in `doc/design_review.rst`.
@@ -245,28 +247,33 @@ makes the table from the run folders.
 
 | bench | runs | total (core-minutes) | longest run (core-minutes) |
 |---|---|---|---|
-| drift | 3 | 41.3 | 14.6 |
-| timing | 6 | 27.6 | 5.8 |
-| conv | 3 | 27.5 | 10.0 |
-| trim | 30 | 24.8 | 0.95 |
-| agree | 1 | 11.7 | 11.7 |
-| model | 3 | 6.5 | 2.4 |
-| supply | 1 | 3.8 | 3.8 |
-| flow | 1 | 3.0 | 3.0 |
-| logic | 1 | 0.45 | 0.45 |
-| startup | 6 | 0.2 | 0.04 |
-| loop | 6 | under 0.1 | under 0.02 |
-| total | 61 | 146.9 | |
+| drift | 3 | 32.1 | 10.8 |
+| trim | 30 | 25.8 | 1.0 |
+| conv | 3 | 18.9 | 6.8 |
+| timing | 6 | 17.8 | 3.3 |
+| agree | 1 | 11.5 | 11.5 |
+| model | 3 | 6.9 | 2.6 |
+| flow | 1 | 3.5 | 3.5 |
+| supply | 1 | 2.1 | 2.1 |
+| logic | 1 | 0.52 | 0.52 |
+| startup | 6 | 0.23 | 0.04 |
+| loop | 6 | 0.04 | 0.01 |
+| total | 61 | 119.3 | |
 
 A drift run holds three conversions side by side, each in its own ngspice
-session, and a model run six block sessions. The planted faults rerun their
-rows at every corner and are not in the table. The drawn core's configuration
-adds its DRC, LVS, three rings runs and the ring_detour fault, which extracts
-the faulted layout and runs the rings bench again at every corner. The trim
-bench's transients start from the enabled operating point, and the
-whole-circuit decks stop 50 ns after the last valid that they read
-(doc/failures.rst, notes 1.26 and 1.27), which took the table from 197 to 147
-core-minutes while the model, agree and flow benches were added. `.ci/run` on
-a clean clone of main 5b0eeac with an empty HOME took 28.6 minutes of wall
-time (1716 s, 169 minutes of user CPU time) on 8 cores, with the two
-configurations side by side, and caught the four planted faults.
+session, with a second conversion in its 100 C session, an agree run three
+conversions side by side beside the model's block sessions, and a model run
+six block sessions. The planted faults rerun their rows at every corner and
+are not in the table. The drawn core's configuration adds its DRC, LVS, three
+rings runs and the ring_detour fault, which extracts the faulted layout and
+runs the rings bench again at every corner. Every whole-circuit session
+releases rst_n at 1.5 us and raises en at 8.5 us, so its rings run only for
+the 3 us wake and the conversions. The power-on wait before en, with the rings
+stopped, costs about 25 s of CPU a session (a run to 8.4 us at tt took 23 to
+26 s). The
+table fell from 147 to 119 core-minutes with the wake_code_step conversion
+added. `.ci/run` on a clean clone of main 9ced5cd with an empty HOME took
+19.9 minutes of wall time (real 1193 s, 142.6 minutes of user and 1.9 minutes
+of system CPU time, as `time` reports them) on 8 cores, with the two
+configurations side by side, and caught the four planted faults. The run of
+main 44e4c05 before these changes took 29.5 minutes and 170 core-minutes.
