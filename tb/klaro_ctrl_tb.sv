@@ -548,6 +548,17 @@ module klaro_ctrl_tb;
         end
     endtask
 
+    task automatic late_enable(input string label, input int delay);
+        section = label;
+        $display("%s  en raised %0d cycles after rst_n", label, delay);
+        en = 1'b0;
+        power_up(1'b0);
+        expect_not_ready(label, delay, "with en low");
+        en = 1'b1;
+        wait_ready(label);
+        good_conversion(label);
+    endtask
+
     task automatic case_ready();
         int pauses[3][2] = '{'{200, 300}, '{300, 450}, '{400, 700}};
 
@@ -562,25 +573,10 @@ module klaro_ctrl_tb;
         wait_ready("R8a");
         good_conversion("R8a");
 
-        // en raised long after rst_n
-        section = "R8b";
-        $display("R8b  en raised 2000 cycles after rst_n");
-        en = 1'b0;
-        power_up(1'b0);
-        expect_not_ready("R8b", 2000, "with en low");
-        en = 1'b1;
-        wait_ready("R8b");
-        good_conversion("R8b");
-
-        // en raised 400 cycles after rst_n, wake wait ends later
-        section = "R8c";
-        $display("R8c  en raised 400 cycles after rst_n");
-        en = 1'b0;
-        power_up(1'b0);
-        expect_not_ready("R8c", 400, "with en low");
-        en = 1'b1;
-        wait_ready("R8c");
-        good_conversion("R8c");
+        // en raised long after rst_n, and 400 cycles after, where the wake
+        // wait ends later
+        late_enable("R8b", 2000);
+        late_enable("R8c", 400);
 
         // en dropped and raised again after ready, no new power-on wait
         section = "R8d";
