@@ -239,26 +239,29 @@ trim code, or an offset outside the trim range.
 
 ## 6. Bench CPU time
 
-The CPU time of each bench in the same sign-off run of the whole circuit is
-given in the following table. Every run prints its own CPU time as `cpu_s`: a
-deck reads its ngspice process's user and system time from /proc, and a command
-bench sums its finished children. `python3 doc/bench_cpu.py build/signoff/klaro`
-makes the table from the run folders.
+The CPU time of each bench in the sign-off runs of two `.ci/run`s on clean
+clones with an empty HOME is given in the following table: main 9ced5cd and
+the final main 946494b, whose later commits change only the testbench's
+structure and the documents. Both runs gave the same figure for every row.
+Every run prints its own CPU time as `cpu_s`: a deck reads its ngspice
+process's user and system time from /proc, and a command bench sums its
+finished children. `python3 doc/bench_cpu.py build/signoff/klaro` makes the
+table from the run folders.
 
-| bench | runs | total (core-minutes) | longest run (core-minutes) |
-|---|---|---|---|
-| drift | 3 | 32.1 | 10.8 |
-| trim | 30 | 25.8 | 1.0 |
-| conv | 3 | 18.9 | 6.8 |
-| timing | 6 | 17.8 | 3.3 |
-| agree | 1 | 11.5 | 11.5 |
-| model | 3 | 6.9 | 2.6 |
-| flow | 1 | 3.5 | 3.5 |
-| supply | 1 | 2.1 | 2.1 |
-| logic | 1 | 0.52 | 0.52 |
-| startup | 6 | 0.23 | 0.04 |
-| loop | 6 | 0.04 | 0.01 |
-| total | 61 | 119.3 | |
+| bench | runs | total, 9ced5cd (core-minutes) | longest run, 9ced5cd | total, 946494b (core-minutes) | longest run, 946494b |
+|---|---|---|---|---|---|
+| drift | 3 | 32.1 | 10.8 | 35.4 | 12.0 |
+| trim | 30 | 25.8 | 1.0 | 30.9 | 1.2 |
+| conv | 3 | 18.9 | 6.8 | 23.2 | 8.3 |
+| timing | 6 | 17.8 | 3.3 | 22.2 | 4.1 |
+| agree | 1 | 11.5 | 11.5 | 12.3 | 12.3 |
+| model | 3 | 6.9 | 2.6 | 8.9 | 3.5 |
+| flow | 1 | 3.5 | 3.5 | 3.6 | 3.6 |
+| supply | 1 | 2.1 | 2.1 | 2.6 | 2.6 |
+| logic | 1 | 0.52 | 0.52 | 0.57 | 0.57 |
+| startup | 6 | 0.23 | 0.04 | 0.30 | 0.06 |
+| loop | 6 | 0.04 | 0.01 | 0.05 | 0.01 |
+| total | 61 | 119.3 | | 140.0 | |
 
 A drift run holds three conversions side by side, each in its own ngspice
 session, with a second conversion in its 100 C session, an agree run three
@@ -275,5 +278,12 @@ table fell from 147 to 119 core-minutes with the wake_code_step conversion
 added. `.ci/run` on a clean clone of main 9ced5cd with an empty HOME took
 19.9 minutes of wall time (real 1193 s, 142.6 minutes of user and 1.9 minutes
 of system CPU time, as `time` reports them) on 8 cores, with the two
-configurations side by side, and caught the four planted faults. The run of
-main 44e4c05 before these changes took 29.5 minutes and 170 core-minutes.
+configurations side by side, and caught the four planted faults. The same on
+the final main 946494b took 22.7 minutes (real 1362 s, 165.6 minutes of user
+and 2.1 minutes of system CPU time) and passed the same way. Every bench
+took 3 to 29 % more CPU time for the same work in the second run, so the
+machine's speed, not the work, moved between the two. Both runs are within the
+budget of 25 minutes and 175 core-minutes of user CPU time; the aim of 150
+core-minutes held in the first run and was missed by 15.6 in the second. The
+run of main 44e4c05 before these changes took 29.5 minutes and 170
+core-minutes.
