@@ -9,7 +9,7 @@ vvin vin_src 0 0.19
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(valid) v(vin) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+save v(vdd) v(start) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
 
 * Ve of -60, 0 and +50 mV
 * Vin steps at each valid, and the tester starts the next conversion when

@@ -37,6 +37,7 @@ resume
 * ----------------------------------------------------------------------------
 meas tran supply find v(vdd) at=2u
 let half = supply / 2
+* vector(1) is a scalar that can't be indexed, hence the spare element.
 let codes = vector(conversions + 1)
 let times = vector(conversions + 1)
 let k = 0

@@ -64,8 +64,7 @@ DECKS = {"timing": ("time_us",), "loop": ("pm_deg", "tail_margin_mv"), "startup"
 
 
 def run_deck(folder, head, cells, bench):
-    body = conversion.inline(ROOT / "tb" / f"{bench}.spice")
-    done = spice_run.run(folder, bench, "\n".join([body[0], f".include {head}", f".include {cells}", *body[1:]]) + "\n")
+    done = spice_run.run(folder, bench, conversion.with_cells(ROOT / "tb" / f"{bench}.spice", head, cells))
     return parse_figures(done.stdout + done.stderr, DECKS[bench], done.returncode)
 
 
@@ -92,7 +91,7 @@ def run_drift(folder, head, cells, temperatures=drift.TEMPERATURES):
            "ratios": " ".join(f"{ratio:.3f}" for ratio in ratios)}
     for point in points:
         if "code_next" in point:
-            row["wake_code_step"] = abs(point["code_next"] - point["code"])
+            row["wake_code_step"] = drift.wake_code_step(point)
     return row
 
 
