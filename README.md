@@ -280,10 +280,14 @@ added. `.ci/run` on a clean clone of main 9ced5cd with an empty HOME took
 of system CPU time, as `time` reports them) on 8 cores, with the two
 configurations side by side, and caught the four planted faults. The same on
 the final main 946494b took 22.7 minutes (real 1362 s, 165.6 minutes of user
-and 2.1 minutes of system CPU time) and passed the same way. Every bench
+and 2.1 minutes of system CPU time) and passed the same way, and once more
+on main df2bbd0, which only shares two helpers of the crossings script and
+drops an unused save, 22.0 minutes (159.0 and 2.1 minutes, bench total 133.2
+core-minutes), with every row figure the same again. Every bench
 took 3 to 29 % more CPU time for the same work in the second run, so the
 machine's speed, not the work, moved between the two. Both runs are within the
-budget of 25 minutes and 175 core-minutes of user CPU time; the aim of 150
-core-minutes held in the first run and was missed by 15.6 in the second. The
+budget of 25 minutes and 175 core-minutes of user CPU time. The aim of 150
+core-minutes held in the first run and was missed by 15.6 and 9.0 in the
+later two. The
 run of main 44e4c05 before these changes took 29.5 minutes and 170
 core-minutes.
