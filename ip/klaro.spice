@@ -2,7 +2,7 @@
 * klaro.spice  KLARO top level with logic bridges
 * ============================================================================
 
-.subckt klaro vin vref en clk rst_n start trim0 trim1 trim2 trim3 trim4
+.subckt klaro vin vref en clk rst_n start fine trim0 trim1 trim2 trim3 trim4
 + code0 code1 code2 code3 code4 code5 code6 code7 valid busy ready fault vdd vss
 
 * ----------------------------------------------------------------------------
@@ -37,12 +37,13 @@ xwire_clkn  clk_n vss cap_cmim w=3.7u l=3.7u   $ 20 fF
 * ----------------------------------------------------------------------------
 * Controller, klaro_ctrl in Icarus
 * ----------------------------------------------------------------------------
-* d_cosim takes each node list MSB first: in[5:0] is {clk_n, clk_p, start,
-* en, rst_n, clk} and out[11:0] is {fault, ready, busy, valid, code[7:0]}.
+* d_cosim takes each node list MSB first: in[6:0] is {fine, clk_n, clk_p,
+* start, en, rst_n, clk} and out[11:0] is {fault, ready, busy, valid,
+* code[7:0]}.
 * Bridge delays are set to 10 ps so that the counters see the restorer edges
 * as they are; the default of 1 ns would shift both ring clocks alike.
-abridge_in  [clk_n clk_p start en rst_n clk] [d_clk_n d_clk_p d_start d_en d_rst_n d_clk] klaro_logic_in
-actrl       [d_clk_n d_clk_p d_start d_en d_rst_n d_clk]
+abridge_in  [fine clk_n clk_p start en rst_n clk] [d_fine d_clk_n d_clk_p d_start d_en d_rst_n d_clk] klaro_logic_in
+actrl       [d_fine d_clk_n d_clk_p d_start d_en d_rst_n d_clk]
 +           [d_fault d_ready d_busy d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 +           klaro_logic
 abridge_out [d_fault d_ready d_busy d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]

@@ -8,6 +8,7 @@ module klaro_ctrl (
     input  logic       rst_n,
     input  logic       en,
     input  logic       start,
+    input  logic       fine,
     input  logic       clk_p,
     input  logic       clk_n,
     output logic [7:0] code,
@@ -17,26 +18,30 @@ module klaro_ctrl (
     output logic       fault
 );
 
-    localparam logic [9:0] POWER_CYCLES   = 10'd500;
-    localparam logic [7:0] WAKE_CYCLES    = 8'd150;
-    localparam logic [9:0] TIMEOUT_CYCLES = 10'd800;
-    localparam logic [9:0] CLEAR_CYCLES   = 10'd3;
-    localparam logic [7:0] PRESET_N       = 8'd2;
-    localparam logic [7:0] FINAL_COUNT    = 8'd130;
+    localparam logic [11:0] POWER_CYCLES        = 12'd500;
+    localparam logic [7:0]  WAKE_CYCLES         = 8'd150;
+    localparam logic [11:0] COARSE_TIMEOUT      = 12'd800;
+    localparam logic [11:0] FINE_TIMEOUT        = 12'd3200;
+    localparam logic [11:0] CLEAR_CYCLES        = 12'd3;
+    localparam logic [9:0]  PRESET_N            = 10'd2;
+    localparam logic [9:0]  COARSE_FINAL_COUNT  = 10'd130;
+    localparam logic [9:0]  FINE_FINAL_COUNT    = 10'd514;
 
     logic       reset_n;
     logic       enabled;
     logic       powered;
     logic [7:0] wake;
     logic       run;
+    logic       fine_mode;
     logic       ring_clear;
     logic       stopped;
     logic       accept;
     logic       finish;
     logic       timeout;
     logic       clear_done;
-    logic [9:0] cycles;
-    logic [9:0] cycles_next;
+    logic [11:0] cycles;
+    logic [11:0] cycles_next;
+    logic [11:0] timeout_cycles;
 
     // ========================================================================
     // Gated clocks
@@ -45,8 +50,8 @@ module klaro_ctrl (
     // and the state clock on every sixteenth, and both tick on every cycle at
     // all other times. Every flop on them holds its value over the cycles left
     // out, so only the synchronisers on the sample clock see the slower rate.
-    // Time-out falls on a state clock tick, so TIMEOUT_CYCLES must stay a
-    // multiple of 16.
+    // Time-out falls on a state clock tick, so both time-outs must stay
+    // multiples of 16.
     logic waiting;
     logic sample_clock;
     logic state_clock;
@@ -106,16 +111,19 @@ module klaro_ctrl (
     // low, when every ring-domain flop already holds its clear value.
     logic [1:0] sync_run_p;
     logic [1:0] sync_stop_p;
-    logic [7:0] count_p;
+    logic [9:0] count_p;
     logic [1:0] sync_start_n;
     logic [1:0] sync_stop_n;
-    logic [7:0] count_n;
+    logic [9:0] count_n;
     logic       stop_request;
     logic       stopped_p;
     logic       stopped_n;
 
-    // Both MSBs only rise during a conversion, so their OR cannot glitch.
-    assign stop_request = count_p[7] | count_n[7];
+    // The mode is loaded with run and held until busy falls, so it is a
+    // still level in the ring domains. The selected bits only rise during a
+    // conversion, so their OR cannot glitch.
+    assign stop_request = fine_mode ? (count_p[9] | count_n[9])
+                                    : (count_p[7] | count_n[7]);
 
     // Ring_p, the phase reference
     always_ff @(posedge clk_p or posedge ring_clear)
@@ -128,7 +136,7 @@ module klaro_ctrl (
 
     always_ff @(posedge clk_p or posedge ring_clear)
         if (ring_clear)                          count_p <= '0;
-        else if (sync_run_p[1] && !stopped_p)    count_p <= count_p + 8'd1;
+        else if (sync_run_p[1] && !stopped_p)    count_p <= count_p + 10'd1;
 
     assign stopped_p = sync_stop_p[1];
 
@@ -146,22 +154,23 @@ module klaro_ctrl (
     // ring_p edge.
     always_ff @(posedge clk_n or posedge ring_clear)
         if (ring_clear)                          count_n <= PRESET_N;
-        else if (sync_start_n[1] && !stopped_n)  count_n <= count_n + 8'd1;
+        else if (sync_start_n[1] && !stopped_n)  count_n <= count_n + 10'd1;
 
     assign stopped_n = sync_stop_n[1];
 
     // ========================================================================
     // Result
     // ========================================================================
-    // The winner ends at exactly FINAL_COUNT and the loser below it. When
+    // The winner ends at exactly final_count and the loser below it. When
     // ring_n ends the window, count_p is cut at a random point of its own
     // cycle and reads low by between one half and one count, so one count is
     // added. Without it the code at balance is -1 instead of 0.
-    logic        [7:0] final_p;
-    logic        [7:0] final_n;
-    logic              n_ended;
-    logic signed [9:0] difference;
-    logic        [7:0] code_next;
+    logic         [9:0]  final_p;
+    logic         [9:0]  final_n;
+    logic         [9:0]  final_count;
+    logic                n_ended;
+    logic signed  [11:0] difference;
+    logic         [7:0]  code_next;
 
     // The counters reach the subtractor only once the stopped level reads
     // high in clk, so it and the code flops stay still while the rings count.
@@ -177,12 +186,13 @@ module klaro_ctrl (
         .gated  (final_n)
     );
 
-    assign n_ended    = (final_n == FINAL_COUNT) && (final_p != FINAL_COUNT);
-    assign difference = $signed({2'b00, final_p}) - $signed({2'b00, final_n})
-                      + $signed({9'b0, n_ended});
+    assign final_count = fine_mode ? FINE_FINAL_COUNT : COARSE_FINAL_COUNT;
+    assign n_ended     = (final_n == final_count) && (final_p != final_count);
+    assign difference  = $signed({2'b00, final_p}) - $signed({2'b00, final_n})
+                       + $signed({11'b0, n_ended});
 
-    assign code_next = (difference > 10'sd127)  ? 8'h7f
-                     : (difference < -10'sd128) ? 8'h80
+    assign code_next = (difference > 12'sd127)  ? 8'h7f
+                     : (difference < -12'sd128) ? 8'h80
                      : difference[7:0];
 
     // Code clock ticks on finish only
@@ -217,7 +227,8 @@ module klaro_ctrl (
     // on the state clock, and each part is clocked whenever it can change.
     assign accept     = start & ready & !busy;
     assign finish     = run & stopped;
-    assign timeout    = run & !stopped & (cycles == TIMEOUT_CYCLES - 10'd1);
+    assign timeout_cycles = fine_mode ? FINE_TIMEOUT : COARSE_TIMEOUT;
+    assign timeout    = run & !stopped & (cycles == timeout_cycles - 12'd1);
     assign clear_done = busy & !run & !stopped & (cycles >= CLEAR_CYCLES);
 
     // The power-on wait runs with en low too, because the supply may still
@@ -225,18 +236,18 @@ module klaro_ctrl (
     always_comb begin
         cycles_next = cycles;
         if (!powered) begin
-            if (cycles != POWER_CYCLES) cycles_next = cycles + 10'd1;
+            if (cycles != POWER_CYCLES) cycles_next = cycles + 12'd1;
         end else if (!enabled)
             cycles_next = '0;
         else if (accept || finish || timeout)
             cycles_next = '0;
-        else if (busy && cycles != TIMEOUT_CYCLES)
-            cycles_next = cycles + 10'd1;
+        else if (busy && cycles != timeout_cycles)
+            cycles_next = cycles + 12'd1;
     end
 
     logic [1:0] cycles_low;
     logic [1:0] cycles_middle;
-    logic [5:0] cycles_high;
+    logic [7:0] cycles_high;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) cycles_low <= '0;
@@ -248,7 +259,7 @@ module klaro_ctrl (
 
     always_ff @(posedge state_clock or negedge reset_n)
         if (!reset_n) cycles_high <= '0;
-        else          cycles_high <= cycles_next[9:4];
+        else          cycles_high <= cycles_next[11:4];
 
     assign cycles = {cycles_high, cycles_middle, cycles_low};
 
@@ -266,6 +277,12 @@ module klaro_ctrl (
         if (!reset_n)                            ready <= 1'b0;
         else if (!enabled)                       ready <= 1'b0;
         else if (powered && wake == WAKE_CYCLES) ready <= 1'b1;
+
+    // Fine is sampled at an accepted start only, so a conversion never
+    // changes mode.
+    always_ff @(posedge state_clock or negedge reset_n)
+        if (!reset_n)    fine_mode <= 1'b0;
+        else if (accept) fine_mode <= fine;
 
     // After valid or a time-out, busy stays high and the ring domains stay
     // cleared until the stopped level reads low in clk. A start that closely
@@ -342,11 +359,11 @@ endmodule
 // toggles with the counters again.
 (* keep_hierarchy *)
 module klaro_operand_gate (
-    input  logic [7:0] value,
+    input  logic [9:0] value,
     input  logic       enable,
-    output logic [7:0] gated
+    output logic [9:0] gated
 );
 
-    assign gated = value & {8{enable}};
+    assign gated = value & {10{enable}};
 
 endmodule

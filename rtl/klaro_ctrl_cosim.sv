@@ -4,10 +4,10 @@
 `timescale 1ns / 1ps
 
 // d_cosim maps its node lists onto the ports in order and each vector MSB
-// first, so the first input node is in[5] (clk_n) and the first output node
+// first, so the first input node is in[6] (fine) and the first output node
 // is out[11] (fault).
 module klaro_ctrl_cosim (
-    input  logic [5:0]  in,
+    input  logic [6:0]  in,
     output logic [11:0] out
 );
 
@@ -18,6 +18,7 @@ module klaro_ctrl_cosim (
         .start (in[3]),
         .clk_p (in[4]),
         .clk_n (in[5]),
+        .fine  (in[6]),
         .code  (out[7:0]),
         .valid (out[8]),
         .busy  (out[9]),

@@ -21,14 +21,16 @@ vclk_n  clk_n  0  pulse(0 {vdd} 13n  {tedge} {tedge} {tn/2-tedge}   {tn})
 vrst_n  rst_n  0  pwl(0 0 100n 0 100.1n {vdd})
 ven     en     0  pwl(0 0 50n 0 50.1n {vdd})
 vstart  start  0  pwl(0 0 10.605u 0 10.6051u {vdd} 10.625u {vdd} 10.6251u 0)
+vfine   fine   0  0
 
 * ----------------------------------------------------------------------------
 * Controller
 * ----------------------------------------------------------------------------
-* d_cosim takes each node list MSB first: in[5:0] is {clk_n, clk_p, start,
-* en, rst_n, clk} and out[11:0] is {fault, ready, busy, valid, code[7:0]}.
-abridge_in  [clk_n clk_p start en rst_n clk] [d_clk_n d_clk_p d_start d_en d_rst_n d_clk] logic_in
-actrl       [d_clk_n d_clk_p d_start d_en d_rst_n d_clk]
+* d_cosim takes each node list MSB first: in[6:0] is {fine, clk_n, clk_p,
+* start, en, rst_n, clk} and out[11:0] is {fault, ready, busy, valid,
+* code[7:0]}.
+abridge_in  [fine clk_n clk_p start en rst_n clk] [d_fine d_clk_n d_clk_p d_start d_en d_rst_n d_clk] logic_in
+actrl       [d_fine d_clk_n d_clk_p d_start d_en d_rst_n d_clk]
 +           [d_fault d_ready d_busy d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 +           logic_ctrl
 abridge_out [d_fault d_ready d_busy d_valid d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]

@@ -10,7 +10,7 @@
 * rst_n rises first, and en so late that its 150-cycle wait ends with the
 * 500-cycle power-on wait, near 11.58 us. The rings then run only for the
 * wake and the conversions.
-.param trim_code = 16
+.param trim_code = 16  fine_mode = 0
 .param t_ramp = 1u  t_rst = 1.5u  t_en = 8.5u  t_en_rise = 100p  t_en_off = 1
 
 * ----------------------------------------------------------------------------
@@ -28,6 +28,8 @@ vrst    rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+100p} {vdd})
 xren    en_src  en    0 rppd w=1u l=1.9u
 xrrst   rst_src rst_n 0 rppd w=1u l=1.9u
 xrstart start_src start 0 rppd w=1u l=1.9u
+vfine   fine_src 0 {vdd*fine_mode}
+xrfine  fine_src fine  0 rppd w=1u l=1.9u
 
 vtrim0  trim0 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
 vtrim1  trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
@@ -47,7 +49,7 @@ xrvref   vref_src vref 0 rppd w=0.5u l=9.6u     $ 5 kohm
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
-xklaro vin vref en clk rst_n start trim0 trim1 trim2 trim3 trim4
+xklaro vin vref en clk rst_n start fine trim0 trim1 trim2 trim3 trim4
 + code0 code1 code2 code3 code4 code5 code6 code7 valid busy ready fault vdd 0 klaro
 
 * ----------------------------------------------------------------------------

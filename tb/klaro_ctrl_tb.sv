@@ -61,6 +61,7 @@ module klaro_ctrl_tb;
     logic       rst_n;
     logic       en;
     logic       start;
+    logic       fine = 1'b0;
     logic       clk_p;
     logic       clk_n;
     logic [7:0] code;
@@ -81,6 +82,7 @@ module klaro_ctrl_tb;
         .rst_n (rst_n),
         .en    (en),
         .start (start),
+        .fine  (fine),
         .clk_p (clk_p),
         .clk_n (clk_n),
         .code  (code),
