@@ -8,7 +8,9 @@
     I_ring,p      = (I_T + I_p - I_n)/2 + c I_unit            trim code c
     I_ring,n      = (I_T - I_p + I_n)/2 + (31 - c) I_unit
     f             = f(I, T), one ring for both                ring
-    code          = count_p - count_n                         klaro_ctrl
+    code          = count_p - count_n, first to reach m       klaro_ctrl
+                  ~ m (1 - f_n/f_p) for f_p >= f_n
+                  ~ m (f_p/f_n - 1) for f_p < f_n
 
 The split s is the pair's current difference over its sum, averaged over
 whole cycles of the running rings at five inputs and four temperatures. A tail
@@ -16,6 +18,10 @@ other than the simulated one stretches the input axis by the square root of
 the current ratio (square law), and the DAC unit, a mirror of vbp, scales with
 the tail. f(I) is fitted on ring_p alone and serves both rings, so a slip in
 one ring's devices or loads shows as a disagreement with the transistors.
+
+m is 128 in the coarse mode and 512 in the fine mode, and every function that
+counts takes it as its last argument. The code saturates at -128 and +127 in
+both modes.
 """
 
 import math
@@ -27,7 +33,8 @@ import counting
 # ----------------------------------------------------------------------------
 # Constants
 # ----------------------------------------------------------------------------
-M = counting.M
+COARSE_M = counting.COARSE_M
+FINE_M = counting.FINE_M
 DAC_UNITS = 31
 PHASES = 64
 REFERENCE_TEMPERATURE = 27
@@ -171,73 +178,95 @@ class Model:
         current_p, current_n = self.ring_currents(ve_mv, temperature, trim)
         return self.frequency(current_p, temperature), self.frequency(current_n, temperature)
 
+    def ring_current_range(self, temperature):
+        """Lowest and highest simulated ring current, linear between the ring temperatures."""
+        rings = [self.at("rings", point)["i_ring_p"] for point in self.ring_temperatures]
+        return (interpolate(self.ring_temperatures, [min(currents) for currents in rings], temperature),
+                interpolate(self.ring_temperatures, [max(currents) for currents in rings], temperature))
+
+    def check_fit_range(self, ve_mv, temperature, trim=16):
+        """Fail unless both ring currents lie inside the currents that f(I) was fitted on.
+
+        The quadratic in ln I bends away from the ring beyond its end points,
+        so a code from outside them is refused rather than extrapolated.
+        """
+        low, high = self.ring_current_range(temperature)
+        for ring, current in zip("pn", self.ring_currents(ve_mv, temperature, trim)):
+            if not low <= current <= high:
+                raise ParameterError(f"ring_{ring} draws {current:.4g} A at {ve_mv:g} mV and {temperature:g} C, "
+                                     f"outside the fitted {low:.4g} to {high:.4g} A")
+
     # ------------------------------------------------------------------------
     # Counting
     # ------------------------------------------------------------------------
-    def mean_code(self, ve_mv, temperature, trim=16):
+    def mean_code(self, ve_mv, temperature, trim=16, m=COARSE_M):
         """Code averaged over evenly spaced start phases of ring_n."""
         f_p, f_n = self.frequencies(ve_mv, temperature, trim)
-        return sum(counting.code(f_p, f_n, (k + 0.5) / PHASES) for k in range(PHASES)) / PHASES
+        return sum(counting.code(f_p, f_n, (k + 0.5) / PHASES, m) for k in range(PHASES)) / PHASES
 
-    def ratio_counts(self, ve_mv, temperature, trim=16):
-        """128 (1 - f_n/f_p), the drift bench's ratio figure."""
+    def ratio_counts(self, ve_mv, temperature, trim=16, m=COARSE_M):
+        """m (1 - f_n/f_p), the drift bench's ratio figure at m = 128."""
+        counting.check_stop_count(m)
         f_p, f_n = self.frequencies(ve_mv, temperature, trim)
-        return M * (1 - f_n / f_p)
+        return m * (1 - f_n / f_p)
 
     def fixed_time_code(self, ve_mv, temperature, window_s, trim=16):
         """Both counters stopped after a fixed time: (f_p - f_n) T_window."""
         f_p, f_n = self.frequencies(ve_mv, temperature, trim)
         return (f_p - f_n) * window_s
 
-    def transfer(self, temperature, ve_list_mv, trim=16):
-        return [self.mean_code(ve_mv, temperature, trim) for ve_mv in ve_list_mv]
+    def transfer(self, temperature, ve_list_mv, trim=16, m=COARSE_M):
+        return [self.mean_code(ve_mv, temperature, trim, m) for ve_mv in ve_list_mv]
 
-    def drift(self, ve_mv, temperatures, trim=16):
+    def drift(self, ve_mv, temperatures, trim=16, m=COARSE_M):
         """Spread of the mean codes at one input over temperature."""
-        return spread([self.mean_code(ve_mv, temperature, trim) for temperature in temperatures])
+        return spread([self.mean_code(ve_mv, temperature, trim, m) for temperature in temperatures])
 
     def fixed_time_drift(self, ve_mv, temperatures, window_s, trim=16):
         return spread([self.fixed_time_code(ve_mv, temperature, window_s, trim) for temperature in temperatures])
 
-    def conversion_window(self, temperature, trim=16):
-        """Time for the faster ring to reach M at Ve = 0."""
-        return M / max(self.frequencies(0.0, temperature, trim))
+    def conversion_window(self, temperature, trim=16, m=COARSE_M):
+        """Time for the faster ring to reach m at Ve = 0."""
+        counting.check_stop_count(m)
+        return m / max(self.frequencies(0.0, temperature, trim))
 
     # ------------------------------------------------------------------------
     # Noise estimate
     # ------------------------------------------------------------------------
-    def gain_counts_per_mv(self, temperature, trim=16, step_mv=2.0):
-        return (self.ratio_counts(step_mv, temperature, trim) - self.ratio_counts(-step_mv, temperature, trim)) / (2 * step_mv)
+    def gain_counts_per_mv(self, temperature, trim=16, step_mv=2.0, m=COARSE_M):
+        rise = self.ratio_counts(step_mv, temperature, trim, m) - self.ratio_counts(-step_mv, temperature, trim, m)
+        return rise / (2 * step_mv)
 
-    def input_noise_v(self, temperature, trim=16):
+    def input_noise_v(self, temperature, trim=16, m=COARSE_M):
         """Input noise averaged over one conversion window: S(f) sinc^2(pi f T) integrated.
 
         The spectrum starts at 1 Hz, so slower flicker noise counts as offset.
         """
         noise = self.parameters["noise"]
-        window = self.conversion_window(temperature, trim)
+        window = self.conversion_window(temperature, trim, m)
         frequencies = np.array(noise["frequency"])
         density = np.array(noise["input_v_per_rthz"]) ** 2
         weight = np.sinc(frequencies * window) ** 2
         return math.sqrt(float(np.trapezoid(density * weight, frequencies)))
 
-    def jitter_counts(self, temperature, trim=16):
+    def jitter_counts(self, temperature, trim=16, m=COARSE_M):
         """Accumulated ring jitter over the window, from one stage's current noise.
 
         A stage moves its node through half the rail in one stage delay, so a
         white current noise S_i (A^2/Hz) gives a delay variance of
-        (S_i / 2) t_d / I^2. The 10 M stage delays of a window add, and the two
+        (S_i / 2) t_d / I^2. The 10 m stage delays of a window add, and the two
         rings are independent.
         """
+        counting.check_stop_count(m)
         stage = self.parameters["stage"]
         f_p, _ = self.frequencies(0.0, temperature, trim)
         current_p, _ = self.ring_currents(0.0, temperature, trim)
         delay = 1 / (10 * f_p)
         density = float(np.interp(f_p, stage["frequency"], stage["current_a2_per_hz"]))
         sigma_delay = math.sqrt(density / 2 * delay) / current_p
-        sigma_window = math.sqrt(10 * M) * sigma_delay
+        sigma_window = math.sqrt(10 * m) * sigma_delay
         return math.sqrt(2) * f_p * sigma_window
 
-    def noise_counts(self, temperature, trim=16):
-        pair = self.input_noise_v(temperature, trim) * 1e3 * self.gain_counts_per_mv(temperature, trim)
-        return math.hypot(pair, self.jitter_counts(temperature, trim))
+    def noise_counts(self, temperature, trim=16, m=COARSE_M):
+        pair = self.input_noise_v(temperature, trim, m) * 1e3 * self.gain_counts_per_mv(temperature, trim, m=m)
+        return math.hypot(pair, self.jitter_counts(temperature, trim, m))

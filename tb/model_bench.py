@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import counting  # noqa: E402
 import klaro_model  # noqa: E402
 import spice_run  # noqa: E402
 
@@ -37,8 +38,16 @@ CODE = 16
 CODE_LOW = 15
 NOISE_FREQUENCIES = (1, 1e8)
 TRANSFER_MV = (-60, 60, 2)
+SPAN_MV = (-60, 50)
 DRIFT_MV = 50
 DRIFT_TEMPERATURES = (0, 25, 50, 75, 100)
+FINE_M = klaro_model.FINE_M
+FINE_TRANSFER_MV = (-30, 30, 0.5)
+# The fine code reaches its rails between 30 and 35 mV, outside the fine
+# transfer, so the saturation window is read from a wider sweep.
+FINE_WINDOW_MV = (-45, 45, 0.5)
+FINE_SPAN_MV = (-20, 20)
+FINE_DRIFT_MV = 20
 TRANSISTOR_TEMPERATURES = (0, 50, 100)
 SOURCE_KOHM = {"vin": 20, "vref": 5}     # feedback divider and reference output impedance
 RPPD_OHM_PER_SQ = 260
@@ -322,6 +331,16 @@ def parse_stage(text, folder, current, returncode=0):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+def session_jobs(sessions):
+    """Sessions run side by side, all at once unless KLARO_JOBS holds a smaller count."""
+    text = os.environ.get("KLARO_JOBS", "").strip()
+    if not text:
+        return sessions
+    if not text.isdigit() or int(text) < 1:
+        raise RuntimeError(f"KLARO_JOBS must be a positive whole number, got {text!r}")
+    return min(sessions, int(text))
+
+
 def block_parameters(folder, header, netlist, corner_temperature, vdd):
     """Run every session and collect the model's parameters."""
     temperatures = sorted(set(DC_TEMPERATURES) | {corner_temperature})
@@ -332,7 +351,7 @@ def block_parameters(folder, header, netlist, corner_temperature, vdd):
         done = spice_run.run(folder, f"model_{temperature:g}c", deck(header, netlist, temperature, corner_temperature, rings))
         return parse_session(done.stdout + done.stderr, temperature, rings, done.returncode)
 
-    with ThreadPoolExecutor(len(temperatures)) as pool:
+    with ThreadPoolExecutor(session_jobs(len(temperatures))) as pool:
         sessions = dict(zip(temperatures, pool.map(session, temperatures)))
     parameters = {group: {f"{temperature:g}": values[group] for temperature, values in sessions.items()
                           if group in values}
@@ -345,23 +364,80 @@ def block_parameters(folder, header, netlist, corner_temperature, vdd):
     return parameters
 
 
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def sweep(low, high, step):
+    count = round((high - low) / step)
+    return [low + index * step for index in range(count + 1)]
+
+
+def input_tag(ve_mv):
+    if ve_mv == 0:
+        return "0"
+    return f"{'m' if ve_mv < 0 else 'p'}{abs(ve_mv):g}"
+
+
+def check_transfer(transfer):
+    """A transfer is a list of (Ve in mV, code) with Ve rising and every code finite."""
+    inputs = [ve for ve, _ in transfer]
+    if len(transfer) < 2 or any(later <= earlier for earlier, later in zip(inputs, inputs[1:])):
+        raise RuntimeError("a transfer needs two or more inputs in rising order")
+    if not all(math.isfinite(code) for _, code in transfer):
+        raise RuntimeError("a transfer holds a non-finite code")
+
+
+def transfer_figures(transfer, span_mv):
+    """Smallest step, span and the codes at both span ends and at 0 of a transfer."""
+    check_transfer(transfer)
+    table = dict(transfer)
+    low, high = span_mv
+    missing = [ve for ve in (low, 0, high) if ve not in table]
+    if missing:
+        raise RuntimeError(f"the transfer holds no code at {', '.join(f'{ve:g}' for ve in missing)} mV")
+    return {
+        "step_min": klaro_model.smallest_step([code for _, code in transfer]),
+        "span_counts": table[high] - table[low],
+        **{f"code_{input_tag(ve)}": table[ve] for ve in (low, 0, high)},
+    }
+
+
+def saturation_window(transfer):
+    """Ve in mV where the code first reaches CODE_MIN below 0 and CODE_MAX above 0, linear between points."""
+    check_transfer(transfer)
+
+    def reach(points, level, beyond):
+        for (ve_inside, code_inside), (ve_outside, code_outside) in zip(points, points[1:]):
+            if beyond(code_outside, level):
+                if beyond(code_inside, level):
+                    break
+                return ve_inside + (level - code_inside) / (code_outside - code_inside) * (ve_outside - ve_inside)
+        raise RuntimeError(f"the transfer does not reach {level} from inside its range")
+
+    inner = [point for point in transfer if point[0] >= 0]
+    outer = [point for point in reversed(transfer) if point[0] <= 0]
+    return (reach(outer, counting.CODE_MIN, lambda code, level: code <= level),
+            reach(inner, counting.CODE_MAX, lambda code, level: code >= level))
+
+
+def check_fit_range(model, points):
+    """Every (Ve, temperature) must draw ring currents inside those that f(I) was fitted on."""
+    for ve_mv, temperature in points:
+        try:
+            model.check_fit_range(ve_mv, temperature)
+        except klaro_model.ParameterError as error:
+            raise RuntimeError(str(error)) from None
+
+
 def figures(model, corner_temperature):
-    """The model's printed figures at one corner, and its transfer."""
-    low, high, step = TRANSFER_MV
-    ve_list = list(range(low, high + 1, step))
-    transfer = model.transfer(corner_temperature, ve_list)
-    codes = dict(zip(ve_list, transfer))
+    """The model's printed figures at one corner, and its coarse and fine transfers."""
+    ve_list = sweep(*TRANSFER_MV)
+    transfer = list(zip(ve_list, model.transfer(corner_temperature, ve_list)))
     flat = klaro_model.Model(model.parameters, flat_tail=True)
     window = model.conversion_window(klaro_model.REFERENCE_TEMPERATURE)
     ratios = [model.ratio_counts(DRIFT_MV, temperature) for temperature in TRANSISTOR_TEMPERATURES]
     slope = model.tail(corner_temperature) * (model.split(1.0, corner_temperature) - model.split(-1.0, corner_temperature)) / 2
-    values = {
-        "step_min": klaro_model.smallest_step(transfer),
-        "span_counts": codes[50] - codes[-60],
-        "code_m60": codes[-60],
-        "code_0": codes[0],
-        "code_p50": codes[50],
-    }
+    values = transfer_figures(transfer, SPAN_MV)
     drift = {temperature: model.mean_code(DRIFT_MV, temperature) for temperature in DRIFT_TEMPERATURES}
     values.update({f"code_p50_{temperature}c": code for temperature, code in drift.items()})
     values.update({
@@ -374,7 +450,24 @@ def figures(model, corner_temperature):
         "noise_jitter_counts": model.jitter_counts(corner_temperature),
         "noise_counts_rms": model.noise_counts(corner_temperature),
     })
-    return values, list(zip(ve_list, transfer))
+
+    # fine mode
+    fine_list = sweep(*FINE_WINDOW_MV)
+    check_fit_range(model, [*((ve, corner_temperature) for ve in fine_list),
+                            *((FINE_DRIFT_MV, temperature) for temperature in DRIFT_TEMPERATURES)])
+    fine_sweep = list(zip(fine_list, model.transfer(corner_temperature, fine_list, m=FINE_M)))
+    low, high, _ = FINE_TRANSFER_MV
+    fine_transfer = [(ve, code) for ve, code in fine_sweep if low <= ve <= high]
+    values.update({f"fine_{name}": value for name, value in transfer_figures(fine_transfer, FINE_SPAN_MV).items()})
+    fine_drift = [model.mean_code(FINE_DRIFT_MV, temperature, m=FINE_M) for temperature in DRIFT_TEMPERATURES]
+    values["fine_drift_counts"] = klaro_model.spread(fine_drift)
+    values["fine_noise_counts_rms"] = model.noise_counts(corner_temperature, m=FINE_M)
+    values["fine_window_low_mv"], values["fine_window_high_mv"] = saturation_window(fine_sweep)
+    return values, transfer, fine_transfer
+
+
+def transfer_table(transfer):
+    return "ve_mv,code\n" + "".join(f"{ve:g},{code:.3f}\n" for ve, code in transfer)
 
 
 def main():
@@ -385,8 +478,9 @@ def main():
     parameters = {"generator": f"tb/model_bench.py at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}",
                   **block_parameters(folder, header, netlist, corner_temperature, vdd)}
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    values, transfer = figures(klaro_model.Model(parameters), corner_temperature)
-    (folder / "model_transfer.csv").write_text("ve_mv,code\n" + "".join(f"{ve},{code:.3f}\n" for ve, code in transfer))
+    values, transfer, fine_transfer = figures(klaro_model.Model(parameters), corner_temperature)
+    (folder / "model_transfer.csv").write_text(transfer_table(transfer))
+    (folder / "model_fine_transfer.csv").write_text(transfer_table(fine_transfer))
     for name, value in values.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -55,3 +55,47 @@ def test_extremes():
 def test_bad_input_fails(f_p, f_n, phase):
     with pytest.raises(ValueError):
         counting.code(f_p, f_n, phase)
+
+
+# ----------------------------------------------------------------------------
+# Fine mode
+# ----------------------------------------------------------------------------
+PHASES = [(k + 0.5) / 64 for k in range(64)]
+
+
+def test_fine_known_answer_in_both_orders():
+    assert counting.code(25e6, 20e6, 0.5, m=512) == 102
+    assert counting.code(25e6, 20e6, 0.5) == 26
+    assert counting.code(20e6, 25e6, 0.5, m=512) == -102
+    assert counting.code(20e6, 25e6, 0.5) == -25
+
+
+@pytest.mark.parametrize("f_p, f_n", [(25e6, 20e6), (20e6, 25e6), (22e6, 20e6), (20e6, 21.3e6)])
+def test_fine_code_is_four_coarse_codes(f_p, f_n):
+    ratio = 1 - f_n / f_p if f_p >= f_n else f_p / f_n - 1
+    fine = [counting.code(f_p, f_n, phase, m=512) for phase in PHASES]
+    coarse = [counting.code(f_p, f_n, phase) for phase in PHASES]
+    assert all(abs(code - 512 * ratio) < 1 for code in fine)
+    assert sum(fine) / 64 == pytest.approx(4 * sum(coarse) / 64, abs=0.4)
+
+
+def test_fine_code_saturates_at_both_ends():
+    assert counting.code(30e6, 20e6, 0.5) == 43
+    assert counting.code(30e6, 20e6, 0.5, m=512) == 127
+    assert counting.code(20e6, 30e6, 0.5) == -42
+    assert counting.code(20e6, 30e6, 0.5, m=512) == -128
+    assert counting.code(1e6, 1e9, 0.5, m=512) == -128
+
+
+def test_fine_conversion_draws_a_phase():
+    generator = random.Random(5)
+    codes = {counting.convert(25e6, 20e6, generator, m=512) for _ in range(400)}
+    assert codes == {102, 103}
+
+
+@pytest.mark.parametrize("m", [0, 127, 129, 256, 511, 1024, 512.0, "512", True, None])
+def test_other_stop_count_fails(m):
+    with pytest.raises(ValueError):
+        counting.code(25e6, 20e6, 0.5, m=m)
+    with pytest.raises(ValueError):
+        counting.convert(25e6, 20e6, random.Random(1), m=m)

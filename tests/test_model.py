@@ -32,6 +32,15 @@ def linear_parameters(tail=40e-6, unit=0.0):
     return parameters
 
 
+def noisy_parameters():
+    """linear_parameters with 10 nV/rtHz white input noise to 100 MHz and 1e-22 A^2/Hz in a stage."""
+    parameters = linear_parameters()
+    frequencies = [index * 1e3 for index in range(100001)]
+    parameters["noise"] = {"frequency": frequencies, "input_v_per_rthz": [10e-9] * len(frequencies)}
+    parameters["stage"] = {"frequency": [1e6, 1e9], "current_a2_per_hz": [1e-22, 1e-22]}
+    return parameters
+
+
 def simulated():
     return json.loads((CASES / "parameters_tt.json").read_text())
 
@@ -63,6 +72,78 @@ def test_trim_code_moves_the_balance():
 def test_fixed_time_counts_the_frequency_difference():
     model = klaro_model.Model(linear_parameters())
     assert model.fixed_time_code(50, 27, 5e-6) == pytest.approx((30e6 - 10e6) * 5e-6)
+
+
+# ----------------------------------------------------------------------------
+# Fine mode
+# ----------------------------------------------------------------------------
+def test_fine_known_answer():
+    model = klaro_model.Model(linear_parameters())
+    assert model.frequencies(5, 27) == pytest.approx((21e6, 19e6), rel=1e-6)
+    assert model.mean_code(5, 27, m=512) == pytest.approx(512 * (1 - 19 / 21), abs=0.6)
+    assert model.mean_code(-5, 27, m=512) == pytest.approx(512 * (19 / 21 - 1), abs=0.6)
+    assert model.mean_code(5, 27, m=512) == pytest.approx(4 * model.mean_code(5, 27), abs=0.6)
+    assert model.ratio_counts(5, 27, m=512) == pytest.approx(4 * model.ratio_counts(5, 27))
+
+
+def test_fine_code_saturates():
+    model = klaro_model.Model(linear_parameters())
+    assert model.mean_code(50, 27, m=512) == 127
+    assert model.mean_code(-50, 27, m=512) == -128
+    assert model.transfer(27, [-50, 5, 50], m=512)[::2] == [-128, 127]
+
+
+def test_fine_window_is_four_coarse_windows():
+    model = klaro_model.Model(linear_parameters())
+    assert model.conversion_window(27) == pytest.approx(6.4e-6)
+    assert model.conversion_window(27, m=512) == pytest.approx(25.6e-6)
+
+
+def test_noise_known_answer_in_both_modes():
+    # White noise integrates to S / 2T over the window, so the fine window halves
+    # the input noise while the fine gain is four times the coarse one.
+    model = klaro_model.Model(noisy_parameters())
+    assert model.input_noise_v(27) == pytest.approx(10e-9 * (1 / (2 * 6.4e-6)) ** 0.5, rel=0.01)
+    assert model.input_noise_v(27, m=512) == pytest.approx(10e-9 * (1 / (2 * 25.6e-6)) ** 0.5, rel=0.01)
+    assert model.jitter_counts(27) == pytest.approx(2 ** 0.5 * 20e6 * 1280 ** 0.5 * 2.5e-11, rel=1e-3)
+    assert model.jitter_counts(27, m=512) == pytest.approx(2 * model.jitter_counts(27), rel=1e-6)
+    assert model.noise_counts(27, m=512) == pytest.approx(2 * model.noise_counts(27), rel=0.02)
+
+
+@pytest.mark.parametrize("m", [64, 256, 1024, 512.0, None])
+def test_other_stop_count_fails(m):
+    model = klaro_model.Model(noisy_parameters())
+    for figure in (lambda: model.mean_code(5, 27, m=m), lambda: model.ratio_counts(5, 27, m=m),
+                   lambda: model.conversion_window(27, m=m), lambda: model.noise_counts(27, m=m),
+                   lambda: model.drift(20, TEMPERATURES, m=m)):
+        with pytest.raises(ValueError):
+            figure()
+
+
+def test_fit_range_known_answer():
+    parameters = linear_parameters()
+    parameters["rings"]["100"]["i_ring_p"] = [current / 2 for current in parameters["rings"]["100"]["i_ring_p"]]
+    model = klaro_model.Model(parameters)
+    assert model.ring_current_range(27) == pytest.approx((8e-6, 32e-6))
+    assert model.ring_current_range(75) == pytest.approx((6e-6, 24e-6))
+
+
+@pytest.mark.parametrize("ve_mv", [-61, 61])
+def test_input_outside_the_fit_fails(ve_mv):
+    model = klaro_model.Model(linear_parameters())
+    model.check_fit_range(ve_mv * 60 / 61, 27)
+    with pytest.raises(klaro_model.ParameterError):
+        model.check_fit_range(ve_mv, 27)
+
+
+def test_either_ring_outside_the_fit_fails():
+    # At trim code 0 ring_n carries all 31 units of 0.1 uA, so it alone leaves the fit.
+    model = klaro_model.Model(linear_parameters(unit=0.1e-6))
+    model.check_fit_range(-50, 27, trim=16)
+    with pytest.raises(klaro_model.ParameterError, match="ring_n"):
+        model.check_fit_range(-50, 27, trim=0)
+    with pytest.raises(klaro_model.ParameterError, match="ring_p"):
+        model.check_fit_range(50, 27, trim=31)
 
 
 # ----------------------------------------------------------------------------

@@ -1,6 +1,9 @@
 # ============================================================================
 # test_model_bench.py  tests of the model bench's log readers
 # ============================================================================
+import copy
+import json
+import math
 import sys
 from pathlib import Path
 
@@ -11,6 +14,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import agree  # noqa: E402
+import klaro_model  # noqa: E402
 import model_bench  # noqa: E402
 
 SESSION = """\
@@ -89,6 +93,147 @@ def test_bad_stage_fails(tmp_path, text):
     (tmp_path / "stage_noise.txt").write_text(" frequency onoise_spectrum\n 1e6 1e-08\n")
     with pytest.raises(RuntimeError):
         model_bench.parse_stage(text, tmp_path, 2e-05)
+
+
+def test_session_jobs(monkeypatch):
+    monkeypatch.delenv("KLARO_JOBS", raising=False)
+    assert model_bench.session_jobs(7) == 7
+    monkeypatch.setenv("KLARO_JOBS", "3")
+    assert model_bench.session_jobs(7) == 3
+    assert model_bench.session_jobs(2) == 2
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "three", "2.5"])
+def test_bad_session_jobs_fail(monkeypatch, text):
+    monkeypatch.setenv("KLARO_JOBS", text)
+    with pytest.raises(RuntimeError):
+        model_bench.session_jobs(7)
+
+
+# ----------------------------------------------------------------------------
+# Transfer figures
+# ----------------------------------------------------------------------------
+def line(gain, low=-30, high=30, step=0.5):
+    return [(ve, gain * ve) for ve in model_bench.sweep(low, high, step)]
+
+
+def test_sweep_holds_its_ends():
+    inputs = model_bench.sweep(-30, 30, 0.5)
+    assert len(inputs) == 121 and inputs[0] == -30 and inputs[40] == -10 and inputs[-1] == 30
+
+
+def test_transfer_figures_known_answer():
+    figures = model_bench.transfer_figures(line(4.2), (-20, 20))
+    assert figures == pytest.approx({"step_min": 2.1, "span_counts": 168, "code_m20": -84, "code_0": 0, "code_p20": 84})
+    coarse = model_bench.transfer_figures(line(1.1, -60, 60, 2), (-60, 50))
+    assert set(coarse) == {"step_min", "span_counts", "code_m60", "code_0", "code_p50"}
+    assert coarse["span_counts"] == pytest.approx(121)
+
+
+@pytest.mark.parametrize("index", [1, 119])
+def test_transfer_smallest_step_at_either_end(index):
+    transfer = line(4.2)
+    transfer[index] = (transfer[index][0], transfer[index][1] - 1.5)
+    assert model_bench.transfer_figures(transfer, (-20, 20))["step_min"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("transfer", [
+    [],
+    [(0, 0)],
+    line(4.2)[::-1],
+    line(4.2)[:20] + line(4.2)[21:],
+    line(4.2)[:60] + [(0.0, math.nan)] + line(4.2)[61:],
+    [(ve + 0.1, code) for ve, code in line(4.2)],
+])
+def test_bad_transfer_fails(transfer):
+    with pytest.raises(RuntimeError):
+        model_bench.transfer_figures(transfer, (-20, 20))
+
+
+# ----------------------------------------------------------------------------
+# Saturation window
+# ----------------------------------------------------------------------------
+def clamped(gain, low=-45, high=45):
+    return [(ve, max(-128, min(127, gain * ve))) for ve in model_bench.sweep(low, high, 0.5)]
+
+
+def test_window_known_answer():
+    assert model_bench.saturation_window(clamped(4)) == pytest.approx((-32, 32))
+    assert model_bench.saturation_window(clamped(3)) == pytest.approx((-43, 42.5))
+
+
+def test_window_is_linear_between_points_in_both_orders():
+    first = [(-3, -130), (-2, -126), (-1, -60), (0, 0), (1, 60), (2, 120), (3, 130)]
+    second = [(-3, -130), (-2, -121), (-1, -60), (0, 0), (1, 60), (2, 125), (3, 129)]
+    assert model_bench.saturation_window(first) == pytest.approx((-2.5, 2.7))
+    assert model_bench.saturation_window(second) == pytest.approx((-2 - 7 / 9, 2.5))
+
+
+def test_window_takes_the_crossing_nearest_zero():
+    transfer = [(-4, -128), (-3, -127), (-2, -128), (-1, -60), (0, 0), (1, 60), (2, 127), (3, 126), (4, 127)]
+    assert model_bench.saturation_window(transfer) == pytest.approx((-2, 2))
+
+
+@pytest.mark.parametrize("transfer", [
+    clamped(4, -30, 30),
+    clamped(4, -45, 30),
+    clamped(4, -30, 45),
+    [(-1, -128), (0, -128), (1, 127)],
+    [(-1, -128), (0, 127), (1, 127)],
+    clamped(4)[::-1],
+    [(ve, math.nan if ve == 10 else code) for ve, code in clamped(4)],
+    [],
+])
+def test_window_not_reached_or_garbled_fails(transfer):
+    with pytest.raises(RuntimeError):
+        model_bench.saturation_window(transfer)
+
+
+# ----------------------------------------------------------------------------
+# Figures of the model at tt
+# ----------------------------------------------------------------------------
+COARSE_NAMES = ["step_min", "span_counts", "code_m60", "code_0", "code_p50",
+                *(f"code_p50_{temperature}c" for temperature in (0, 25, 50, 75, 100)),
+                "drift_counts", "ratio_change_counts", "drift_flat_tail_counts", "drift_fixed_time_counts",
+                "trim_step_mv", "noise_input_uv", "noise_jitter_counts", "noise_counts_rms"]
+FINE_NAMES = ["fine_step_min", "fine_span_counts", "fine_code_m20", "fine_code_0", "fine_code_p20",
+              "fine_drift_counts", "fine_noise_counts_rms", "fine_window_low_mv", "fine_window_high_mv"]
+
+
+def simulated():
+    return json.loads((ROOT / "tests" / "cases" / "model" / "parameters_tt.json").read_text())
+
+
+def test_model_figures_at_tt():
+    model = klaro_model.Model(simulated())
+    values, transfer, fine_transfer = model_bench.figures(model, 27)
+    assert list(values) == COARSE_NAMES + FINE_NAMES
+    assert [ve for ve, _ in transfer] == list(range(-60, 61, 2))
+    assert [ve for ve, _ in fine_transfer] == model_bench.sweep(-30, 30, 0.5)
+    assert values["fine_code_p20"] == pytest.approx(4 * model.mean_code(20, 27), abs=1)
+    assert values["fine_span_counts"] == pytest.approx(4 * (model.mean_code(20, 27) - model.mean_code(-20, 27)), abs=2)
+    assert values["fine_drift_counts"] == pytest.approx(4 * model.drift(20, (0, 25, 50, 75, 100)), abs=1)
+    assert values["fine_noise_counts_rms"] == pytest.approx(model.noise_counts(27, m=512))
+    assert values["fine_step_min"] > 0
+    assert -36 < values["fine_window_low_mv"] < -30 and 30 < values["fine_window_high_mv"] < 36
+    assert model.mean_code(values["fine_window_high_mv"], 27, m=512) == 127
+    assert model.mean_code(values["fine_window_high_mv"] - 0.5, 27, m=512) < 127
+    assert model.mean_code(values["fine_window_low_mv"], 27, m=512) == -128
+    assert model.mean_code(values["fine_window_low_mv"] + 0.5, 27, m=512) > -128
+
+
+def test_fine_mode_outside_the_fitted_currents_fails():
+    # Half the spread of ring currents at 27 C leaves +-30 mV outside the fit.
+    parameters = copy.deepcopy(simulated())
+    currents = parameters["rings"]["27"]["i_ring_p"]
+    middle = currents[2]
+    parameters["rings"]["27"]["i_ring_p"] = [middle + (current - middle) / 2 for current in currents]
+    with pytest.raises(RuntimeError, match="outside the fitted"):
+        model_bench.figures(klaro_model.Model(parameters), 27)
+
+
+def test_transfer_table():
+    assert model_bench.transfer_table([(-0.5, -2.1234), (0, 0.25)]) == "ve_mv,code\n-0.5,-2.123\n0,0.250\n"
 
 
 # ----------------------------------------------------------------------------

@@ -266,10 +266,12 @@ table from the run folders.
 A drift run holds three conversions side by side, each in its own ngspice
 session, with a second conversion in its 100 C session, an agree run three
 conversions side by side beside the model's block sessions, and a model run
-six block sessions. The planted faults rerun their rows at every corner and
-are not in the table. The drawn core's configuration adds its DRC, LVS, three
-rings runs and the ring_detour fault, which extracts the faulted layout and
-runs the rings bench again at every corner. Every whole-circuit session
+six block sessions. The model bench starts all of its sessions at once,
+and `KLARO_JOBS=N` in its environment holds it to N at a time. The planted
+faults rerun their rows at every corner and are not in the table. The drawn
+core's configuration adds its DRC, LVS, three rings runs and the ring_detour
+fault, which extracts the faulted layout and runs the rings bench again at
+every corner. Every whole-circuit session
 releases rst_n at 1.5 us and raises en at 8.5 us, so its rings run only for
 the 3 us wake and the conversions. The power-on wait before en, with the rings
 stopped, costs about 25 s of CPU a session (a run to 8.4 us at tt took 23 to
