@@ -36,7 +36,7 @@ set_timing_derate -late  1.05
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-set data_inputs [get_ports {rst_n en start}]
+set data_inputs [get_ports {rst_n en start fine}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

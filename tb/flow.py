@@ -4,7 +4,8 @@
 # ============================================================================
 """Run klaro_ctrl through the stock flow, then judge what it left: router and
 KLayout DRC violations, setup and hold slack at the slow and fast corners, the
-supply current during conversions and the testbench on the final netlist.
+supply current during conversions in each mode and the testbench on the
+final netlist.
 
 Nothing is printed on stdout unless every figure was read cleanly, so a step
 that failed or a report that is missing can never pass as a result.
@@ -39,9 +40,10 @@ TYPICAL = "sg13g2_stdcell_typ_1p20V_25C.lib"
 SUPPLY_V = 1.2
 RING_PERIOD_PS = 45454
 CONVERSIONS = 10
+MODES = {"coarse": 0, "fine": 1}
 
-FIGURES = ("violations", "setup_slack_ns", "hold_slack_ns", "logic_ua",
-           "gate_failures", "gate_unknown_outputs")
+FIGURES = ("violations", "setup_slack_ns", "hold_slack_ns", "logic_ua", "logic_coarse_ua",
+           "logic_fine_ua", "gate_failures", "gate_unknown_outputs")
 
 
 class FlowError(ValueError):
@@ -125,6 +127,14 @@ def parse_annotation(text):
     if counts["vcd"] == 0:
         raise FlowError("the VCD annotated no pin")
     return counts["vcd"], counts["unannotated"]
+
+
+def worst_current(by_mode):
+    """The larger supply current of {mode: uA}, which must hold every mode."""
+    missing = [mode for mode in MODES if mode not in by_mode]
+    if missing:
+        raise FlowError(f"no supply current in {' and '.join(missing)} mode")
+    return max(by_mode[mode] for mode in MODES)
 
 
 # ============================================================================
@@ -221,9 +231,9 @@ def corner_slacks(folder, platform, results):
     return slacks
 
 
-# Back-to-back conversions with clk at 50 MHz and both rings at 22 MHz. The
-# VCD runs from one valid pulse to the one CONVERSIONS later, so it holds
-# whole conversions only.
+# Back-to-back conversions in one mode, with clk at 50 MHz and both rings at
+# 22 MHz. The VCD runs from one valid pulse to the one CONVERSIONS later, so it
+# holds whole conversions only.
 POWER_BENCH = f"""`timescale 1ps / 1ps
 module klaro_power_tb;
     logic       clk   = 1'b0;
@@ -232,11 +242,13 @@ module klaro_power_tb;
     logic       rst_n = 1'b0;
     logic       en    = 1'b1;
     logic       start = 1'b0;
+    logic       fine;
     logic [7:0] code;
     logic       valid;
     logic       busy;
     logic       ready;
     logic       fault;
+    string      vcd;
 
     klaro_ctrl dut (.*);
 
@@ -248,12 +260,16 @@ module klaro_power_tb;
     end
 
     initial begin
+        if (!$value$plusargs("fine=%b", fine) || !$value$plusargs("vcd=%s", vcd)) begin
+            $display("usage: +fine=0|1 +vcd=FILE");
+            $fatal(1);
+        end
         repeat (5) @(negedge clk);
         rst_n = 1'b1;
         wait (ready === 1'b1);
         @(negedge clk) start = 1'b1;
         @(posedge valid);
-        $dumpfile("power.vcd");
+        $dumpfile(vcd);
         $dumpvars(0, dut);
         repeat ({CONVERSIONS}) @(posedge valid);
         $display("window done");
@@ -261,7 +277,7 @@ module klaro_power_tb;
     end
 
     initial begin
-        #200_000_000;
+        #1_000_000_000;
         $display("no conversion ended");
         $fatal(1);
     end
@@ -270,7 +286,7 @@ endmodule
 
 
 def supply_current_ua(folder, platform, results, models):
-    """Supply current at the typical corner during conversions.
+    """{mode: supply current in uA} at the typical corner during conversions.
 
     Activities come from a VCD of the final netlist converting back to back,
     so every pin has the toggle rate that it had in simulation.
@@ -278,26 +294,32 @@ def supply_current_ua(folder, platform, results, models):
     (folder / "power_tb.sv").write_text(POWER_BENCH)
     run(["iverilog", "-g2012", "-s", "klaro_power_tb", "-o", "power.vvp", "power_tb.sv",
          results / "6_final.v", *models], folder / "power_compile.log", folder)
-    text = run(["vvp", "-n", "power.vvp"], folder / "power_sim.log", folder)
-    if "window done" not in text:
-        raise FlowError(f"the power bench did not finish its window, see {folder}/power_sim.log")
 
     ring_period_ns = RING_PERIOD_PS / 1000
-    script = (f"read_liberty {platform / 'lib' / TYPICAL}\n"
-              f"read_db {results / '6_final.odb'}\n"
-              f"read_sdc {SDC}\n"
-              f"create_clock -name clk_p -period {ring_period_ns} [get_ports clk_p]\n"
-              f"create_clock -name clk_n -period {ring_period_ns} [get_ports clk_n]\n"
-              "set_propagated_clock [all_clocks]\n"
-              f"read_spef {results / '6_final.spef'}\n"
-              "read_vcd -scope klaro_power_tb/dut power.vcd\n"
-              "report_activity_annotation\n"
-              "report_power -digits 6\n")
-    text = openroad(folder, "power", script)
-    annotated, left = parse_annotation(text)
-    if left:
-        print(f"flow: {left} of {annotated + left} pins have no activity from the VCD", file=sys.stderr)
-    return parse_total_power_w(text) / SUPPLY_V * 1e6
+    currents = {}
+    for mode, fine in MODES.items():
+        vcd = f"power_{mode}.vcd"
+        text = run(["vvp", "-n", "power.vvp", f"+fine={fine}", f"+vcd={vcd}"],
+                   folder / f"power_{mode}_sim.log", folder)
+        if "window done" not in text:
+            raise FlowError(f"the power bench did not finish its {mode} window, see {folder}/power_{mode}_sim.log")
+
+        script = (f"read_liberty {platform / 'lib' / TYPICAL}\n"
+                  f"read_db {results / '6_final.odb'}\n"
+                  f"read_sdc {SDC}\n"
+                  f"create_clock -name clk_p -period {ring_period_ns} [get_ports clk_p]\n"
+                  f"create_clock -name clk_n -period {ring_period_ns} [get_ports clk_n]\n"
+                  "set_propagated_clock [all_clocks]\n"
+                  f"read_spef {results / '6_final.spef'}\n"
+                  f"read_vcd -scope klaro_power_tb/dut {vcd}\n"
+                  "report_activity_annotation\n"
+                  "report_power -digits 6\n")
+        text = openroad(folder, f"power_{mode}", script)
+        annotated, left = parse_annotation(text)
+        if left:
+            print(f"flow: {left} of {annotated + left} pins have no activity from the {mode} VCD", file=sys.stderr)
+        currents[mode] = parse_total_power_w(text) / SUPPLY_V * 1e6
+    return currents
 
 
 def gate_figures(folder, results, models):
@@ -351,7 +373,9 @@ def measure(work):
         "violations": router + markers,
         "setup_slack_ns": f"{setup:.4f}",
         "hold_slack_ns": f"{hold:.4f}",
-        "logic_ua": f"{current:.2f}",
+        "logic_ua": f"{worst_current(current):.2f}",
+        "logic_coarse_ua": f"{current['coarse']:.2f}",
+        "logic_fine_ua": f"{current['fine']:.2f}",
         "gate_failures": gate["failures"],
         "gate_unknown_outputs": gate["unknown_outputs"],
     }

@@ -56,12 +56,16 @@ module klaro_ctrl_tb;
     localparam int          POWER_CYCLES = 500;
     localparam int          WAKE_CYCLES  = 150;
     localparam int          READY_SLACK  = 7;
+    localparam int          FINE_RUNS    = 60;
+    localparam int          COARSE_LIMIT = 800;
+    localparam int          FINE_LIMIT   = 3200;
+    localparam int          IDLE_LIMIT   = 4000;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       en;
     logic       start;
-    logic       fine = 1'b0;
+    logic       fine = 1'bz;
     logic       clk_p;
     logic       clk_n;
     logic [7:0] code;
@@ -95,6 +99,40 @@ module klaro_ctrl_tb;
     ring_clock ring_p (.clock(clk_p));
     ring_clock ring_n (.clock(clk_n));
 
+    // ========================================================================
+    // Reset copies
+    // ========================================================================
+    // Three more controllers see the power-up from unknown state with fine
+    // tied low, high and unknown. They never start, and their clocks stop
+    // once the reset section has checked them.
+    bit          reset_copies = 1'b1;
+    logic        copy_clk;
+    logic        copy_clk_p;
+    logic        copy_clk_n;
+    logic [11:0] copy_outputs [3];
+    logic        copy_fine    [3] = '{1'b0, 1'b1, 1'bx};
+
+    assign copy_clk   = clk   & reset_copies;
+    assign copy_clk_p = clk_p & reset_copies;
+    assign copy_clk_n = clk_n & reset_copies;
+
+    for (genvar i = 0; i < 3; i++) begin : copy
+        klaro_ctrl ctrl (
+            .clk   (copy_clk),
+            .rst_n (rst_n),
+            .en    (en),
+            .start (1'b0),
+            .fine  (copy_fine[i]),
+            .clk_p (copy_clk_p),
+            .clk_n (copy_clk_n),
+            .code  (copy_outputs[i][7:0]),
+            .valid (copy_outputs[i][8]),
+            .busy  (copy_outputs[i][9]),
+            .ready (copy_outputs[i][10]),
+            .fault (copy_outputs[i][11])
+        );
+    end
+
     always #(CLK_HALF) clk = ~clk;
 
     // ========================================================================
@@ -111,9 +149,14 @@ module klaro_ctrl_tb;
     always @(negedge clk) begin
         if (valid === 1'b1) valid_count++;
 
-        if (reset_released)
-            for (int i = 0; i < 12; i++)
+        // The bits are counted only when the XOR of all of them is unknown,
+        // because a loop on every edge would multiply the run time.
+        if (reset_released && ^{outputs, copy_outputs[0], copy_outputs[1], copy_outputs[2]} === 1'bx)
+            for (int i = 0; i < 12; i++) begin
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
+                for (int j = 0; j < 3; j++)
+                    if (copy_outputs[j][i] !== 1'b0 && copy_outputs[j][i] !== 1'b1) unknown++;
+            end
     end
 
     // Both waits are counted in clk edges seen with the input high. Stimulus
@@ -160,10 +203,19 @@ module klaro_ctrl_tb;
         $finish;
     endtask
 
-    function automatic real ideal_code(input int unsigned period_p, input int unsigned period_n);
-        if (period_p < period_n)      return  128.0 * (1.0 - real'(period_p) / real'(period_n));
-        else if (period_p > period_n) return -128.0 * (1.0 - real'(period_n) / real'(period_p));
+    function automatic real ideal_code(input int unsigned period_p, input int unsigned period_n,
+                                       input logic mode);
+        real window;
+        window = (mode === 1'b1) ? 512.0 : 128.0;
+        if (period_p < period_n)      return  window * (1.0 - real'(period_p) / real'(period_n));
+        else if (period_p > period_n) return -window * (1.0 - real'(period_n) / real'(period_p));
         else                          return 0.0;
+    endfunction
+
+    function automatic real saturate(input real value);
+        if (value > 127.0)       return 127.0;
+        else if (value < -128.0) return -128.0;
+        else                     return value;
     endfunction
 
     function automatic int unsigned period_of(input real frequency_mhz);
@@ -208,7 +260,7 @@ module klaro_ctrl_tb;
     // Wait for busy low, return the cycles waited
     task automatic wait_idle(input string label, output int cycles);
         cycles = 0;
-        while (busy && cycles < 2000) begin
+        while (busy && cycles < IDLE_LIMIT) begin
             @(negedge clk);
             cycles++;
         end
@@ -229,25 +281,27 @@ module klaro_ctrl_tb;
         result = $signed(code);
     endtask
 
+    // Within 1 count of the ideal, both bounds saturated as the code is
     task automatic check_code(input string label, input int result, input int valids, input real ideal);
         if (valids != 1)
             miss(label, $sformatf("%0d valid pulses for one start", valids));
         if (fault)
             miss(label, "fault after a good conversion");
-        if (real'(result) > ideal + 1.0 || real'(result) < ideal - 1.0)
+        if (real'(result) > saturate(ideal + 1.0) || real'(result) < saturate(ideal - 1.0))
             miss(label, $sformatf("code %0d, expected %.2f", result, ideal));
         if ((ideal > 0.0 && result < 0) || (ideal < 0.0 && result > 0))
             miss(label, $sformatf("code %0d has the wrong sign, expected %.2f", result, ideal));
     endtask
 
     // Repeated conversions at the present ring periods
-    task automatic run_ratio(input string label, input int runs,
+    task automatic run_ratio(input string label, input int runs, input logic mode,
                              output int lowest, output int highest, output real mean);
         int  result;
         int  valids;
         real ideal;
         real sum;
-        ideal   = ideal_code(ring_p.period, ring_n.period);
+        fine    = mode;
+        ideal   = ideal_code(ring_p.period, ring_n.period, mode);
         lowest  = 1000;
         highest = -1000;
         sum     = 0.0;
@@ -259,9 +313,9 @@ module klaro_ctrl_tb;
             sum += result;
         end
         mean = sum / runs;
-        $display("%-4s f_p/f_n %6.4f  T_p %6.0f ps  T_n %6.0f ps  ideal %8.3f  codes %4d to %4d  mean %8.3f",
-                 label, real'(ring_n.period) / real'(ring_p.period), real'(ring_p.period),
-                 real'(ring_n.period),
+        $display("%-4s %-6s f_p/f_n %6.4f  T_p %6.0f ps  T_n %6.0f ps  ideal %8.3f  codes %4d to %4d  mean %8.3f",
+                 label, mode ? "fine" : "coarse", real'(ring_n.period) / real'(ring_p.period),
+                 real'(ring_p.period), real'(ring_n.period),
                  ideal, lowest, highest, mean);
     endtask
 
@@ -274,10 +328,10 @@ module klaro_ctrl_tb;
         real mean;
         ring_p.period = PERIOD_21MHZ;
         ring_n.period = PERIOD_7MHZ;
-        run_ratio("R1", R1_RUNS, lowest, highest, mean);
+        run_ratio("R1", R1_RUNS, 1'b0, lowest, highest, mean);
         ring_p.period = PERIOD_7MHZ;
         ring_n.period = PERIOD_21MHZ;
-        run_ratio("R1", R1_RUNS, lowest, highest, mean);
+        run_ratio("R1", R1_RUNS, 1'b0, lowest, highest, mean);
     endtask
 
     // ========================================================================
@@ -293,7 +347,7 @@ module klaro_ctrl_tb;
                 real ratio;
                 ratio = (order == 0) ? ratios[i] : 1.0 / ratios[i];
                 set_ratio(ratio);
-                run_ratio("R5", SPREAD_RUNS, lowest, highest, mean);
+                run_ratio("R5", SPREAD_RUNS, 1'b0, lowest, highest, mean);
                 if (highest - lowest > 1)
                     miss("R5", $sformatf("spread of %0d counts at f_p/f_n %.4f", highest - lowest, ratio));
             end
@@ -311,8 +365,8 @@ module klaro_ctrl_tb;
         real ideal;
         foreach (ratios[i]) begin
             set_ratio(ratios[i]);
-            ideal = ideal_code(ring_p.period, ring_n.period);
-            run_ratio("R6", SPREAD_RUNS, lowest, highest, mean);
+            ideal = ideal_code(ring_p.period, ring_n.period, 1'b0);
+            run_ratio("R6", SPREAD_RUNS, 1'b0, lowest, highest, mean);
             if ((ideal > 0.0) != (mean > 0.0))
                 miss("R6", $sformatf("mean code %.3f against %.3f", mean, ideal));
         end
@@ -321,7 +375,7 @@ module klaro_ctrl_tb;
         foreach (frequencies[i]) begin
             ring_p.period = period_of(frequencies[i]);
             ring_n.period = period_of(frequencies[i]);
-            run_ratio("R6", SPREAD_RUNS, lowest, highest, mean);
+            run_ratio("R6", SPREAD_RUNS, 1'b0, lowest, highest, mean);
             if (mean > 0.5 || mean < -0.5)
                 miss("R6", $sformatf("mean code %.3f at balance, %.1f MHz", mean, frequencies[i]));
         end
@@ -347,10 +401,13 @@ module klaro_ctrl_tb;
         int result;
         int valids;
         convert(label, result, valids);
-        check_code(label, result, valids, ideal_code(ring_p.period, ring_n.period));
+        check_code(label, result, valids, ideal_code(ring_p.period, ring_n.period, fine));
     endtask
 
-    task automatic time_out(input string label, input bit stop_p);
+    // Stopped ring from before the start. The watchdog is that of the mode
+    // taken at the start, also when fine is flipped right after it.
+    task automatic time_out(input string label, input bit stop_p, input bit flip);
+        int limit;
         int cycles;
         int previous;
         if (stop_p) begin
@@ -360,13 +417,16 @@ module klaro_ctrl_tb;
             ring_n.hold = 1'b1;
             wait (ring_n.held);
         end
+        limit = fine ? FINE_LIMIT : COARSE_LIMIT;
         pulse_start();
+        if (flip) fine = !fine;
         if (!busy)  miss(label, "start not accepted with a stopped ring");
         if (fault)  miss(label, "fault not cleared by start");
         previous = valid_count;
         wait_idle(label, cycles);
         cycles++;
-        if (cycles < 800 || cycles > 810) miss(label, $sformatf("time-out after %0d cycles", cycles));
+        if (cycles < limit || cycles > limit + 10)
+            miss(label, $sformatf("time-out after %0d cycles, expected %0d", cycles, limit));
         if (!fault) miss(label, "no fault after a time-out");
         if (valid_count != previous) miss(label, "valid after a time-out");
     endtask
@@ -462,13 +522,13 @@ module klaro_ctrl_tb;
             pulse_start();
         end
         wait_idle("R8", cycles);
-        check_code("R8", $signed(code), valid_count - previous, ideal_code(ring_p.period, ring_n.period));
+        check_code("R8", $signed(code), valid_count - previous, ideal_code(ring_p.period, ring_n.period, fine));
         expect_quiet("R8", 300, "after a start while busy");
 
         // stopped ring, then a normal start clears fault
         $display("R8   stopped ring_p, then ring_n");
         for (int which = 0; which < 2; which++) begin
-            time_out("R8", which == 0);
+            time_out("R8", which == 0, 1'b0);
             ring_p.hold = 1'b0;
             ring_n.hold = 1'b0;
             repeat (10) @(negedge clk);
@@ -510,13 +570,13 @@ module klaro_ctrl_tb;
             if (!busy) miss("R8", "start on the first idle cycle not accepted");
             wait_idle("R8", cycles);
             valids = valid_count - previous - 1;
-            check_code("R8", $signed(code), valids, ideal_code(next_p, next_n));
+            check_code("R8", $signed(code), valids, ideal_code(next_p, next_n, fine));
         end
 
         // start on the first idle cycle after a time-out
         $display("R8   start on the first idle cycle after a time-out");
         for (int run = 0; run < 6; run++) begin
-            time_out("R8", run % 2);
+            time_out("R8", run % 2, 1'b0);
             ring_p.hold = 1'b0;
             ring_n.hold = 1'b0;
             start = 1'b1;
@@ -525,7 +585,7 @@ module klaro_ctrl_tb;
             if (fault)  miss("R8", "fault not cleared by a start after a time-out");
             previous = valid_count;
             wait_idle("R8", cycles);
-            check_code("R8", $signed(code), valid_count - previous, ideal_code(ring_p.period, ring_n.period));
+            check_code("R8", $signed(code), valid_count - previous, ideal_code(ring_p.period, ring_n.period, fine));
         end
     endtask
 
@@ -626,6 +686,231 @@ module klaro_ctrl_tb;
     endtask
 
     // ========================================================================
+    // F1  fine mode at ratios in both orders, beside coarse
+    // ========================================================================
+    task automatic case_f1();
+        real ratios[3]      = '{1.2, 1.05, 1.005};
+        real frequencies[2] = '{11.5, 50.0};
+        int  lowest;
+        int  highest;
+        real mean;
+        real ideal;
+        foreach (ratios[i])
+            for (int order = 0; order < 2; order++) begin
+                real ratio;
+                ratio = (order == 0) ? ratios[i] : 1.0 / ratios[i];
+                set_ratio(ratio);
+                run_ratio("F1", 20, 1'b0, lowest, highest, mean);
+                ideal = ideal_code(ring_p.period, ring_n.period, 1'b1);
+                run_ratio("F1", FINE_RUNS, 1'b1, lowest, highest, mean);
+                if (highest - lowest > 1)
+                    miss("F1", $sformatf("fine spread of %0d counts at f_p/f_n %.4f", highest - lowest, ratio));
+                if ((ideal > 0.0) != (mean > 0.0))
+                    miss("F1", $sformatf("fine mean code %.3f against %.3f", mean, ideal));
+            end
+
+        // Equal periods at the slowest and fastest ring. At 11.5 MHz a fine
+        // conversion takes about 2240 clk cycles, well past the coarse watchdog.
+        foreach (frequencies[i]) begin
+            ring_p.period = period_of(frequencies[i]);
+            ring_n.period = period_of(frequencies[i]);
+            run_ratio("F1", 20, 1'b1, lowest, highest, mean);
+            if (mean > 0.5 || mean < -0.5)
+                miss("F1", $sformatf("fine mean code %.3f at balance, %.1f MHz", mean, frequencies[i]));
+        end
+    endtask
+
+    // ========================================================================
+    // F2  fine changed between conversions and while busy
+    // ========================================================================
+    // At f_p/f_n = 1.2 the coarse code is near 21 and the fine code near 85.
+    // Conversions while busy alternate the faster ring, so that ring_n also
+    // ends the window with the mode pin flipped.
+    task automatic case_f2();
+        int   result;
+        int   valids;
+        int   previous;
+        int   cycles;
+        logic mode;
+        set_ratio(1.2);
+
+        // between conversions
+        $display("F2   fine changed between conversions");
+        for (int run = 0; run < 30; run++) begin
+            mode = (run % 3 == 0);
+            repeat (1 + $urandom % 20) @(negedge clk);
+            fine = mode;
+            convert("F2", result, valids);
+            check_code("F2", result, valids, ideal_code(ring_p.period, ring_n.period, mode));
+        end
+
+        // Set with start and flipped on the next cycle, then flipped again
+        // with a start while busy. The next start takes the last value.
+        $display("F2   fine changed while busy");
+        for (int run = 0; run < 20; run++) begin
+            mode = run % 2;
+            set_ratio((run % 4 < 2) ? 1.2 : 1.0 / 1.2);
+            shift_rings();
+            @(negedge clk);
+            start = 1'b1;
+            fine  = mode;
+            @(negedge clk);
+            start = 1'b0;
+            fine  = !mode;
+            if (!busy) miss("F2", "start not accepted");
+            previous = valid_count;
+            repeat (2) begin
+                repeat (10 + $urandom % 50) @(negedge clk);
+                if (busy) begin
+                    fine = !fine;
+                    pulse_start();
+                end
+            end
+            if (!busy) miss("F2", "conversion ended before the mode changes were done");
+            wait_idle("F2", cycles);
+            check_code("F2", $signed(code), valid_count - previous,
+                       ideal_code(ring_p.period, ring_n.period, mode));
+            good_conversion("F2");
+        end
+
+        // start on the first idle cycle after valid, in the other mode
+        $display("F2   start in the other mode on the first idle cycle after valid");
+        for (int run = 0; run < 20; run++) begin
+            mode = fine;
+            shift_rings();
+            pulse_start();
+            previous = valid_count;
+            while (!valid && busy) @(negedge clk);
+            start = 1'b1;
+            fine  = !mode;
+            @(negedge clk);
+            while (busy) @(negedge clk);
+            @(negedge clk) start = 1'b0;
+            if (!busy) miss("F2", "start on the first idle cycle not accepted");
+            wait_idle("F2", cycles);
+            valids = valid_count - previous - 1;
+            check_code("F2", $signed(code), valids, ideal_code(ring_p.period, ring_n.period, !mode));
+        end
+    endtask
+
+    // ========================================================================
+    // F3  saturation in fine mode
+    // ========================================================================
+    // Ideal fine codes of 127.5 and -128.5 straddle the limits, and a ratio
+    // of 1.5 saturates fine mode while coarse mode reads about 43.
+    task automatic case_f3();
+        real ratios[6] = '{1.3316, 0.74902, 1.5, 1.0 / 1.5, 3.0, 1.0 / 3.0};
+        int  lowest;
+        int  highest;
+        real mean;
+        foreach (ratios[i]) begin
+            set_ratio(ratios[i]);
+            if (i == 2 || i == 3) run_ratio("F3", 20, 1'b0, lowest, highest, mean);
+            run_ratio("F3", 20, 1'b1, lowest, highest, mean);
+        end
+    endtask
+
+    // ========================================================================
+    // F4  watchdog in fine mode
+    // ========================================================================
+    task automatic case_f4();
+        int start_cycles;
+        int cycles;
+        int previous;
+        ring_p.period = period_of(24.0);
+        ring_n.period = period_of(19.0);
+
+        // stopped ring from before the start
+        $display("F4   stopped ring_p, then ring_n, in fine mode");
+        fine = 1'b1;
+        for (int which = 0; which < 2; which++) begin
+            time_out("F4", which == 0, 1'b0);
+            ring_p.hold = 1'b0;
+            ring_n.hold = 1'b0;
+            good_conversion("F4");
+            if (fault) miss("F4", "fault not cleared by the next start");
+        end
+
+        // Ring_n stops after the coarse watchdog would have ended the
+        // conversion, and at least 100 cycles before the fine window ends
+        // (about 1070 cycles at 24 MHz).
+        $display("F4   ring_n stops mid-conversion in fine mode");
+        shift_rings();
+        pulse_start();
+        start_cycles = 820 + $urandom % 150;
+        repeat (start_cycles) @(negedge clk);
+        if (!busy) miss("F4", "fine conversion ended before its window");
+        ring_n.hold = 1'b1;
+        previous = valid_count;
+        wait_idle("F4", cycles);
+        cycles += start_cycles + 1;
+        if (cycles < FINE_LIMIT || cycles > FINE_LIMIT + 10)
+            miss("F4", $sformatf("time-out after %0d cycles, expected %0d", cycles, FINE_LIMIT));
+        if (!fault) miss("F4", "no fault after ring_n stopped mid-conversion");
+        if (valid_count != previous) miss("F4", "valid after ring_n stopped mid-conversion");
+        ring_n.hold = 1'b0;
+        good_conversion("F4");
+
+        // fine flipped right after the start leaves the watchdog alone
+        $display("F4   fine flipped after a start with a stopped ring");
+        for (int run = 0; run < 4; run++) begin
+            fine = run % 2;
+            time_out("F4", run < 2, 1'b1);
+            ring_p.hold = 1'b0;
+            ring_n.hold = 1'b0;
+            good_conversion("F4");
+        end
+    endtask
+
+    // ========================================================================
+    // F5  aborts of a fine conversion
+    // ========================================================================
+    // Coarse conversions follow, so a mode left over from the abort shows.
+    task automatic case_f5();
+        int previous;
+        ring_p.period = period_of(24.0);
+        ring_n.period = period_of(19.0);
+
+        $display("F5   en low mid-conversion in fine mode");
+        fine = 1'b1;
+        shift_rings();
+        pulse_start();
+        repeat (300 + $urandom % 600) @(negedge clk);
+        en = 1'b0;
+        fine = 1'b0;
+        ring_p.hold = 1'b1;
+        ring_n.hold = 1'b1;
+        previous = valid_count;
+        repeat (4) @(negedge clk);
+        if (busy) miss("F5", "busy high after en fell");
+        expect_quiet("F5", 100, "with en low");
+        ring_p.hold = 1'b0;
+        ring_n.hold = 1'b0;
+        @(negedge clk) en = 1'b1;
+        wait_ready("F5");
+        if (valid_count != previous) miss("F5", "valid after an abort by en");
+        good_conversion("F5");
+
+        $display("F5   rst_n low mid-conversion in fine mode");
+        fine = 1'b1;
+        shift_rings();
+        pulse_start();
+        repeat (300 + $urandom % 600) @(negedge clk);
+        #($urandom % (2 * CLK_HALF));
+        rst_n = 1'b0;
+        fine  = 1'b0;
+        #1;
+        if (busy !== 1'b0 || valid !== 1'b0 || ready !== 1'b0)
+            miss("F5", "busy, valid or ready not cleared by rst_n");
+        previous = valid_count;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        wait_ready("F5");
+        if (valid_count != previous) miss("F5", "valid after an abort by rst_n");
+        good_conversion("F5");
+    endtask
+
+    // ========================================================================
     // Sequence
     // ========================================================================
     int misses_before;
@@ -657,6 +942,13 @@ module klaro_ctrl_tb;
         reset_released = 1'b1;
         wait_ready("RST");
 
+        // reset copies, every output known and ready with the main controller
+        foreach (copy_outputs[i])
+            if (copy_outputs[i] !== 12'h400)
+                miss("RST", $sformatf("copy with fine %b reads %b after reset", copy_fine[i], copy_outputs[i]));
+        reset_copies = 1'b0;
+        fine         = 1'b0;
+
         misses_before = failures;
         section = "R1";
         case_r1();
@@ -672,6 +964,21 @@ module klaro_ctrl_tb;
         summary("R8");
         case_ready();
         summary("R8a-f");
+        section = "F1";
+        case_f1();
+        summary("F1");
+        section = "F2";
+        case_f2();
+        summary("F2");
+        section = "F3";
+        case_f3();
+        summary("F3");
+        section = "F4";
+        case_f4();
+        summary("F4");
+        section = "F5";
+        case_f5();
+        summary("F5");
 
         finish_run();
     end

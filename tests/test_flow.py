@@ -74,6 +74,60 @@ def test_no_corner_fails():
 
 
 # ============================================================================
+# Larger supply current of the two modes
+# ============================================================================
+@pytest.mark.parametrize("coarse, fine, worst", [
+    (78.87, 61.20, 78.87),
+    (61.20, 78.87, 78.87),
+], ids=["coarse-worse", "fine-worse"])
+def test_worst_current_in_both_orders(coarse, fine, worst):
+    assert flow.worst_current({"coarse": coarse, "fine": fine}) == worst
+    assert flow.worst_current({"fine": fine, "coarse": coarse}) == worst
+
+
+@pytest.mark.parametrize("currents", [{}, {"coarse": 70.0}, {"fine": 70.0}, {"coarse": 70.0, "fast": 90.0}],
+                         ids=["none", "no-fine", "no-coarse", "misnamed"])
+def test_worst_current_needs_both_modes(currents):
+    with pytest.raises(flow.FlowError):
+        flow.worst_current(currents)
+
+
+def power_text(total_w):
+    text = case("power.log")
+    return text.replace("2.400000e-04 100.0%", f"{total_w:.6e} 100.0%")
+
+
+def test_current_of_each_mode(tmp_path, monkeypatch):
+    """Each mode's power report is read back under that mode, from a VCD of
+    the power bench run with that mode's fine value."""
+    runs = []
+
+    def fake_run(command, log, cwd):
+        runs.append([str(word) for word in command])
+        return "window done\n" if command[0] == "vvp" else ""
+
+    def fake_openroad(folder, name, script):
+        mode = "fine" if "read_vcd -scope klaro_power_tb/dut power_fine.vcd" in script else "coarse"
+        assert name == f"power_{mode}"
+        return power_text(0.096e-3 if mode == "fine" else 0.048e-3)
+
+    monkeypatch.setattr(flow, "run", fake_run)
+    monkeypatch.setattr(flow, "openroad", fake_openroad)
+    currents = flow.supply_current_ua(tmp_path, tmp_path, tmp_path, [])
+    assert currents == pytest.approx({"coarse": 40.0, "fine": 80.0})
+    simulations = [command for command in runs if command[0] == "vvp"]
+    assert ["+fine=0", "+vcd=power_coarse.vcd"] in [command[-2:] for command in simulations]
+    assert ["+fine=1", "+vcd=power_fine.vcd"] in [command[-2:] for command in simulations]
+    assert "fine" in flow.POWER_BENCH and "$dumpfile(vcd)" in flow.POWER_BENCH
+
+
+def test_unfinished_power_window_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(flow, "run", lambda command, log, cwd: "no conversion ended\n")
+    with pytest.raises(flow.FlowError):
+        flow.supply_current_ua(tmp_path, tmp_path, tmp_path, [])
+
+
+# ============================================================================
 # Missing and garbled reports
 # ============================================================================
 def test_missing_report_fails(tmp_path):
