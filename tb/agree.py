@@ -2,9 +2,10 @@
 # ============================================================================
 # agree.py  model against whole-circuit conversions
 # ============================================================================
-"""Command bench of the model's agreement row. The model's block simulations
-and three whole-circuit sessions, one conversion each at Ve = -60, 0 and
-+50 mV, run side by side at the corner in hand.
+"""Command bench of the model's agreement rows. The model's block simulations
+and four whole-circuit sessions run side by side at the corner in hand: one
+coarse conversion each at Ve = -60, 0 and +50 mV, and one fine conversion at
++20 mV.
 """
 
 import os
@@ -22,6 +23,7 @@ import model_bench  # noqa: E402
 import spice_run  # noqa: E402
 
 INPUTS_MV = {"m60": -60, "0": 0, "p50": 50}
+FINE_MV = 20
 
 
 def count_error(model_codes, transistor_codes):
@@ -37,10 +39,12 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
+        fine_job = pool.submit(conversion.run, folder, f"fine_p{FINE_MV}mv", header, netlist, FINE_MV,
+                               m=conversion.FINE_M)
         transistor_job = pool.submit(conversion.side_by_side, folder, header, netlist, list(INPUTS_MV.values()))
         model_job = pool.submit(model_bench.block_parameters, folder, header, netlist, temperature, vdd)
-        points, parameters = transistor_job.result(), model_job.result()
+        points, parameters, fine = transistor_job.result(), model_job.result(), fine_job.result()
 
     transistor_codes = {ve_mv: point["code"] for ve_mv, point in points.items()}
 
@@ -50,6 +54,13 @@ def main():
         print(f"model_{tag} = {model_codes[ve_mv]:.3f}")
         print(f"count_{tag} = {transistor_codes[ve_mv]}")
     print(f"count_error = {count_error(model_codes, transistor_codes):.3f}")
+
+    # fine mode
+    fine_model = {FINE_MV: model.mean_code(FINE_MV, temperature, m=klaro_model.FINE_M)}
+    print(f"model_fine_p{FINE_MV} = {fine_model[FINE_MV]:.3f}")
+    print(f"count_fine_p{FINE_MV} = {fine['code']}")
+    print(f"ratio_fine_p{FINE_MV} = {fine['ratio_counts']:.3f}")
+    print(f"fine_count_error = {count_error(fine_model, {FINE_MV: fine['code']}):.3f}")
     return 0
 
 

@@ -16,6 +16,8 @@ import spice_run
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tb" / "conversion.spice"
+COARSE_M = 128
+FINE_M = 512
 
 
 def inline(path):
@@ -39,12 +41,18 @@ def with_cells(path, header, netlist, *extra, settings=()):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, ve_mv, temperature=None, conversions=1, settings=()):
-    """The conversion deck at Ve = ve_mv, at the header's temperature unless one is given."""
-    extra = [f".param ve = {ve_mv / 1000:g}", f".csparam conversions = {conversions}"]
+def deck(header, netlist, ve_mv, temperature=None, conversions=1, settings=(), m=COARSE_M):
+    """The conversion deck at Ve = ve_mv, at the header's temperature unless one is given.
+
+    m is the stop count, 128 in the coarse mode and 512 with the fine pin high.
+    """
+    if m not in (COARSE_M, FINE_M) or isinstance(m, bool):
+        raise ValueError(f"m must be {COARSE_M} or {FINE_M}, got {m!r}")
+    extra = [f".param ve = {ve_mv / 1000:g}", f".csparam conversions = {conversions}", f".csparam stop_count = {m}"]
     if temperature is not None:
         extra.insert(0, f".temp {temperature}")
-    return with_cells(DECK, header, netlist, *extra, settings=settings)
+    mode = [f".param fine_mode = {int(m == FINE_M)}"]
+    return with_cells(DECK, header, netlist, *extra, settings=(*mode, *settings))
 
 
 def parse(text, returncode=0, conversions=1):
@@ -67,9 +75,9 @@ def parse(text, returncode=0, conversions=1):
     return figures
 
 
-def run(folder, name, header, netlist, ve_mv, temperature=None, conversions=1, settings=()):
+def run(folder, name, header, netlist, ve_mv, temperature=None, conversions=1, settings=(), m=COARSE_M):
     """Run one session in folder as NAME.sp and return its figures."""
-    done = spice_run.run(folder, name, deck(header, netlist, ve_mv, temperature, conversions, settings))
+    done = spice_run.run(folder, name, deck(header, netlist, ve_mv, temperature, conversions, settings, m))
     return parse(done.stdout + done.stderr, done.returncode, conversions)
 
 

@@ -2,8 +2,8 @@
 * ============================================================================
 * conversion.spice  whole-circuit conversions at one input
 * ============================================================================
-* The command bench that runs this deck sets ve (V) and, as .csparam,
-* conversions (1 or 2) after the title.
+* The command bench that runs this deck sets ve (V) and fine_mode, and, as
+* .csparam, conversions (1 or 2) and stop_count (128 or 512) after the title.
 .include $ROOT/tb/harness.spice
 .include $ROOT/ip/klaro.spice
 
@@ -18,7 +18,7 @@ save v(vdd) v(start) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(cod
 * before the power-on wait does, near 11.58 us, hence the time condition.
 * The run ends 50 ns after the last valid, because nothing later is measured.
 stop when time > 11u when v(valid) > 0.5
-tran 2n 60u
+tran 2n 90u
 let k = 1
 while k < conversions
   let t_next = time[length(time)-1] + 1e-7
@@ -75,7 +75,7 @@ meas tran tp0 when v(xklaro.clk_p)=$&half rise=1 from=$&t_first
 meas tran tp1 when v(xklaro.clk_p)=$&half rise=41 from=$&t_first
 meas tran tn0 when v(xklaro.clk_n)=$&half rise=1 from=$&t_first
 meas tran tn1 when v(xklaro.clk_n)=$&half rise=41 from=$&t_first
-let ratio_counts = 128 * (1 - (tp1 - tp0) / (tn1 - tn0))
+let ratio_counts = stop_count * (1 - (tp1 - tp0) / (tn1 - tn0))
 echo "ratio_counts = $&ratio_counts"
 
 * Own CPU time from /proc, because rusage reports wall time in this OpenMP build

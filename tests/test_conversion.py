@@ -84,3 +84,23 @@ def test_settings_follow_the_fixture_parameters():
     lines = text.splitlines()
     fixture = next(index for index, line in enumerate(lines) if line.startswith(".param t_ramp = 1u"))
     assert fixture < lines.index(".param t_ramp = 10u") < lines.index(".control")
+
+
+def test_fine_deck_raises_the_fine_pin_after_the_fixture():
+    lines = conversion.deck("/h/header.spice", "/h/cells.spice", 20, m=512).splitlines()
+    fixture = next(index for index, line in enumerate(lines) if line.startswith(".param trim_code = 16  fine_mode = 0"))
+    assert fixture < lines.index(".param fine_mode = 1") < lines.index(".control")
+    assert ".csparam stop_count = 512" in lines
+
+
+def test_coarse_deck_holds_the_fine_pin_low():
+    lines = conversion.deck("/h/header.spice", "/h/cells.spice", 20).splitlines()
+    assert ".param fine_mode = 0" in lines
+    assert ".param fine_mode = 1" not in lines
+    assert ".csparam stop_count = 128" in lines
+
+
+@pytest.mark.parametrize("m", [256, 0, True, "512"])
+def test_other_stop_counts_fail(m):
+    with pytest.raises(ValueError):
+        conversion.deck("/h/header.spice", "/h/cells.spice", 20, m=m)
