@@ -11,7 +11,7 @@ CORE     := signoff/klaro_core.toml
 RTL      := rtl/klaro_ctrl.sv rtl/klaro_ctrl_cosim.sv
 COSIM    := build/rtl/klaro_ctrl_cosim.vvp
 
-.PHONY: all setup build rtl tables layout extract plot datasheet flow test sweep signoff crossings clean
+.PHONY: all setup build rtl tables layout extract plot datasheet flow test sweep signoff crossings reltol clean
 
 all: build
 
@@ -72,6 +72,10 @@ signoff: setup build
 # Corner crossings beyond the locked corners, run once before corners close
 crossings: setup build
 	$(PYTHON) tb/crossings.py
+
+# Conversions at four tolerances, to choose the configurations' reltol
+reltol: setup build
+	$(PYTHON) tb/reltol_study.py
 
 clean:
 	rm -rf build

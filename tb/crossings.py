@@ -48,9 +48,9 @@ BETWEEN = (25, 75)
 SUPPLY_RAMP = (".param t_ramp = 10u t_en = 0 t_en_rise = 10u",)
 
 
-def header(folder, process, vdd, temperature, res, cap, hbt):
+def header(folder, process, vdd, temperature, res, cap, hbt, reltol="1e-4"):
     lines = [gmid.header(folder, process, res, cap, hbt), f".include {folder}/models/sg13g2_bondpad.lib",
-             ".option method=gear reltol=1e-4", f".temp {temperature}", f".param vdd={vdd}"]
+             f".option method=gear reltol={reltol}", f".temp {temperature}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
