@@ -81,15 +81,21 @@ def save(figure, axes, xlabel, ylabel, path, columns=2):
     plt.close(figure)
 
 
+def model_and_points(axes, run, corner, table, bench, points, label):
+    """One corner's model transfer from table, and the figures named in points {Ve: name} of bench's log."""
+    ve, code = transfer_table(run / "spec" / "model" / corner / table)
+    axes.plot(ve, code, color=COLOURS[corner], label=f"model, {corner}")
+    log = run_log(run / "spec" / bench / corner)
+    values = figures(log)
+    axes.plot(list(points), [need(values, name, log) for name in points.values()], "o",
+              color=COLOURS[corner], label=f"{label}, {corner}")
+
+
 def plot_transfer(run, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        ve, code = transfer_table(run / "spec" / "model" / corner / "model_transfer.csv")
-        axes.plot(ve, code, color=COLOURS[corner], label=f"model, {corner}")
-        log = run_log(run / "spec" / "conv" / corner)
-        values = figures(log)
-        points = [need(values, name, log) for name in ("count_m60", "count_0", "count_p50")]
-        axes.plot([-60, 0, 50], points, "o", color=COLOURS[corner], label=f"transistors, {corner}")
+        model_and_points(axes, run, corner, "model_transfer.csv", "conv",
+                         {-60: "count_m60", 0: "count_0", 50: "count_p50"}, "transistors")
     save(figure, axes, "Ve (mV)", "code (counts)", out / "datasheet_transfer.png")
 
 
@@ -105,6 +111,18 @@ def plot_drift(run, out):
         axes.plot(TRANSISTOR_TEMPERATURES, [need(drift, f"code_{t}c", log) for t in TRANSISTOR_TEMPERATURES],
                   "o", color=COLOURS[corner], label=f"transistors, {corner}")
     save(figure, axes, "temperature (C)", "code at Ve = +50 mV (counts)", out / "datasheet_drift.png")
+
+
+def plot_fine(run, out):
+    """Fine transfer of the model at each corner, with the ring-period ratios at +-20 mV and the tt conversion."""
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        model_and_points(axes, run, corner, "model_fine_transfer.csv", "fine",
+                         {-20: "fine_ratio_m20", 20: "fine_ratio_p20"}, "ring periods")
+    log = run_log(run / "spec" / "agree" / "tt")
+    code = need(figures(log), "count_fine_p20", log)
+    axes.plot([20], [code], "s", markerfacecolor="none", color="black", label="conversion, tt")
+    save(figure, axes, "Ve (mV)", "fine code (counts)", out / "datasheet_fine.png")
 
 
 def plot_offsets(run, out):
@@ -132,6 +150,7 @@ def main(arguments):
     try:
         plot_transfer(run, out)
         plot_drift(run, out)
+        plot_fine(run, out)
         plot_offsets(run, out)
     except RunError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)

@@ -4,8 +4,9 @@
 * The deck that includes this file drives vin_src, and may set the
 * parameters below again after the include.
 
-* The configuration's reltol of 1e-4 holds here. At 1e-3 one conversion at
-* +50 mV read 45 where 1e-4 read 46 (doc/failures.rst, note 1.21).
+* The configuration's reltol of 1e-4 holds here. At 2e-4 and looser, a coarse
+* conversion at ss, 100 C ended one synchroniser tick (0.08 us) later
+* (doc/closing.rst, section 6).
 
 * rst_n rises first, and en so late that its 150-cycle wait ends with the
 * 500-cycle power-on wait, near 11.58 us. The rings then run only for the

@@ -431,6 +431,50 @@ module klaro_ctrl_tb;
         if (valid_count != previous) miss(label, "valid after a time-out");
     endtask
 
+    // A conversion in the given mode aborted by en or rst_n after a random
+    // number of clk cycles, then a coarse conversion that must be good.
+    task automatic abort_by_en(input string label, input logic mode, input int earliest, input int spread);
+        int previous;
+        fine = mode;
+        shift_rings();
+        pulse_start();
+        repeat (earliest + $urandom % spread) @(negedge clk);
+        en = 1'b0;
+        fine = 1'b0;
+        ring_p.hold = 1'b1;
+        ring_n.hold = 1'b1;
+        previous = valid_count;
+        repeat (4) @(negedge clk);
+        if (busy) miss(label, "busy high after en fell");
+        expect_quiet(label, 100, "with en low");
+        ring_p.hold = 1'b0;
+        ring_n.hold = 1'b0;
+        @(negedge clk) en = 1'b1;
+        wait_ready(label);
+        if (valid_count != previous) miss(label, "valid after an abort by en");
+        good_conversion(label);
+    endtask
+
+    task automatic abort_by_reset(input string label, input logic mode, input int earliest, input int spread);
+        int previous;
+        fine = mode;
+        shift_rings();
+        pulse_start();
+        repeat (earliest + $urandom % spread) @(negedge clk);
+        #($urandom % (2 * CLK_HALF));
+        rst_n = 1'b0;
+        fine  = 1'b0;
+        #1;
+        if (busy !== 1'b0 || valid !== 1'b0 || ready !== 1'b0)
+            miss(label, "busy, valid or ready not cleared by rst_n");
+        previous = valid_count;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        wait_ready(label);
+        if (valid_count != previous) miss(label, "valid after an abort by rst_n");
+        good_conversion(label);
+    endtask
+
     task automatic case_r8();
         int result;
         int valids;
@@ -462,39 +506,11 @@ module klaro_ctrl_tb;
 
         // en low mid-conversion, rings stop with the bias
         $display("R8   en low mid-conversion");
-        shift_rings();
-        pulse_start();
-        repeat (50 + $urandom % 200) @(negedge clk);
-        en = 1'b0;
-        ring_p.hold = 1'b1;
-        ring_n.hold = 1'b1;
-        previous = valid_count;
-        repeat (4) @(negedge clk);
-        if (busy) miss("R8", "busy high after en fell");
-        expect_quiet("R8", 100, "with en low");
-        ring_p.hold = 1'b0;
-        ring_n.hold = 1'b0;
-        @(negedge clk) en = 1'b1;
-        wait_ready("R8");
-        if (valid_count != previous) miss("R8", "valid after an abort by en");
-        good_conversion("R8");
+        abort_by_en("R8", 1'b0, 50, 200);
 
         // rst_n low mid-conversion, at a random point of clk
         $display("R8   rst_n low mid-conversion");
-        shift_rings();
-        pulse_start();
-        repeat (50 + $urandom % 200) @(negedge clk);
-        #($urandom % (2 * CLK_HALF));
-        rst_n = 1'b0;
-        #1;
-        if (busy !== 1'b0 || valid !== 1'b0 || ready !== 1'b0)
-            miss("R8", "busy, valid or ready not cleared by rst_n");
-        previous = valid_count;
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
-        wait_ready("R8");
-        if (valid_count != previous) miss("R8", "valid after an abort by rst_n");
-        good_conversion("R8");
+        abort_by_reset("R8", 1'b0, 50, 200);
 
         // en low for one clk cycle, at every phase of the gated clocks
         $display("R8   one-cycle en pulse mid-conversion");
@@ -867,47 +883,14 @@ module klaro_ctrl_tb;
     // ========================================================================
     // Coarse conversions follow, so a mode left over from the abort shows.
     task automatic case_f5();
-        int previous;
         ring_p.period = period_of(24.0);
         ring_n.period = period_of(19.0);
 
         $display("F5   en low mid-conversion in fine mode");
-        fine = 1'b1;
-        shift_rings();
-        pulse_start();
-        repeat (300 + $urandom % 600) @(negedge clk);
-        en = 1'b0;
-        fine = 1'b0;
-        ring_p.hold = 1'b1;
-        ring_n.hold = 1'b1;
-        previous = valid_count;
-        repeat (4) @(negedge clk);
-        if (busy) miss("F5", "busy high after en fell");
-        expect_quiet("F5", 100, "with en low");
-        ring_p.hold = 1'b0;
-        ring_n.hold = 1'b0;
-        @(negedge clk) en = 1'b1;
-        wait_ready("F5");
-        if (valid_count != previous) miss("F5", "valid after an abort by en");
-        good_conversion("F5");
+        abort_by_en("F5", 1'b1, 300, 600);
 
         $display("F5   rst_n low mid-conversion in fine mode");
-        fine = 1'b1;
-        shift_rings();
-        pulse_start();
-        repeat (300 + $urandom % 600) @(negedge clk);
-        #($urandom % (2 * CLK_HALF));
-        rst_n = 1'b0;
-        fine  = 1'b0;
-        #1;
-        if (busy !== 1'b0 || valid !== 1'b0 || ready !== 1'b0)
-            miss("F5", "busy, valid or ready not cleared by rst_n");
-        previous = valid_count;
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
-        wait_ready("F5");
-        if (valid_count != previous) miss("F5", "valid after an abort by rst_n");
-        good_conversion("F5");
+        abort_by_reset("F5", 1'b1, 300, 600);
     endtask
 
     // ========================================================================

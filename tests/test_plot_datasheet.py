@@ -41,3 +41,38 @@ def test_transfer_table(tmp_path):
     table.write_text("ve,count\n-60,-53\n")
     with pytest.raises(plot_datasheet.RunError):
         plot_datasheet.transfer_table(table)
+
+
+def fine_run(folder):
+    for corner in plot_datasheet.CORNERS:
+        model = folder / "spec" / "model" / corner
+        model.mkdir(parents=True)
+        (model / "model_fine_transfer.csv").write_text("ve_mv,code\n-20,-84.1\n0,0.6\n20,84.5\n")
+        fine = folder / "spec" / "fine" / corner
+        fine.mkdir(parents=True)
+        (fine / "run.log").write_text("fine_ratio_m20 = -83.3\nfine_ratio_p20 = 84.5\n")
+    agree = folder / "spec" / "agree" / "tt"
+    agree.mkdir(parents=True)
+    (agree / "command.log").write_text("count_fine_p20 = 84\n")
+
+
+def test_fine_plot_is_written(tmp_path):
+    fine_run(tmp_path)
+    plot_datasheet.plot_fine(tmp_path, tmp_path)
+    assert (tmp_path / "datasheet_fine.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("damage", ["spec/agree/tt/command.log", "spec/fine/ss_cold/run.log",
+                                    "spec/model/ff_hot/model_fine_transfer.csv"])
+def test_fine_plot_needs_every_run(tmp_path, damage):
+    fine_run(tmp_path)
+    (tmp_path / damage).unlink()
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.plot_fine(tmp_path, tmp_path)
+
+
+def test_fine_plot_needs_the_conversion_code(tmp_path):
+    fine_run(tmp_path)
+    (tmp_path / "spec/agree/tt/command.log").write_text("count_p50 = 47\n")
+    with pytest.raises(plot_datasheet.RunError):
+        plot_datasheet.plot_fine(tmp_path, tmp_path)
