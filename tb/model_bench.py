@@ -44,7 +44,8 @@ DRIFT_TEMPERATURES = (0, 25, 50, 75, 100)
 FINE_M = klaro_model.FINE_M
 FINE_TRANSFER_MV = (-30, 30, 0.5)
 # The fine code reaches its rails between 30 and 35 mV, outside the fine
-# transfer, so the saturation window is read from a wider sweep.
+# transfer, so the saturation window is read from a wider sweep, as far as
+# the ring currents stay inside the fit.
 FINE_WINDOW_MV = (-45, 45, 0.5)
 FINE_SPAN_MV = (-20, 20)
 FINE_DRIFT_MV = 20
@@ -403,21 +404,60 @@ def transfer_figures(transfer, span_mv):
 
 
 def saturation_window(transfer):
-    """Ve in mV where the code first reaches CODE_MIN below 0 and CODE_MAX above 0, linear between points."""
+    """Ve in mV where the code first reaches CODE_MIN below 0 and CODE_MAX above 0, linear between points.
+
+    An end that the transfer does not reach is None. A code already on a rail
+    at 0 mV fails.
+    """
     check_transfer(transfer)
 
     def reach(points, level, beyond):
+        if not points or beyond(points[0][1], level):
+            raise RuntimeError(f"the transfer stands at {level} at 0 mV or holds no point on that side")
         for (ve_inside, code_inside), (ve_outside, code_outside) in zip(points, points[1:]):
             if beyond(code_outside, level):
-                if beyond(code_inside, level):
-                    break
                 return ve_inside + (level - code_inside) / (code_outside - code_inside) * (ve_outside - ve_inside)
-        raise RuntimeError(f"the transfer does not reach {level} from inside its range")
+        return None
 
     inner = [point for point in transfer if point[0] >= 0]
     outer = [point for point in reversed(transfer) if point[0] <= 0]
     return (reach(outer, counting.CODE_MIN, lambda code, level: code <= level),
             reach(inner, counting.CODE_MAX, lambda code, level: code >= level))
+
+
+def fitted_sweep(model, temperature, inputs):
+    """The inputs, outward from 0 mV, up to the first on each side whose ring currents lie outside the fit."""
+    def inside(ve_mv):
+        try:
+            model.check_fit_range(ve_mv, temperature)
+        except klaro_model.ParameterError:
+            return False
+        return True
+
+    kept = []
+    for side in ([ve for ve in inputs if ve < 0][::-1], [ve for ve in inputs if ve >= 0]):
+        for ve_mv in side:
+            if not inside(ve_mv):
+                break
+            kept.append(ve_mv)
+    return sorted(kept)
+
+
+def window_figures(transfer):
+    """The fine window's edges, or, for an edge that the sweep does not reach, the sweep's end.
+
+    The window has no row, so an edge beyond the fitted sweep is printed under
+    its own name rather than failing the bench's rows.
+    """
+    low, high = saturation_window(transfer)
+    values = {}
+    for name, edge, end in (("low", low, transfer[0][0]), ("high", high, transfer[-1][0])):
+        if edge is None:
+            print(f"model_bench: the fine code does not saturate by {end:g} mV", file=sys.stderr)
+            values[f"fine_unsaturated_{name}_mv"] = end
+        else:
+            values[f"fine_window_{name}_mv"] = edge
+    return values
 
 
 def check_fit_range(model, points):
@@ -452,17 +492,17 @@ def figures(model, corner_temperature):
     })
 
     # fine mode
-    fine_list = sweep(*FINE_WINDOW_MV)
+    fine_list = sweep(*FINE_TRANSFER_MV)
     check_fit_range(model, [*((ve, corner_temperature) for ve in fine_list),
                             *((FINE_DRIFT_MV, temperature) for temperature in DRIFT_TEMPERATURES)])
-    fine_sweep = list(zip(fine_list, model.transfer(corner_temperature, fine_list, m=FINE_M)))
-    low, high, _ = FINE_TRANSFER_MV
-    fine_transfer = [(ve, code) for ve, code in fine_sweep if low <= ve <= high]
+    fine_transfer = list(zip(fine_list, model.transfer(corner_temperature, fine_list, m=FINE_M)))
+    window_list = fitted_sweep(model, corner_temperature, sweep(*FINE_WINDOW_MV))
+    window_sweep = list(zip(window_list, model.transfer(corner_temperature, window_list, m=FINE_M)))
     values.update({f"fine_{name}": value for name, value in transfer_figures(fine_transfer, FINE_SPAN_MV).items()})
     fine_drift = [model.mean_code(FINE_DRIFT_MV, temperature, m=FINE_M) for temperature in DRIFT_TEMPERATURES]
     values["fine_drift_counts"] = klaro_model.spread(fine_drift)
     values["fine_noise_counts_rms"] = model.noise_counts(corner_temperature, m=FINE_M)
-    values["fine_window_low_mv"], values["fine_window_high_mv"] = saturation_window(fine_sweep)
+    values.update(window_figures(window_sweep))
     return values, transfer, fine_transfer
 
 

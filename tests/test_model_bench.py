@@ -174,10 +174,33 @@ def test_window_takes_the_crossing_nearest_zero():
     assert model_bench.saturation_window(transfer) == pytest.approx((-2, 2))
 
 
+def test_window_end_not_reached_is_none_on_its_own_side():
+    assert model_bench.saturation_window(clamped(4, -30, 30)) == (None, None)
+    low, high = model_bench.saturation_window(clamped(4, -45, 30))
+    assert low == pytest.approx(-32) and high is None
+    low, high = model_bench.saturation_window(clamped(4, -30, 45))
+    assert low is None and high == pytest.approx(32)
+
+
+def test_window_figures_name_an_unreached_end(capsys):
+    assert model_bench.window_figures(clamped(4)) == pytest.approx({"fine_window_low_mv": -32, "fine_window_high_mv": 32})
+    assert model_bench.window_figures(clamped(4, -45, 30)) == pytest.approx(
+        {"fine_window_low_mv": -32, "fine_unsaturated_high_mv": 30})
+    assert model_bench.window_figures(clamped(4, -30, 45)) == pytest.approx(
+        {"fine_unsaturated_low_mv": -30, "fine_window_high_mv": 32})
+    assert "does not saturate by -30 mV" in capsys.readouterr().err
+
+
+def test_fitted_sweep_stops_at_the_first_unfitted_input():
+    class Model:
+        def check_fit_range(self, ve_mv, temperature):
+            if not -2 <= ve_mv <= 3 or ve_mv == -4:
+                raise model_bench.klaro_model.ParameterError("outside")
+
+    assert model_bench.fitted_sweep(Model(), 27, [-5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5]) == [-2, -1, 0, 1, 2, 3]
+
+
 @pytest.mark.parametrize("transfer", [
-    clamped(4, -30, 30),
-    clamped(4, -45, 30),
-    clamped(4, -30, 45),
     [(-1, -128), (0, -128), (1, 127)],
     [(-1, -128), (0, 127), (1, 127)],
     clamped(4)[::-1],
