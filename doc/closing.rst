@@ -315,3 +315,61 @@ each sample, were not separated. Four samples on each netlist
 (``signoff sim signoff/klaro.toml trim --corner tt --samples 4``, with and
 without ``--schematic``) gave 0.344 mV on the schematic and 0.214 mV on the
 extracted core, too few samples to tell.
+
+6. Simulator tolerance with the fine mode
+-----------------------------------------
+
+One coarse and one fine whole-circuit conversion at Ve = +10 mV were run at
+tt, 27 C and at ss_cold, 100 C, at reltol 1e-4, 2e-4, 3e-4 and 1e-3, each in
+its own session on the folded extracted core with the other blocks'
+schematics, as in the sign-off run (``make reltol``, which runs
+``tb/reltol_study.py``, on main 45d2d85). The CPU time is each session's own,
+read from /proc, with three sessions side by side. The following table gives
+the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - reltol
+     - code
+     - ratio_counts
+     - time (us)
+     - CPU (s)
+   * - tt, coarse
+     - 1e-4 / 2e-4 / 3e-4 / 1e-3
+     - 11 / 11 / 11 / 11
+     - 11.0859 / 11.0853 / 11.0846 / 11.0833
+     - 6.12 / 6.12 / 6.12 / 6.12
+     - 216 / 180 / 166 / 132
+   * - tt, fine
+     - 1e-4 / 2e-4 / 3e-4 / 1e-3
+     - 45 / 45 / 45 / 45
+     - 44.3436 / 44.3434 / 44.3408 / 44.3257
+     - 23.56 / 23.56 / 23.56 / 23.56
+     - 559 / 473 / 410 / 287
+   * - ss_cold, 100 C, coarse
+     - 1e-4 / 2e-4 / 3e-4 / 1e-3
+     - 12 / 12 / 12 / 12
+     - 11.5772 / 11.5763 / 11.5761 / 11.5714
+     - 9.88 / 9.96 / 9.96 / 9.96
+     - 169 / 147 / 129 / 99
+   * - ss_cold, 100 C, fine
+     - 1e-4 / 2e-4 / 3e-4 / 1e-3
+     - 46 / 46 / 46 / 46
+     - 46.3087 / 46.3066 / 46.3043 / 46.2872
+     - 38.36 / 38.36 / 38.36 / 38.36
+     - 481 / 408 / 371 / 268
+
+A looser tolerance is taken only if ratio_counts moves by less than 0.01 count
+and the conversion time by less than 0.01 us from the 1e-4 run in every case.
+ratio_counts stays within that bound up to 3e-4, and the fine conversions at
+1e-3 move it by 0.018 and 0.022 count. The coarse conversion at ss_cold and
+100 C, however, ends 0.08 us later at every looser tolerance, one tick of the
+gated synchroniser clock (four clk cycles), because its last stop level now
+reaches clk just after a tick instead of before it. The configurations
+therefore stay at reltol 1e-4. No code moved.
+
+The same study on the schematic core (``--schematic``) gave the same picture
+with a different case: there the fine conversion at ss_cold and 100 C ended
+0.08 us later at 3e-4 and 1e-3, and 2e-4 held every bound.

@@ -12,12 +12,16 @@ KLARO is a hard macro on IHP SG13G2 that digitises the error Ve = vin - vref
 between a buck converter's feedback divider and its reference into a signed
 8-bit code. Two current-starved ring oscillators run on the drain currents of a
 PMOS differential pair. A fixed-number controller starts both ring counters
-together and stops them when the first reaches 128, so the code depends only on
+together and stops them when the first reaches m, so the code depends only on
 the ratio of the two ring frequencies, which follows the ratio of the branch
 currents. A CTAT tail current holds the pair's overdrive, and with it that
 ratio, flat from 0 to 100 C. This is the technique of "A Novel Technique for
 Improving Temperature Independence of Ring-ADCs" (Li, Chen and Zhou), sections
 3 to 5. The offset is trimmed once in production through a 5-bit steering DAC.
+The static pin fine selects the window: m = 128 in the coarse mode, for about
+0.9 mV per count over +-60 mV, and m = 512 in the fine mode, for about 0.23 mV
+per count over about +-28 mV (section 12). A buck controller can use the fine
+mode near regulation and the coarse mode during transients.
 
 The signal path is shown below.
 
@@ -59,7 +63,7 @@ Every figure in this datasheet names its source: the Python model
 the transistors with the drawn core's extracted netlist ("extracted"; klaro_ref,
 klaro_amp and the restorers are then schematics with estimated wire loads), or
 the transistors from schematics alone ("schematic"). Unless stated, the run is
-the sign-off run inside ``.ci/run`` on a clean clone of main 9ced5cd with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS). The plots are drawn by ``doc/plot_datasheet.py`` from that
+the sign-off run inside ``.ci/run`` on a clean clone of main f25bc5d with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS). The plots are drawn by ``doc/plot_datasheet.py`` from that
 run's folder (``make datasheet`` after a whole sign-off run).
 
 2. Pins
@@ -95,6 +99,11 @@ The pins are given in the following table.
    * - start
      - input
      - one clk pulse starts a conversion
+   * - fine
+     - input
+     - static window mode, low for the coarse mode (stop at 128 counts), high
+       for the fine mode (stop at 512 counts); taken at an accepted start and
+       held until busy falls
    * - trim[4:0]
      - input
      - static trim code; 16 steers one more unit to ring_p than to ring_n
@@ -115,8 +124,8 @@ The pins are given in the following table.
        is low
    * - fault
      - output
-     - high when the last conversion timed out (800 clk cycles (16 us)); cleared by the
-       next start
+     - high when the last conversion timed out (800 clk cycles (16 us) in the
+       coarse mode, 3200 (64 us) in the fine mode); cleared by the next start
 
 3. Operating conditions
 -----------------------
@@ -150,7 +159,7 @@ The operating conditions are given in the following table.
 The rows of the specification and the project's own rows are given in the
 following table, with the worst figure over the corners (tt, ss_cold, ff_hot),
 the temperatures that each row names and the mismatch samples. The run is
-the sign-off run inside ``.ci/run`` on a clean clone of main 9ced5cd with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS).
+the sign-off run inside ``.ci/run`` on a clean clone of main f25bc5d with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +257,7 @@ the sign-off run inside ``.ci/run`` on a clean clone of main 9ced5cd with an emp
      - RTL
    * - flow_violations, flow_setup_slack, flow_hold_slack
      - 0, at least 0 ns, at least 0 ns
-     - 0, 8.42 ns, 0.137 ns
+     - 0, 8.35 ns, 0.121 ns
      - slow and fast Liberty
      - routed netlist
    * - flow_gate_bench, flow_gate_reset (own)
@@ -256,9 +265,9 @@ the sign-off run inside ``.ci/run`` on a clean clone of main 9ced5cd with an emp
      - 0
      - Icarus
      - routed netlist
-   * - flow_logic_current (own), controller during conversions
+   * - flow_logic_current (own), controller during conversions, larger of both modes
      - at most 80 uA
-     - 73.9 uA
+     - 78.9 uA
      - typical Liberty, 1.2 V
      - routed netlist
    * - balance_point (own, drawn core), code_est_0
@@ -271,6 +280,31 @@ the sign-off run inside ``.ci/run`` on a clean clone of main 9ced5cd with an emp
      - 1
      - ff_hot
      - extracted
+   * - fine_lsb (own), fine span from ring periods, -20 to +20 mV
+     - at least 133 counts
+     - 159.01
+     - ff_hot
+     - extracted
+   * - fine_drift (own), fine ratio spread at +20 mV at 0, 50, 100 C
+     - at most 3 counts
+     - 1.52
+     - ss_cold
+     - extracted
+   * - fine_conversion_time (own), one fine conversion at Ve = 0
+     - at most 48 us
+     - 40.04 us
+     - ss_cold, 100 C
+     - extracted
+   * - fine_agreement (own), model against a fine conversion at +20 mV
+     - at most 4 counts
+     - 0.47
+     - tt
+     - model and extracted
+   * - model_fine_monotonic (own), smallest step of the fine model over +-30 mV
+     - at least 0
+     - 0.19 counts
+     - ss_cold
+     - model
 
 The drawn core's own configuration judges the rings bench on the extracted
 core with klaro_ref, klaro_amp and both restorers as schematic fixtures.
@@ -513,9 +547,9 @@ A conversion runs as given in the following table.
      - two ring_p cycles
    * - counter_p's start reaches ring_n, counter_n starts with its preset of 2
      - two ring_n cycles
-   * - the faster counter reaches 128
-     - 128 cycles of the faster ring
-   * - the OR of both MSBs stops both counters
+   * - the faster counter reaches m (128 coarse, 512 fine)
+     - m cycles of the faster ring
+   * - the OR of both counters' bit 7 (coarse) or bit 9 (fine) stops both
      - two cycles of each ring
    * - both stopped levels reach clk, code is latched and valid pulses
      - 100 to 180 ns (two ticks of the gated synchroniser clock)
@@ -556,7 +590,8 @@ tied to the supply gave 47 and 47 at tt and 49 and 48 at ss, 1.08 V, 100 C
 (doc/crossings.rst, section 1.4, schematic).
 
 A conversion whose rings stop (en low, a broken ring) ends through the
-watchdog after 800 clk cycles (16 us), with fault high and no valid. en or rst_n low
+watchdog after 800 clk cycles (16 us) in the coarse mode and 3200 (64 us) in
+the fine mode, with fault high and no valid. en or rst_n low
 clears the ring domains at once and aborts a conversion without valid.
 
 10. Layout
@@ -631,20 +666,23 @@ Liberty corners with a 5 % derate.
    * - router violations and KLayout DRC markers
      - 0
    * - worst setup slack, slow / fast corner
-     - 8.42 / 10.39 ns
+     - 8.35 / 10.36 ns
    * - worst hold slack, slow / fast corner
-     - 0.268 / 0.137 ns
+     - 0.316 / 0.121 ns
    * - testbench and reset test on the routed netlist (Icarus, kit cell models)
      - 0 failures, 0 unknown outputs
-   * - supply current during conversions, typical, 1.2 V (rings at 22 MHz, clk at 50 MHz)
-     - 73.9 uA
+   * - supply current during conversions, typical, 1.2 V (rings at 22 MHz, clk at 50 MHz), coarse / fine mode
+     - 78.9 / 77.9 uA
    * - cells (standard cells without fill), of them flip-flops and clock gates
-     - 414, 64 and 3
+     - 485, 71 and 3
    * - cell area, die
-     - 6746 um2 in a core of 11583 um2 (58 % used), die 150 x 150 um
+     - 7715 um2 in a core of 11583 um2 (67 % used), die 150 x 150 um
 
 The current comes from OpenROAD's power report with the activities of a VCD
-of ten back-to-back conversions of the routed netlist in Icarus. Both Liberty
+of ten back-to-back conversions of the routed netlist in Icarus, once in each
+mode, and the row takes the larger. Both ring counters are 10 bits wide for
+the fine mode, and their two upper bits raised the current from 73.9 uA, so
+the allowance is met with 1.1 uA to spare. Both Liberty
 corners are timed with the one parasitic extraction of the routed design
 (6_final.spef), because the ihp-sg13g2 platform gives a single set of RC
 rules and no RC corners.
@@ -656,3 +694,108 @@ own fill. The supply bench adds an allowance of 80 uA for the
 controller to the analog blocks' current, because the controller runs in
 Icarus and draws nothing in the transistor runs. The project's row
 flow_logic_current holds the flow's figure at or below that allowance.
+
+12. Fine window mode
+--------------------
+
+With fine high at an accepted start, the controller stops both counters when
+the first reaches 512 instead of 128. Everything else is the coarse
+conversion: the same rings, bias, preset, stop latency and one-count
+correction, and the same 8-bit code, saturated at -128 and +127. The code is
+about 512 (1 - f_slow/f_fast) with the sign of the faster ring, four times the
+coarse code of the same ring ratio, so a count stands for about 0.24 mV at tt
+and the code saturates a little beyond +-30 mV. The controller takes fine at
+the accepted start and holds it until busy falls, so a change of fine while
+busy takes effect at the next start. A buck controller can convert in the
+fine mode near regulation, where the coarse mode's 0.9 mV per count limits
+the output's DC accuracy, and in the coarse mode during transients.
+
+The fine rows are given in the following table with their figures at each
+corner. The run is the sign-off run of main f25bc5d (section 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 12 12 12 14
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - fine_lsb, 512 (1 - f_slow/f_fast) at +20 mV less that at -20 mV
+     - at least 133 counts
+     - 167.83
+     - 178.08
+     - 159.01
+     - extracted
+   * - fine_drift, spread of 512 (1 - f_n/f_p) at +20 mV at 0, 50, 100 C
+     - at most 3 counts
+     - 1.06
+     - 1.52
+     - 0.85
+     - extracted
+   * - fine_conversion_time, one fine conversion at Ve = 0, 100 C
+     - at most 48 us
+     -
+     - 40.04 us
+     -
+     - extracted
+   * - fine_agreement, model against one fine conversion at +20 mV
+     - at most 4 counts
+     - 0.47
+     -
+     -
+     - model and extracted
+   * - model_fine_monotonic, smallest step over +-30 mV in 0.5 mV steps
+     - at least 0
+     - 1.70
+     - 0.19
+     - 1.61
+     - model
+
+The span over 40 mV gives 0.238 mV per count at tt, 0.225 mV at ss_cold and
+0.252 mV at ff_hot. The smallest step of the model at ss_cold, 0.19 count,
+is its last one, from +29.5 to +30 mV, where the mean code meets +127.
+
+The figure below gives the model's fine transfer at the three corners, with
+the ring-period ratios of the fine bench at -20 and +20 mV and the agree
+bench's whole-circuit fine conversion at +20 mV and tt, which read 84 against
+the model's 84.47.
+
+.. image:: datasheet_fine.png
+
+The fine window, the inputs at which the model's fine code reaches -128 and
++127 on a 0.5 mV grid, is given in the following table with the model's fine
+code noise, estimated as in section 8 over the fine window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - window (mV)
+     - gain over -20 to +20 mV (counts per mV)
+     - code noise (counts rms)
+   * - tt
+     - -32.5 to +32.0
+     - 4.19
+     - 0.088
+   * - ss_cold
+     - -30.5 to +30.0
+     - 4.45
+     - 0.111
+   * - ff_hot
+     - -34.5 to +33.5
+     - 3.97
+     - 0.080
+
+The noise stays far below one fine count, and the start phase spreads the
+code of a fixed input over at most 1 count as in the coarse mode.
+
+A fine conversion takes about four coarse windows. At Ve = 0 it took
+40.04 us at ss_cold and 100 C (fine_timing bench), and a fine conversion at
++10 mV took 23.56 us at tt and 27 C (doc/closing.rst, section 6). The fine
+watchdog is 3200 clk cycles (64 us), above the slowest fine conversion. The
+controller draws 78.9 uA in the coarse mode and 77.9 uA in the fine mode
+during back-to-back conversions (flow bench, typical Liberty corner), within
+the supply bench's 80 uA allowance.

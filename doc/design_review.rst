@@ -219,8 +219,10 @@ run exists and was run in this repository.
      - One whole-circuit fine conversion a session, the fine span from ring
        periods, and the wake_code_step conversion in the drift bench's 100 C
        session.
-     - wake_code_step row in CI (done); fine-mode rows open with the fine
-       mode
+     - wake_code_step row in CI (done); fine bench from ring periods, one
+       fine conversion in its own session in the fine_timing and agree
+       benches, and the CI run's CPU time in the README (done for the fine
+       mode); the drawn bias is still to come
    * - R25
      - With en following a 10 us supply ramp, a ready 150 cycles after rst_n
        and en could come before the bias settles.

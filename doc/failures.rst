@@ -278,3 +278,35 @@ its cause and its fix. Figures are from the schematic unless stated.
     a device of one finger, so the ng form left about 13 fF off each ring
     node. *Fix:* the fold writes each device as m equal fingers of the
     stripe width, and the two netlists agree within 0.02 %.
+
+1.35 Fine ratios read before the bias settled
+    *Seen:* the first cut of the fine bench counted ring cycles from 0.5 us,
+    0.4 us after en rose, and read a drift of 9.74 counts at tt where a count
+    from 2 us over 40 cycles read 1.06 (extracted core). *Cause:* the bias
+    and the ring rails were still settling, and 512 (1 - f_n/f_p) magnifies
+    a period error four times more than the coarse figures do. At tt and
+    100 C a count from 1.25 us still read 0.03 count off. *Fix:* the bench
+    counts 10 cycles from 1.5 us, within 0.004 count of the 2 us, 40-cycle
+    reference at tt and at ss, 1.08 V, 100 C.
+
+1.36 The fine window figure hid the planted drift fault
+    *Seen:* in the CI run of main 959f426 the fault square_law_width was not
+    caught. The faulted bias lowers the gain, so at ff_hot the model's fine
+    code did not reach -128 by -45 mV, the model bench stopped on that figure
+    and printed no model_drift, and a crash is no catch. *Cause:* the fine
+    window, a figure without a row, was read as if the design always
+    saturated inside the sweep. *Fix:* the window is read on the part of the
+    sweep whose ring currents lie inside the fit, and an edge that is not
+    reached is printed as fine_unsaturated_low_mv or fine_unsaturated_high_mv
+    with a note. The faulted copy's model bench at ff_hot then misses
+    model_drift with 4.72 counts.
+
+1.37 The fine sessions ran alone at the end of CI
+    *Seen:* the same CI run took 28.5 minutes of wall time (176 core-minutes
+    of user CPU time), over its 28 minutes. The fine_timing session started
+    17 minutes into the whole circuit's run and the agree bench's fine
+    session 14 minutes in, and for the last 6 minutes they were the only
+    simulations running. *Cause:* signoff starts runs in row order, the
+    fine rows come last, and the run had as many slots as cores. *Fix:* the
+    fine_timing row comes first of the fine rows, and CI gives the whole
+    circuit's run twice as many slots as cores.

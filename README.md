@@ -38,12 +38,13 @@ The macro's pins are listed in the following table.
 | clk | input | controller clock, 50 MHz |
 | rst_n | input | asynchronous reset, active low |
 | start | input | one clk pulse starts a conversion |
+| fine | input | static window mode: low stops at 128 counts (coarse, about 0.9 mV per count), high at 512 (fine, about 0.23 mV per count); taken at an accepted start and held until busy falls |
 | trim[4:0] | input | static trim code; codes 15 and 16 lie one step either side of zero |
 | code[7:0] | output | count_p - count_n, two's complement, saturated |
 | valid | output | one clk pulse when code is updated |
 | busy | output | high from an accepted start until the ring domains are cleared after valid or a time-out |
 | ready | output | high once 500 clk cycles (10 us) have passed since rst_n rose and 150 clk cycles (3 us) since en rose, low while en is low; start is ignored while it is low |
-| fault | output | high when the last conversion timed out after 800 clk cycles (16 us); cleared by the next start |
+| fault | output | high when the last conversion timed out after 800 clk cycles (16 us) in the coarse mode or 3200 (64 us) in the fine mode; cleared by the next start |
 
 Note that busy stays high for a few clk cycles after valid, until both ring
 domains read back cleared, so that a start right after valid always meets
@@ -63,9 +64,10 @@ devices). klaro_ref, klaro_amp and klaro_restore are simulated from their
 schematics with estimated wire loads between the blocks. signoff's own table
 labels each row of the whole circuit "on the schematic" because those three
 blocks are not drawn. The figures are from the sign-off runs inside `.ci/run`
-on a clean clone of main 9ced5cd with an empty HOME, on 2026-12-23:
+on a clean clone of main f25bc5d with an empty HOME, on 2026-12-23:
 `signoff run signoff/klaro.toml` and `signoff run signoff/klaro_core.toml`
-both ended SIGNOFF PASS, and `signoff/pending` is empty. The datasheet,
+both ended SIGNOFF PASS, and `signoff/pending` lists only klaro_ref, klaro_amp
+and klaro_restore, whose locked rows wait for their layouts. The datasheet,
 `doc/datasheet.rst`, gives every figure with its source and plots of the
 transfer, the temperature behaviour and the offsets.
 
@@ -89,12 +91,17 @@ over corners, temperatures and mismatch samples.
 | model_monotonic, smallest step of the model over +-60 mV in 2 mV steps | at least 0 | 1.06 counts | ss_cold | model |
 | model_agreement, model against transistors at -60, 0, +50 mV | at most 2 counts | 0.52 | tt | model and extracted |
 | logic_bench failures, logic_reset unknown outputs | 0 | 0 | Icarus | RTL |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 8.42 ns, 0.137 ns | slow and fast Liberty | routed netlist |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 8.35 ns, 0.121 ns | slow and fast Liberty | routed netlist |
 | trim_share (own), untrimmed offset over the half-range, every sample | -1 to +1 | +0.227 | tt, sample 24 of 30 | extracted |
 | model_drift (own), model's code spread at +50 mV over 0 to 100 C | at most 3 counts | 0.80 | ss_cold | model |
 | wake_code_step (own), first code after en rose against the next, +50 mV, 100 C | at most 1 count | 1 | ff_hot | extracted |
 | flow_gate_bench, flow_gate_reset (own) | 0 | 0 | Icarus | routed netlist |
-| flow_logic_current (own) | at most 80 uA | 73.9 uA | typical Liberty | routed netlist |
+| flow_logic_current (own), the larger of the coarse and fine modes | at most 80 uA | 78.9 uA | typical Liberty, coarse mode | routed netlist |
+| fine_lsb (own), fine span 512 (1 - f_slow/f_fast) from -20 to +20 mV | at least 133 counts | 159.01 | ff_hot | extracted |
+| fine_drift (own), fine ratio spread at +20 mV over 0, 50, 100 C | at most 3 counts | 1.52 | ss_cold | extracted |
+| fine_conversion_time (own), one fine conversion at Ve = 0 | at most 48 us | 40.04 us | ss_cold, 100 C | extracted |
+| fine_agreement (own), model against a fine conversion at +20 mV | at most 4 counts | 0.47 | tt | model and extracted |
+| model_fine_monotonic (own), smallest step of the fine model over +-30 mV | at least 0 | 0.19 counts | ss_cold | model |
 
 The drawn core's own rows, from its extracted netlist with klaro_ref,
 klaro_amp and both restorers as schematic fixtures, are given in the following
@@ -175,14 +182,20 @@ table to the locked ones.
 | balance_point | klaro_core.toml | rings.code_est_0, the code estimate at Ve = 0 | -0.85 to +1.15 counts | a ring asymmetry cancels in the span and shows only here; the schematic reads 0.15 |
 | model_drift | klaro.toml | model.drift_counts, spread of the model's codes at +50 mV at 0, 25, 50, 75, 100 C | at most 3 counts | the model covers the temperatures between the transistor runs |
 | flow_gate_bench, flow_gate_reset | klaro.toml | flow.gate_failures, flow.gate_unknown_outputs | 0 | the testbench and reset test also run on the routed netlist |
-| flow_logic_current | klaro.toml | flow.logic_ua, the controller's current during conversions at typical | at most 80 uA | the supply bench adds 80 uA for the controller, which draws nothing in Icarus |
+| flow_logic_current | klaro.toml | flow.logic_ua, the controller's current during conversions at typical, the larger of both modes | at most 80 uA | the supply bench adds 80 uA for the controller, which draws nothing in Icarus |
+| fine_lsb | klaro.toml | fine.fine_span_counts, 512 (1 - f_slow/f_fast) at +20 mV less that at -20 mV | at least 133 counts | 0.3 mV per count in the fine mode at every corner |
+| fine_drift | klaro.toml | fine.fine_drift_counts, spread of 512 (1 - f_n/f_p) at +20 mV at 0, 50, 100 C | at most 3 counts | the fine mode's own temperature stability |
+| fine_conversion_time | klaro.toml | fine_timing.time_us, one fine conversion at Ve = 0, ss_cold, 100 C | at most 48 us | the slowest fine conversion |
+| fine_agreement | klaro.toml | agree.fine_count_error, model against one fine conversion at +20 mV, tt | at most 4 counts | the model's fine transfer feeds the datasheet |
+| model_fine_monotonic | klaro.toml | model.fine_step_min, smallest step of the fine model over +-30 mV in 0.5 mV steps | at least 0 | the fine transfer never steps back |
 
-Four planted faults are built. The bias amplifier's compensation capacitor
+Five planted faults are built. The bias amplifier's compensation capacitor
 drawn at a tenth of its area must fail bias_loop_pm. The beta multiplier's
 diode in klaro_ref drawn at twice its width takes the CTAT shape out of the
 tail and must fail model_drift, a figure of the model. Counter_n left without
-its preset must fail the logic bench, and node p3 of ring_p routed the long way
-round the drawn core must fail balance_point.
+its preset must fail the logic bench, and so must the fine mode's stop taken
+from bit 8 of the counters in place of bit 9. Node p3 of ring_p routed the
+long way round the drawn core must fail balance_point.
 
 ## 4. Set-up and use
 
@@ -239,34 +252,36 @@ trim code, or an offset outside the trim range.
 
 ## 6. Bench CPU time
 
-The CPU time of each bench in the sign-off runs of two `.ci/run`s on clean
-clones with an empty HOME is given in the following table: main 9ced5cd and
-the final main 946494b, whose later commits change only the testbench's
-structure and the documents. Both runs gave the same figure for every row.
+The CPU time of each bench in the sign-off runs of three `.ci/run`s on clean
+clones with an empty HOME is given in the following table: main 9ced5cd,
+main 946494b, and main f25bc5d with the fine mode. The three runs gave the
+same figure for every row that they share.
 Every run prints its own CPU time as `cpu_s`: a deck reads its ngspice
 process's user and system time from /proc, and a command bench sums its
 finished children. `python3 doc/bench_cpu.py build/signoff/klaro` makes the
 table from the run folders.
 
-| bench | runs | total, 9ced5cd (core-minutes) | longest run, 9ced5cd | total, 946494b (core-minutes) | longest run, 946494b |
-|---|---|---|---|---|---|
-| drift | 3 | 32.1 | 10.8 | 35.4 | 12.0 |
-| trim | 30 | 25.8 | 1.0 | 30.9 | 1.2 |
-| conv | 3 | 18.9 | 6.8 | 23.2 | 8.3 |
-| timing | 6 | 17.8 | 3.3 | 22.2 | 4.1 |
-| agree | 1 | 11.5 | 11.5 | 12.3 | 12.3 |
-| model | 3 | 6.9 | 2.6 | 8.9 | 3.5 |
-| flow | 1 | 3.5 | 3.5 | 3.6 | 3.6 |
-| supply | 1 | 2.1 | 2.1 | 2.6 | 2.6 |
-| logic | 1 | 0.52 | 0.52 | 0.57 | 0.57 |
-| startup | 6 | 0.23 | 0.04 | 0.30 | 0.06 |
-| loop | 6 | 0.04 | 0.01 | 0.05 | 0.01 |
-| total | 61 | 119.3 | | 140.0 | |
+| bench | runs | total, 9ced5cd (core-minutes) | longest run, 9ced5cd | total, 946494b (core-minutes) | longest run, 946494b | total, f25bc5d (core-minutes) | longest run, f25bc5d |
+|---|---|---|---|---|---|---|---|
+| drift | 3 | 32.1 | 10.8 | 35.4 | 12.0 | 31.6 | 10.6 |
+| trim | 30 | 25.8 | 1.0 | 30.9 | 1.2 | 26.2 | 0.95 |
+| conv | 3 | 18.9 | 6.8 | 23.2 | 8.3 | 21.7 | 7.9 |
+| timing | 6 | 17.8 | 3.3 | 22.2 | 4.1 | 20.1 | 3.7 |
+| agree | 1 | 11.5 | 11.5 | 12.3 | 12.3 | 22.0 | 22.0 |
+| fine_timing | 1 | | | | | 9.2 | 9.2 |
+| fine | 3 | | | | | 8.1 | 3.2 |
+| model | 3 | 6.9 | 2.6 | 8.9 | 3.5 | 7.4 | 2.8 |
+| flow | 1 | 3.5 | 3.5 | 3.6 | 3.6 | 4.3 | 4.3 |
+| supply | 1 | 2.1 | 2.1 | 2.6 | 2.6 | 2.4 | 2.4 |
+| logic | 1 | 0.52 | 0.52 | 0.57 | 0.57 | 0.35 | 0.35 |
+| startup | 6 | 0.23 | 0.04 | 0.30 | 0.06 | 0.24 | 0.04 |
+| loop | 6 | 0.04 | 0.01 | 0.05 | 0.01 | 0.04 | 0.01 |
+| total | 61 (65 in f25bc5d) | 119.3 | | 140.0 | | 153.6 | |
 
 A drift run holds three conversions side by side, each in its own ngspice
 session, with a second conversion in its 100 C session, an agree run three
-conversions side by side beside the model's block sessions, and a model run
-six block sessions. The model bench starts all of its sessions at once,
+coarse conversions and one fine conversion side by side beside the model's
+block sessions, and a model run six block sessions. The model bench starts all of its sessions at once,
 and `KLARO_JOBS=N` in its environment holds it to N at a time. The planted
 faults rerun their rows at every corner and are not in the table. The drawn
 core's configuration adds its DRC, LVS, three rings runs and the ring_detour
@@ -293,3 +308,19 @@ core-minutes held in the first run and was missed by 15.6 and 9.0 in the
 later two. The
 run of main 44e4c05 before these changes took 29.5 minutes and 170
 core-minutes.
+
+The fine mode adds its fine bench, one fine conversion at ss_cold and 100 C
+(fine_timing) and one in the agree bench, 27 core-minutes of bench time in
+all. `.ci/run` on a clean clone of main f25bc5d with an empty HOME took 26.7
+minutes of wall time (real 1604 s, 180.0 minutes of user and 2.3 minutes of
+system CPU time, as `time` reports them) on 8 cores, passed both
+configurations and caught the five planted faults. That is within the budget
+of 28 minutes and 200 core-minutes (architecture section 5), with 1.3 minutes
+of wall time to spare. The run before it, of main 959f426, took 28.5 minutes
+and 176.1 core-minutes and missed a planted fault (doc/failures.rst, notes
+1.36 and 1.37). There signoff started the fine_timing session 17 minutes in,
+because it starts runs in row order and the fine rows come last, and the two
+fine sessions ran alone for the last 6 minutes. CI now gives the whole
+circuit's run two slots a core, and the fine sessions started 10.5 and 11.8
+minutes in. The bench tolerance stays at reltol 1e-4 (doc/closing.rst,
+section 6).
