@@ -244,6 +244,72 @@ run exists and was run in this repository.
      - The datasheet's controller section states it. The ihp-sg13g2 platform
        gives one set of RC rules and no RC corners.
      - doc/datasheet.rst, section 11 (done)
+   * - R28
+     - Clean-clone runs of the same work took 142.6 to 165.6 core-minutes, so
+       the old budget of 175 left no margin for the fine mode and the drawn
+       blocks. The simulator tolerance had never been studied for accuracy.
+     - medium
+     - The budget is 200 core-minutes (architecture section 5), every run
+       records its bench CPU table, and the configurations take the loosest
+       reltol that a study of coarse and fine conversions at tt and ss_cold,
+       100 C accepts.
+     - tolerance study in doc/closing.rst, section 6 (done, reltol stays
+       1e-4); bench CPU table of main f25bc5d in the README (done for the
+       fine mode); the drawn blocks are still to come
+   * - R29
+     - The fold writes each device as m fingers and the kit draws one width
+       error for all m, and the rise of the untrimmed sigma from 0.251 to
+       0.328 mV was not split between that and the new draw of each sample.
+     - low
+     - The trim bench runs once outside CI on the schematic and on the folded
+       core, and the datasheet states which form each offset figure uses.
+     - open: only four samples on each netlist so far (doc/closing.rst,
+       section 5)
+   * - R30
+     - ``make sweep`` runs the conv bench's three conversions one after
+       another in one ngspice session and prints nothing for minutes.
+     - low
+     - The conv bench runs its three conversions side by side, one session
+       each, and prints each code as it ends.
+     - open: tb/conv.spice is still one session
+   * - R31
+     - About 7.2 of 8 cores are kept busy, so 200 core-minutes take about
+       28 minutes and a 25-minute limit cannot hold with them. The three new
+       configurations would crowd the whole circuit's run.
+     - high
+     - 28 minutes of wall time with 200 core-minutes on 8 cores; the short
+       configurations run with klaro_core's small job count.
+     - timed ``.ci/run`` of main f25bc5d, 26.7 minutes and 180.0 core-minutes
+       (done for the fine mode); the three configurations are not built yet
+   * - R32
+     - Benches probe klaro_amp, klaro_ref and the restorers by device name,
+       which signoff's own extraction renumbers.
+     - medium
+     - Every drawn block whose devices a bench probes by name is folded.
+     - open: klaro_ref, klaro_amp and klaro_restore are not drawn yet
+   * - R33
+     - tb/crossings.py builds decks from cells.spice and inlines each deck's
+       includes, so a deck that includes a fixture would define it twice.
+     - medium
+     - A fixture enters a deck once, and a driver that builds decks defines
+       no cell twice.
+     - open: a test that fails on a duplicate .subckt comes with the drawn
+       blocks
+   * - R34
+     - A block's layout key that lands before its fault's layout patch and
+       rebuild repeats R23.
+     - medium
+     - Each block's key lands in the same commit as its fault's layout patch
+       and rebuild.
+     - open: no bias block is drawn yet
+   * - R35
+     - R29's comparison with the same 30 seeds on two netlists does not give
+       the same draws, because the kit draws mismatch per instance in
+       netlist order.
+     - low
+     - Compare the fold's m and ng forms on one netlist in the same line
+       order, and the bias on its schematic in both.
+     - open, with R29
    * - D1
      - A start soon after valid finds busy low for only 20 to 40 ns, shorter
        than a ring_p period, so the counters keep their old values and the
