@@ -10,26 +10,34 @@
 * ----------------------------------------------------------------------------
 * Input pair and mirror load
 * ----------------------------------------------------------------------------
-xamp_in_r     vmir   plus   vtail  vss    sg13_lv_nmos w=2u    l=4u         $ gm/ID 15 at L 4 um, 0.90 uA
-xamp_in_be    output minus  vtail  vss    sg13_lv_nmos w=2u    l=4u         $ pair with xamp_in_r
-xamp_load_d   vmir   vmir   vdd    vdd    sg13_lv_pmos w=1u    l=1u         $ gm/ID 12 at L 1 um, 0.90 uA, small for a high mirror pole
-xamp_load     output vmir   vdd    vdd    sg13_lv_pmos w=1u    l=1u         $ pair with xamp_load_d
+* gm/ID 15 at L 4 um, 0.90 uA
+xamp_in_r     vmir   plus   vtail  vss    sg13_lv_nmos w=2u    l=4u
+* pair with xamp_in_r
+xamp_in_be    output minus  vtail  vss    sg13_lv_nmos w=2u    l=4u
+* gm/ID 12 at L 1 um, 0.90 uA, small for a high mirror pole
+xamp_load_d   vmir   vmir   vdd    vdd    sg13_lv_pmos w=1u    l=1u
+* pair with xamp_load_d
+xamp_load     output vmir   vdd    vdd    sg13_lv_pmos w=1u    l=1u
 
 * ----------------------------------------------------------------------------
 * Tail
 * ----------------------------------------------------------------------------
-xamp_tail     vtail  vtb    vss    vss    sg13_lv_nmos w=8u    l=4u         $ gm/ID 19 at L 4 um, 1.8 uA
-xtail_diode   vtb    vtb    vss    vss    sg13_lv_nmos w=8u    l=4u         $ same density as xamp_tail
+* gm/ID 19 at L 4 um, 1.8 uA
+xamp_tail     vtail  vtb    vss    vss    sg13_lv_nmos w=8u    l=4u
+* same density as xamp_tail
+xtail_diode   vtb    vtb    vss    vss    sg13_lv_nmos w=8u    l=4u
 
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
-xamp_comp     output vdd    cap_cmim                   w=50u   l=50u        $ 3.8 pF, unity gain 2.3 to 5.1 MHz
+* 3.8 pF, unity gain 2.3 to 5.1 MHz
+xamp_comp     output vdd    cap_cmim                   w=50u   l=50u
 
 * ----------------------------------------------------------------------------
 * Disable, en low
 * ----------------------------------------------------------------------------
-xoff_amp      output en     vdd    vdd    sg13_lv_pmos w=0.5u  l=0.13u      $ switch
-xoff_mirror   vmir   en     vdd    vdd    sg13_lv_pmos w=0.5u  l=0.13u      $ switch
+* minimum-length switches to the off rail
+xoff_amp      output en     vdd    vdd    sg13_lv_pmos w=0.5u  l=0.13u
+xoff_mirror   vmir   en     vdd    vdd    sg13_lv_pmos w=0.5u  l=0.13u
 
 .ends klaro_amp
