@@ -15,6 +15,10 @@ pre-layout allowance for overlap and fringe capacitance would come on top of
 the extracted wiring. A layout-only dummy with its drain and source on one net
 is dropped. Every capacitor of the extraction is kept.
 
+Resistors, capacitors and bipolar transistors of the kit are matched the same
+way, by model and terminal nets, and written once under the schematic's name
+with their drawn values. A dummy resistor with both ends on one net is dropped.
+
 The fingers are given as m, not ng, because the kit divides a device's outer
 fringe capacitance by ng. Written with ng, the ring devices lose about 13 fF a
 node against their stripes and the rings run 5 % fast.
@@ -27,6 +31,8 @@ from collections import defaultdict
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+PASSIVES = {"rppd": 3, "rhigh": 3, "rsil": 3, "cap_cmim": 2, "npn13g2": 4}   # model -> terminals
+RESISTORS = ("rppd", "rhigh", "rsil")
 JUNCTIONS = ("as", "ad", "ps", "pd")
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 WIDTH_TOLERANCE = 0.01
@@ -101,6 +107,14 @@ def mos_key(model, nodes, length):
     return model, gate, bulk, frozenset((drain, source)), round(length * 1e9)
 
 
+def passive_key(model, nodes):
+    """A resistor's ends either way round, a capacitor's or transistor's terminals in order."""
+    model = model.lower()
+    if model in RESISTORS:
+        return model, frozenset(nodes[:2]), nodes[2]
+    return (model, *nodes)
+
+
 def junctions(name, params):
     """{as, ad, ps, pd} of one stripe in m2 and m."""
     missing = [key for key in JUNCTIONS if key not in params]
@@ -132,11 +146,21 @@ def fold(schematic_text, extracted_text, cell):
 
     # schematic devices by terminal nets
     devices, by_key = {}, {}
+    passives, by_passive = {}, {}
     for line in schematic_body:
         parsed = element(line)
-        if parsed is None or parsed[2] not in MOS_MODELS:
+        if parsed is None:
             continue
         name, nodes, model, params = parsed
+        if model.lower() in PASSIVES:
+            key = passive_key(model, nodes)
+            if key in by_passive:
+                raise FoldError(f"{name} and {by_passive[key]} share model and nets, so they cannot be told apart")
+            passives[name] = model
+            by_passive[key] = name
+            continue
+        if model not in MOS_MODELS:
+            continue
         key = mos_key(model, nodes, number(params["l"]))
         if key in by_key:
             raise FoldError(f"{name} and {by_key[key]} share model, length and nets, so stripes cannot be told apart")
@@ -150,14 +174,30 @@ def fold(schematic_text, extracted_text, cell):
     junction = defaultdict(lambda: dict.fromkeys(JUNCTIONS, 0.0))
     stripes = defaultdict(int)
     kept, dropped = [], 0
+    placed = {}
     for line in extracted_body:
         parsed = element(line)
-        if parsed is None or parsed[2] not in MOS_MODELS:
-            if line[0].lower() == "m":
-                raise FoldError(f"unknown device model in: {line}")
+        if parsed is None:
             kept.append(line)
             continue
         name, nodes, model, params = parsed
+        if model.lower() in PASSIVES:
+            if len(nodes) != PASSIVES[model.lower()]:
+                raise FoldError(f"{name} ({model}) has {len(nodes)} terminals")
+            if model.lower() in RESISTORS and nodes[0] == nodes[1]:
+                dropped += 1
+                continue
+            owner = by_passive.get(passive_key(model, nodes))
+            if owner is None:
+                raise FoldError(f"extracted {name} ({model} on {' '.join(nodes)}) matches no schematic device")
+            if owner in placed:
+                raise FoldError(f"{owner} is drawn as more than one {model}, which the fold cannot place")
+            values = line.split(None, 1)[1].split()[len(nodes) + 1:]
+            placed[owner] = f"{owner} {' '.join(nodes)} {model} {' '.join(values)}".rstrip()
+            kept.append(placed[owner])
+            continue
+        if model not in MOS_MODELS:
+            raise FoldError(f"cannot place {name}: model {model} is neither a MOS nor a known passive")
         if len(nodes) != 4:
             raise FoldError(f"{name} has {len(nodes)} terminals")
         key = mos_key(model, nodes, number(params["l"]))
@@ -205,6 +245,10 @@ def fold(schematic_text, extracted_text, cell):
         settings += [f"{key}={spice_value(junction[name][key] / count, key)}" for key in JUNCTIONS]
         lines.append(f"{name} {' '.join(nodes)} {model} {' '.join(settings)} pre_layout=0")
 
+    for name, model in passives.items():
+        if name not in placed:
+            raise FoldError(f"schematic device {name} has no extracted {model}")
+
     text = "\n".join([
         f"* {cell} folded from the extracted layout by layout/fold_extracted.py",
         f".subckt {cell} {' '.join(schematic_ports)}",
@@ -212,7 +256,8 @@ def fold(schematic_text, extracted_text, cell):
         *kept,
         f".ends {cell}",
     ]) + "\n"
-    return text, {"devices": len(lines), "stripes": sum(stripes.values()), "dummies": dropped, "others": len(kept)}
+    return text, {"devices": len(lines), "passives": len(passives), "stripes": sum(stripes.values()),
+                  "dummies": dropped, "others": len(kept) - len(passives)}
 
 
 def main():
@@ -231,6 +276,7 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(f"fold_extracted: {summary['stripes']} stripes into {summary['devices']} devices, "
+          f"{summary['passives']} passive devices placed, "
           f"{summary['dummies']} dummies dropped, {summary['others']} other elements kept")
     return 0
 

@@ -35,13 +35,13 @@ def test_stripes_fold_into_schematic_devices():
     assert found["xright"] == ("xright b g tail tail sg13_lv_pmos w=5u l=2u m=2"
                                " as=1.325p ad=0.95p ps=8.03u pd=5.38u pre_layout=0")
     assert found["xload"] == "xload a b vss vss sg13_lv_nmos w=1u l=1u as=0.19p ad=0.34p ps=1.38u pd=2.68u pre_layout=0"
-    assert summary == {"devices": 3, "stripes": 5, "dummies": 2, "others": 3}
+    assert summary == {"devices": 3, "passives": 1, "stripes": 5, "dummies": 2, "others": 2}
 
 
 def test_every_capacitor_is_kept():
     text, _ = fold(SCHEMATIC, EXTRACTED, "pair_cell")
     assert "C0 a vss 1.25f" in text and "C1 b vss 1.31f" in text
-    assert "X7 a vss cap_cmim w=10u l=10u" in text
+    assert "xcap a vss cap_cmim w=10u l=10u" in text
 
 
 def test_ports_keep_the_schematic_order():
@@ -76,7 +76,7 @@ def test_junctions_add_up_in_the_device_orientation():
         assert fingers * fold_extracted.number(params[key]) == pytest.approx(total, rel=1e-12)
     assert params["pre_layout"] == "0"
     assert "C0 out vss 0.82f" in text
-    assert summary == {"devices": 1, "stripes": 2, "dummies": 0, "others": 1}
+    assert summary == {"devices": 1, "passives": 0, "stripes": 2, "dummies": 0, "others": 1}
 
 
 def test_junctions_do_not_depend_on_stripe_order():
@@ -158,3 +158,62 @@ def test_command_writes_and_fails(tmp_path):
     missing = subprocess.run([sys.executable, script, CASES / "fold_schematic.spice", tmp_path / "absent.spice",
                               tmp_path / "never.spice", "--cell", "pair_cell"], capture_output=True, text=True)
     assert missing.returncode == 1 and not (tmp_path / "never.spice").exists()
+
+
+# ----------------------------------------------------------------------------
+# Resistors, capacitors and bipolars
+# ----------------------------------------------------------------------------
+PASSIVE_SCHEMATIC = (CASES / "fold_passive_schematic.spice").read_text()
+PASSIVE_EXTRACTED = (CASES / "fold_passive_extracted.spice").read_text()
+
+
+def test_passives_keep_their_drawn_values_under_schematic_names():
+    text, summary = fold(PASSIVE_SCHEMATIC, PASSIVE_EXTRACTED, "bias_cell")
+    found = devices(text)
+    assert found["xres_1"] == "xres_1 mid top vss rppd w=0.5u l=69.98u b=0"
+    assert found["xres_2"] == "xres_2 mid vss vss rppd w=0.5u l=69.98u b=0"
+    assert found["xbjt"] == "xbjt vbe vbe vss vss npn13G2 le=0.9u we=0.07u Nx=1"
+    assert found["xcomp"] == "xcomp out vdd cap_cmim l=50u w=50u"
+    assert "C0 top vss 2.41f" in text and "C1 out vss 0.77f" in text
+    assert not any(name.startswith("X") for name in found)
+    assert summary == {"devices": 1, "passives": 4, "stripes": 1, "dummies": 1, "others": 2}
+
+
+def test_passives_stay_in_the_extraction_order():
+    # the kit draws mismatch per instance in netlist order
+    text, _ = fold(PASSIVE_SCHEMATIC, PASSIVE_EXTRACTED, "bias_cell")
+    order = [line.split()[0] for line in text.splitlines() if line[:1] in "xXC"]
+    assert order == ["xsource", "xres_1", "xres_2", "xbjt", "xcomp", "C0", "C1"]
+
+
+def test_a_capacitor_keeps_its_plates_in_order():
+    flipped = PASSIVE_EXTRACTED.replace("X5 out vdd cap_cmim", "X5 vdd out cap_cmim")
+    with pytest.raises(FoldError, match=r"X5 \(cap_cmim on vdd out\) matches no schematic device"):
+        fold(PASSIVE_SCHEMATIC, flipped, "bias_cell")
+
+
+# (text replaced in the extraction, text put there, expected message)
+PASSIVE_FAULTS = {
+    "resistor_on_other_net": ("X3 mid vss vss rppd", "X3 mid vdd vss rppd", r"X3 \(rppd on mid vdd vss\) matches no"),
+    "resistor_drawn_twice": ("X2 vss vss vss rppd", "X2 mid vss vss rppd", "xres_2 is drawn as more than one rppd"),
+    "missing_resistor": ("X3 mid vss vss rppd w=0.5u l=69.98u b=0\n", "", "xres_2 has no extracted rppd"),
+    "missing_bipolar": ("X4 vbe vbe vss vss npn13G2 le=0.9u we=0.07u Nx=1\n", "", "xbjt has no extracted npn13G2"),
+    "bipolar_emitter_open": ("X4 vbe vbe vss vss", "X4 vbe vbe e1 vss", r"X4 \(npn13G2 on vbe vbe e1 vss\)"),
+    "bipolar_terminal_lost": ("X4 vbe vbe vss vss npn13G2", "X4 vbe vbe vss npn13G2", "X4 .npn13G2. has 3 terminals"),
+    "missing_capacitor": ("X5 out vdd cap_cmim l=50u w=50u\n", "", "xcomp has no extracted cap_cmim"),
+    "unknown_model": ("X5 out vdd cap_cmim", "X5 out vdd cap_rfcmim", "cannot place X5: model cap_rfcmim"),
+}
+
+
+@pytest.mark.parametrize("old, new, message", PASSIVE_FAULTS.values(), ids=PASSIVE_FAULTS.keys())
+def test_passive_fault_fails(old, new, message):
+    assert old in PASSIVE_EXTRACTED
+    with pytest.raises(FoldError, match=message):
+        fold(PASSIVE_SCHEMATIC, PASSIVE_EXTRACTED.replace(old, new, 1), "bias_cell")
+
+
+def test_passives_fold_twice_unchanged():
+    once, _ = fold(PASSIVE_SCHEMATIC, PASSIVE_EXTRACTED, "bias_cell")
+    twice, summary = fold(PASSIVE_SCHEMATIC, once, "bias_cell")
+    assert devices(twice) == devices(once)
+    assert summary["passives"] == 4
