@@ -137,8 +137,14 @@ def spice_value(value, key):
     return f"{value / scale:.10g}{suffix}"
 
 
-def fold(schematic_text, extracted_text, cell):
-    """The folded netlist's text and a summary {name: stripes}."""
+def fold(schematic_text, extracted_text, cell, fingers="m"):
+    """The folded netlist's text and a summary {name: stripes}.
+
+    fingers="ng" writes each device whole, with its fingers as ng and its
+    junctions summed, for comparing the two forms' mismatch draws.
+    """
+    if fingers not in ("m", "ng"):
+        raise FoldError(f"fingers must be m or ng, got {fingers!r}")
     schematic_ports, schematic_body = subcircuit(schematic_text, cell)
     extracted_ports, extracted_body = subcircuit(extracted_text, cell)
     if [port.lower() for port in schematic_ports] != [port.lower() for port in extracted_ports]:
@@ -170,7 +176,7 @@ def fold(schematic_text, extracted_text, cell):
     # extracted stripes to schematic devices
     width = defaultdict(float)
     finger = {}
-    fingers = defaultdict(int)
+    finger_count = defaultdict(int)
     junction = defaultdict(lambda: dict.fromkeys(JUNCTIONS, 0.0))
     stripes = defaultdict(int)
     kept, dropped = [], 0
@@ -214,7 +220,7 @@ def fold(schematic_text, extracted_text, cell):
             raise FoldError(f"{owner}: stripes of {finger[owner] * 1e6:.3f} um and {stripe * 1e6:.3f} um "
                             "cannot be written as equal fingers")
         width[owner] += stripe * count
-        fingers[owner] += count
+        finger_count[owner] += count
         stripes[owner] += 1
 
         # A stripe drawn with drain and source the other way round brings its
@@ -233,16 +239,17 @@ def fold(schematic_text, extracted_text, cell):
             raise FoldError(f"{name}: extracted width {width[name] * 1e6:.3f} um against {drawn * 1e6:.3f} um")
 
         # device line
-        count = fingers[name]
+        count = finger_count[name]
+        share = count if fingers == "m" else 1
         settings = []
         for key, value in params.items():
             if key == "w":
-                settings.append(f"w={spice_value(drawn / count, key)}")
+                settings.append(f"w={spice_value(drawn / share, key)}")
             elif key not in ("ng", "m", "pre_layout", *JUNCTIONS):
                 settings.append(f"{key}={value}")
         if count > 1:
-            settings.append(f"m={count}")
-        settings += [f"{key}={spice_value(junction[name][key] / count, key)}" for key in JUNCTIONS]
+            settings.append(f"{fingers}={count}")
+        settings += [f"{key}={spice_value(junction[name][key] / share, key)}" for key in JUNCTIONS]
         lines.append(f"{name} {' '.join(nodes)} {model} {' '.join(settings)} pre_layout=0")
 
     for name, model in passives.items():
@@ -266,9 +273,10 @@ def main():
     parser.add_argument("extracted")
     parser.add_argument("out")
     parser.add_argument("--cell", default="klaro_core")
+    parser.add_argument("--fingers", choices=("m", "ng"), default="m")
     args = parser.parse_args()
     try:
-        text, summary = fold(Path(args.schematic).read_text(), Path(args.extracted).read_text(), args.cell)
+        text, summary = fold(Path(args.schematic).read_text(), Path(args.extracted).read_text(), args.cell, args.fingers)
     except (FoldError, OSError, KeyError, ValueError) as error:
         print(f"fold_extracted: {error}", file=sys.stderr)
         return 1

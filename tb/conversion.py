@@ -20,13 +20,39 @@ COARSE_M = 128
 FINE_M = 512
 
 
-def inline(path):
-    """A deck's text with its $ROOT includes written out, as signoff does for decks."""
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return [name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)]
+
+
+def inline(path, cells=()):
+    """A deck's text with its $ROOT includes written out, as signoff does for decks.
+
+    An included file that defines one of cells is left out, because signoff
+    supplies the cells and drops the deck's own copies of them.
+    """
     lines = []
     for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
         found = re.match(r"\.include\s+(\S+)", line, re.I)
-        lines.extend(inline(Path(found[1])) if found else [line])
+        if not found:
+            lines.append(line)
+            continue
+        included = Path(found[1])
+        defined = set(subcircuits(included.read_text()))
+        if defined & set(cells):
+            if not defined <= set(cells):
+                raise RuntimeError(f"{included} defines cells and fixtures together: {sorted(defined)}")
+            continue
+        lines.extend(inline(included, cells))
     return lines
+
+
+def single_definitions(*texts):
+    """Fail if the texts together define a subcircuit twice."""
+    names = [name for text in texts for name in subcircuits(text)]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise RuntimeError(f"defined more than once in the deck: {', '.join(twice)}")
 
 
 def with_cells(path, header, netlist, *extra, settings=()):
@@ -35,10 +61,13 @@ def with_cells(path, header, netlist, *extra, settings=()):
     settings go right before the control block, after the fixture's own
     parameters, so that they take the place of those.
     """
-    body = inline(path)
+    cells = Path(netlist).read_text()
+    body = inline(path, subcircuits(cells))
     control = next(index for index, line in enumerate(body) if line.lower().startswith(".control"))
     lines = [body[0], f".include {header}", f".include {netlist}", *extra, *body[1:control], *settings, *body[control:]]
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    single_definitions(cells, text)
+    return text
 
 
 def deck(header, netlist, ve_mv, temperature=None, conversions=1, settings=(), m=COARSE_M):

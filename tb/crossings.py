@@ -11,6 +11,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -54,8 +55,16 @@ def header(folder, process, vdd, temperature, res, cap, hbt, reltol="1e-4"):
     return "\n".join(lines) + "\n"
 
 
-def netlist():
-    return "\n".join((ROOT / "ip" / f"{cell}.spice").read_text() for cell in ("klaro_ref", "klaro_amp", "klaro_core", "klaro_restore"))
+def netlist(config=ROOT / "signoff" / "klaro.toml"):
+    """The leaf cells as the whole circuit's configuration simulates them: a drawn cell's extraction, else its schematic."""
+    settings = tomllib.loads(Path(config).read_text())
+    library = settings["library"]
+    drawn = {cell["name"]: cell.get("extracted", "") for cell in settings.get("cell", [])}
+    texts = []
+    for name in library["cells"]:
+        path = drawn.get(name) or library["schematic"].replace("{cell}", name)
+        texts.append((ROOT / path).read_text())
+    return "\n".join(texts)
 
 
 # bench deck and the figures that its rows read

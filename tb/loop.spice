@@ -7,6 +7,9 @@
 * double injection combines a voltage and a current run and is exact for any
 * load.
 
+* fixture where klaro_amp is drawn alone
+.include $ROOT/ip/klaro_ref.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and blocks
 * ----------------------------------------------------------------------------

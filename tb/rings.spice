@@ -2,9 +2,11 @@
 * ============================================================================
 * rings.spice  Ring frequencies and span of the drawn core
 * ============================================================================
+* Fixtures. signoff drops the copy of the block that a configuration draws.
 .include $ROOT/ip/klaro_amp.spice
 .include $ROOT/ip/klaro_ref.spice
 .include $ROOT/ip/klaro_restore.spice
+.include $ROOT/build/extracted/klaro_core_folded.spice
 
 .param ve = 0
 

@@ -2,6 +2,9 @@
 * startup.spice  klaro_ref start-up from zero, ramps and enable
 * ============================================================================
 
+* fixture where klaro_ref is drawn alone
+.include $ROOT/ip/klaro_amp.spice
+
 .param ramp=1u en_start=0.1u en_rise=1u
 
 * ----------------------------------------------------------------------------

@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 
 import conversion  # noqa: E402
 
+CELLS = Path(__file__).resolve().parent / "cases" / "deck_cells.spice"
+
 LOG = """\
 t_valid             =  1.654113e-05
 code = 46
@@ -58,7 +60,7 @@ def test_exit_code_fails():
 
 
 def test_deck_sets_input_temperature_and_count_after_header():
-    text = conversion.deck("/h/header.spice", "/h/cells.spice", -60, 100, 2)
+    text = conversion.deck("/h/header.spice", CELLS, -60, 100, 2)
     lines = text.splitlines()
     assert lines.index(".include /h/header.spice") < lines.index(".temp 100")
     assert ".param ve = -0.06" in lines
@@ -68,7 +70,7 @@ def test_deck_sets_input_temperature_and_count_after_header():
 
 
 def test_deck_keeps_the_header_temperature():
-    assert ".temp" not in conversion.deck("/h/header.spice", "/h/cells.spice", 50)
+    assert ".temp" not in conversion.deck("/h/header.spice", CELLS, 50)
 
 
 def test_side_by_side_names_each_session(monkeypatch):
@@ -80,21 +82,21 @@ def test_side_by_side_names_each_session(monkeypatch):
 
 
 def test_settings_follow_the_fixture_parameters():
-    text = conversion.deck("/h/header.spice", "/h/cells.spice", 50, settings=(".param t_ramp = 10u",))
+    text = conversion.deck("/h/header.spice", CELLS, 50, settings=(".param t_ramp = 10u",))
     lines = text.splitlines()
     fixture = next(index for index, line in enumerate(lines) if line.startswith(".param t_ramp = 1u"))
     assert fixture < lines.index(".param t_ramp = 10u") < lines.index(".control")
 
 
 def test_fine_deck_raises_the_fine_pin_after_the_fixture():
-    lines = conversion.deck("/h/header.spice", "/h/cells.spice", 20, m=512).splitlines()
+    lines = conversion.deck("/h/header.spice", CELLS, 20, m=512).splitlines()
     fixture = next(index for index, line in enumerate(lines) if line.startswith(".param trim_code = 16  fine_mode = 0"))
     assert fixture < lines.index(".param fine_mode = 1") < lines.index(".control")
     assert ".csparam stop_count = 512" in lines
 
 
 def test_coarse_deck_holds_the_fine_pin_low():
-    lines = conversion.deck("/h/header.spice", "/h/cells.spice", 20).splitlines()
+    lines = conversion.deck("/h/header.spice", CELLS, 20).splitlines()
     assert ".param fine_mode = 0" in lines
     assert ".param fine_mode = 1" not in lines
     assert ".csparam stop_count = 128" in lines
@@ -103,4 +105,63 @@ def test_coarse_deck_holds_the_fine_pin_low():
 @pytest.mark.parametrize("m", [256, 0, True, "512"])
 def test_other_stop_counts_fail(m):
     with pytest.raises(ValueError):
-        conversion.deck("/h/header.spice", "/h/cells.spice", 20, m=m)
+        conversion.deck("/h/header.spice", CELLS, 20, m=m)
+
+
+# ----------------------------------------------------------------------------
+# Fixtures and cells
+# ----------------------------------------------------------------------------
+def fixture_deck(folder, extra=""):
+    (folder / "amp.spice").write_text(".subckt amp out in vdd vss\nr1 out in 1k\n.ends amp\n")
+    (folder / "bias.spice").write_text(".subckt bias out vdd vss\nr1 out vss 1k\n.ends bias\n")
+    deck = folder / "deck.spice"
+    deck.write_text(f"* fixture deck\n.include {folder}/amp.spice\n.include {folder}/bias.spice\n{extra}"
+                    "xa a b vdd 0 amp\nxb b vdd 0 bias\n.control\nop\n.endc\n.end\n")
+    return deck
+
+
+def test_a_fixture_that_is_a_cell_enters_once(tmp_path):
+    deck = fixture_deck(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt amp out in vdd vss\nr9 out in 2k\n.ends amp\n")
+    text = conversion.with_cells(deck, tmp_path / "header.spice", cells)
+    assert conversion.subcircuits(text) == ["bias"]
+    assert "r9" not in text and ".subckt bias out vdd vss" in text
+
+
+def test_cells_defined_twice_fail(tmp_path):
+    deck = fixture_deck(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt core a\n.ends core\n.subckt CORE a\n.ends core\n")
+    with pytest.raises(RuntimeError, match="defined more than once in the deck: core"):
+        conversion.with_cells(deck, tmp_path / "header.spice", cells)
+
+
+def test_a_deck_that_defines_a_cell_itself_fails(tmp_path):
+    deck = fixture_deck(tmp_path, extra=".subckt amp out in vdd vss\n.ends amp\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt amp out in vdd vss\n.ends amp\n")
+    with pytest.raises(RuntimeError, match="defined more than once in the deck: amp"):
+        conversion.with_cells(deck, tmp_path / "header.spice", cells)
+
+
+def test_an_include_of_a_cell_and_a_fixture_fails(tmp_path):
+    deck = fixture_deck(tmp_path)
+    (tmp_path / "bias.spice").write_text(".subckt bias out\n.ends bias\n.subckt amp out in vdd vss\n.ends amp\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt amp out in vdd vss\n.ends amp\n")
+    with pytest.raises(RuntimeError, match="defines cells and fixtures together"):
+        conversion.with_cells(deck, tmp_path / "header.spice", cells)
+
+
+@pytest.mark.parametrize("deck", ["startup", "loop", "rings", "timing", "supply", "core_dc", "conversion"])
+def test_project_decks_build_with_all_four_cells(deck):
+    # the cells come in once, through the include of CELLS
+    text = conversion.with_cells(conversion.ROOT / "tb" / f"{deck}.spice", "/h/header.spice", CELLS)
+    assert f".include {CELLS}" in text.splitlines()
+    assert not {"klaro_ref", "klaro_amp", "klaro_core", "klaro_restore"} & set(conversion.subcircuits(text))
+
+
+def test_a_missing_cells_file_fails():
+    with pytest.raises(FileNotFoundError):
+        conversion.deck("/h/header.spice", "/h/absent.spice", 20)

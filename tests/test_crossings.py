@@ -94,3 +94,33 @@ def test_crossing_header_sets_each_passive():
     assert (found["cornerRES.lib"], found["cornerCAP.lib"], found["cornerHBT.lib"]) == ("res_wcs", "cap_bcs", "hbt_typ")
     assert text.splitlines()[6:] == [".include /kit/models/sg13g2_bondpad.lib", ".option method=gear reltol=1e-4",
                                      ".temp 100", ".param vdd=1.32"]
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+def test_cells_follow_the_configuration(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "amp.spice").write_text(".subckt amp a\n* schematic\n.ends amp\n")
+    (tmp_path / "ip" / "ref.spice").write_text(".subckt ref a\n* schematic\n.ends ref\n")
+    (tmp_path / "amp_folded.spice").write_text(".subckt amp a\n* drawn\n.ends amp\n")
+    config = tmp_path / "config.toml"
+    config.write_text(f'[library]\ncells = ["ref", "amp"]\nschematic = "{tmp_path}/ip/{{cell}}.spice"\n'
+                      f'[[cell]]\nname = "amp"\nextracted = "{tmp_path}/amp_folded.spice"\n')
+    text = crossings.netlist(config)
+    assert text.index(".subckt ref") < text.index(".subckt amp")
+    assert "* drawn" in text and text.count("* schematic") == 1
+
+
+def test_missing_extraction_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(f'[library]\ncells = ["amp"]\nschematic = "ip/{{cell}}.spice"\n'
+                      f'[[cell]]\nname = "amp"\nextracted = "{tmp_path}/absent.spice"\n')
+    with pytest.raises(FileNotFoundError):
+        crossings.netlist(config)
+
+
+def test_project_cells_are_each_defined_once():
+    text = crossings.netlist()
+    names = crossings.conversion.subcircuits(text)
+    assert sorted(names) == ["klaro_amp", "klaro_core", "klaro_ref", "klaro_restore"]

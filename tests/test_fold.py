@@ -217,3 +217,25 @@ def test_passives_fold_twice_unchanged():
     twice, summary = fold(PASSIVE_SCHEMATIC, once, "bias_cell")
     assert devices(twice) == devices(once)
     assert summary["passives"] == 4
+
+
+# ----------------------------------------------------------------------------
+# Finger forms
+# ----------------------------------------------------------------------------
+def test_ng_form_writes_whole_devices_with_summed_junctions():
+    text, _ = fold(STRIPE_SCHEMATIC, STRIPE_EXTRACTED, "stripe_cell", fingers="ng")
+    assert devices(text) == {"xdev": "xdev out in vss vss sg13_lv_nmos w=10u l=1u ng=2"
+                                     " as=3.06p ad=1.35p ps=19.36u pd=7.48u pre_layout=0"}
+
+
+def test_both_forms_keep_one_line_order():
+    m_form, _ = fold(SCHEMATIC, EXTRACTED, "pair_cell")
+    ng_form, _ = fold(SCHEMATIC, EXTRACTED, "pair_cell", fingers="ng")
+    names = [[line.split()[0] for line in text.splitlines()] for text in (m_form, ng_form)]
+    assert names[0] == names[1]
+    assert "xleft a g tail tail sg13_lv_pmos w=10u l=2u ng=2" in ng_form
+
+
+def test_unknown_finger_form_fails():
+    with pytest.raises(FoldError, match="fingers must be m or ng"):
+        fold(SCHEMATIC, EXTRACTED, "pair_cell", fingers="nf")
