@@ -60,6 +60,8 @@ def netlist(config=ROOT / "signoff" / "klaro.toml"):
     settings = tomllib.loads(Path(config).read_text())
     library = settings["library"]
     drawn = {cell["name"]: cell.get("extracted", "") for cell in settings.get("cell", [])}
+    for name, value in settings.get("vars", {}).items():
+        drawn = {cell: path.replace(f"${name}", value) for cell, path in drawn.items()}
     texts = []
     for name in library["cells"]:
         path = drawn.get(name) or library["schematic"].replace("{cell}", name)

@@ -106,7 +106,8 @@ def test_cells_follow_the_configuration(tmp_path):
     (tmp_path / "amp_folded.spice").write_text(".subckt amp a\n* drawn\n.ends amp\n")
     config = tmp_path / "config.toml"
     config.write_text(f'[library]\ncells = ["ref", "amp"]\nschematic = "{tmp_path}/ip/{{cell}}.spice"\n'
-                      f'[[cell]]\nname = "amp"\nextracted = "{tmp_path}/amp_folded.spice"\n')
+                      f'[vars]\nfolded = "{tmp_path}/amp_folded.spice"\n'
+                      f'[[cell]]\nname = "amp"\nextracted = "$folded"\n')
     text = crossings.netlist(config)
     assert text.index(".subckt ref") < text.index(".subckt amp")
     assert "* drawn" in text and text.count("* schematic") == 1

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "tests" / "cases" / "deck_cells.spice"
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "tables"))
 
@@ -143,16 +144,16 @@ POINT = "code = 46\ntime_us = 6.04\nratio_counts = 45.9821\n"
 
 def test_drift_point_known_answer(ngspice, work):
     ngspice(POINT)
-    point = drift.run(work, "/h/header.spice", "/h/cells.spice", 50)
+    point = drift.run(work, "/h/header.spice", CELLS, 50)
     assert (point["code"], point["ratio_counts"]) == (46, pytest.approx(45.9821))
-    deck = conversion.deck("/h/header.spice", "/h/cells.spice", 50, 50, 1)
+    deck = conversion.deck("/h/header.spice", CELLS, 50, 50, 1)
     assert (work / "drift_50c.sp").read_text() == deck
     assert (work / "drift_50c.log").exists()
 
 
 def test_drift_hot_point_converts_twice(ngspice, work):
     ngspice(POINT + "code_next = 47\n")
-    point = drift.run(work, "/h/header.spice", "/h/cells.spice", 100)
+    point = drift.run(work, "/h/header.spice", CELLS, 100)
     assert (point["code"], point["code_next"]) == (46, 47)
     assert ".csparam conversions = 2" in (work / "drift_100c.sp").read_text()
 
@@ -161,14 +162,14 @@ def test_drift_hot_point_converts_twice(ngspice, work):
 def test_drift_point_failure(ngspice, work, text, code):
     ngspice(text, code)
     with pytest.raises(RuntimeError):
-        drift.run(work, "/h/header.spice", "/h/cells.spice", 50)
+        drift.run(work, "/h/header.spice", CELLS, 50)
 
 
 def test_drift_point_error_on_stderr_fails(ngspice, work):
     # ngspice prints its errors on stderr and may still exit 0
     ngspice(POINT, stderr="Error: no such vector v(xklaro.clk_p)\n")
     with pytest.raises(RuntimeError, match="error"):
-        drift.run(work, "/h/header.spice", "/h/cells.spice", 50)
+        drift.run(work, "/h/header.spice", CELLS, 50)
 
 
 TRIM_LOG = """\
@@ -199,6 +200,7 @@ def test_trim_session_exit_code_fails(ngspice, work, monkeypatch):
 
 def test_crossing_deck_known_answer(ngspice, work):
     ngspice("pm_deg = 73.2426\ntail_margin_mv = 273.513\ncpu_s = 0.4\n")
+    (work / "cells.spice").write_text(CELLS.read_text())
     row = crossings.run_deck(work, work / "header.spice", work / "cells.spice", "loop")
     assert row == {"pm_deg": pytest.approx(73.2426), "tail_margin_mv": pytest.approx(273.513)}
     lines = (work / "loop.sp").read_text().splitlines()
@@ -209,6 +211,7 @@ def test_crossing_deck_known_answer(ngspice, work):
 
 def test_crossing_deck_exit_code_fails(ngspice, work):
     ngspice("pm_deg = 73.2426\ntail_margin_mv = 273.513\n", code=1)
+    (work / "cells.spice").write_text(CELLS.read_text())
     row = crossings.run_deck(work, work / "header.spice", work / "cells.spice", "loop")
     assert row == {"pm_deg": "failed", "tail_margin_mv": "failed"}
 
