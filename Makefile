@@ -37,13 +37,18 @@ tables:
 	diff -q tables/vt_table.csv build/tables/vt_table.csv
 	diff -q tables/gmid_table.csv build/tables/gmid_table.csv
 
-# Drawn core and its folded extraction
+# Drawn blocks and their folded extractions
+BLOCKS := klaro_core klaro_amp klaro_restore
+
 layout:
-	$(KLAYOUT_PYTHON) layout/klaro_core.py
+	for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done
 
 extract: layout
-	signoff extract $(CORE) klaro_core -D folded= --to build/magic
-	$(PYTHON) layout/fold_extracted.py ip/klaro_core.spice build/magic/klaro_core.spice build/extracted/klaro_core_folded.spice
+	for block in $(BLOCKS); do \
+	    signoff extract signoff/$$block.toml $$block -D folded= --to build/magic && \
+	    $(PYTHON) layout/fold_extracted.py ip/$$block.spice build/magic/$$block.spice \
+	        build/extracted/$${block}_folded.spice --cell $$block || exit 1; \
+	done
 
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py
