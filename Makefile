@@ -38,7 +38,7 @@ tables:
 	diff -q tables/gmid_table.csv build/tables/gmid_table.csv
 
 # Drawn blocks and their folded extractions
-BLOCKS := klaro_core klaro_amp klaro_restore
+BLOCKS := klaro_core klaro_ref klaro_amp klaro_restore
 
 layout:
 	for block in $(BLOCKS); do $(KLAYOUT_PYTHON) layout/$$block.py || exit 1; done

@@ -21,7 +21,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parents[1]
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 HIDDEN = {(51, 0), (63, 0), (40, 0), (32, 0)}   # device markers, texts, substrate and buried layer
-BLOCKS = ("klaro_core", "klaro_amp", "klaro_restore")
+BLOCKS = ("klaro_core", "klaro_ref", "klaro_amp", "klaro_restore")
 CAPTION = (255, 0)                               # a layer that the kit does not use
 GAP, TEXT_HEIGHT = 12.0, 5.0                     # um
 
