@@ -373,3 +373,59 @@ therefore stay at reltol 1e-4. No code moved.
 The same study on the schematic core (``--schematic``) gave the same picture
 with a different case: there the fine conversion at ss_cold and 100 C ended
 0.08 us later at 3e-4 and 1e-3, and 2e-4 held every bound.
+
+7. Offset sigma by fold form
+----------------------------
+
+The fold writes each device of the drawn core as m fingers of one stripe's
+width, and the kit draws one width and threshold error for all m copies. The
+schematic's ng form spreads one draw over the whole width in the same way, but
+with the kit's own finger geometry. The untrimmed sigma rose from 0.251 to
+0.328 mV when the folded core replaced the schematic, and two causes were
+mixed in that change: the form of the devices and a new draw for every sample,
+because the kit draws mismatch per instance in netlist order and the folded
+netlist orders its lines differently from the schematic.
+
+The two forms were therefore compared on one netlist. ``fold_extracted.py
+--fingers ng`` wrote the folded core of main 6fd06c7 with whole devices (w,
+ng and the summed junctions) in exactly the line order of the m form, and the
+trim bench ran 30 samples on each form with the same seeds, the bias and
+restorers on their schematics in both:
+
+.. code-block:: sh
+
+   python3 layout/fold_extracted.py ip/klaro_core.spice build/magic/klaro_core.spice ng.spice --fingers ng
+   signoff sim signoff/klaro.toml trim --corner tt -D core_extracted=ng.spice
+
+The following table gives the sample statistics of both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, 30 samples at tt
+     - m form (sigma, mean)
+     - ng form (sigma, mean)
+     - correlation of the samples
+   * - offset_pair_mv
+     - 0.329, 0.081
+     - 0.319, 0.054
+     - 0.956
+   * - offset_untrimmed_mv
+     - 0.328, 0.098
+     - 0.321, 0.073
+     - 0.964
+   * - offset_mv (trimmed)
+     - 0.111, 0.000
+     - 0.108, -0.006
+     - 0.654
+   * - untrimmed_share, worst sample
+     - 0.227
+     - 0.212
+     -
+
+With the same draws the two forms agree to about 2 % in sigma, so the rise
+from 0.251 to 0.328 mV came from the new draws, not from the fold's form. The
+m form gives the slightly larger sigma and is the form that the sign-off runs
+use. Fingers with independent errors, as on silicon, average to about the
+whole device's sigma, so the ng form is the closer estimate and the m form
+bounds it from above.

@@ -335,3 +335,86 @@ ready back while the bias started with the supply (the ``supply_ramp`` entries
 of ``tb/crossings.py``). The first conversion after ready and a second one
 started as soon as busy fell read 47 and 47 at tt, 27 C, and 49 and 48 at ss,
 1.08 V, 100 C with wcs passives, within 1 count of each other.
+
+1.5 All four blocks drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every crossing was run again by ``make crossings`` on the tree of main
+9f61859, where ``tb/crossings.py`` simulates each block as the whole circuit's
+configuration does: klaro_core, klaro_ref, klaro_amp and both restorers from
+their folded extractions. The run took 17.6 minutes of wall time and
+59.5 core-minutes of user CPU time with four crossings at a time. The
+following table gives its figures. Every figure meets its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - time_us (limit 12)
+     - pm_deg (limit 60)
+     - amplifier tail margin (mV)
+     - settle_us (limit 10)
+     - count_change (limit 3), codes at 0, 50, 100 C
+     - ratio_change_counts
+   * - ss_hot
+     - 10.36
+     - 76.9
+     - 108.8
+     - 0.600
+     -
+     -
+   * - ff_low_hot
+     - 7.08
+     - 73.9
+     - 142.8
+     - 0.491
+     -
+     -
+   * - ff_cold (0 C)
+     - 4.84
+     - 67.2
+     - 294.5
+     - 0.262
+     -
+     -
+   * - tt_passives_wcs
+     - 9.40
+     - 75.4
+     - 142.6
+     - 0.510
+     -
+     -
+   * - tt_passives_bcs
+     - 8.52
+     - 74.0
+     - 102.7
+     - 0.488
+     -
+     -
+   * - ss_passives_bcs
+     - 8.44
+     - 76.5
+     - 81.0
+     - 0.547
+     - 1, 47 / 47 / 46
+     - 1.498
+   * - ff_passives_wcs
+     - 8.04
+     - 74.3
+     - 179.8
+     - 0.450
+     - 0, 46 / 46 / 46
+     - 0.971
+
+Against the schematic run of section 1.4 the conversions take up to 0.24 us
+longer (ss_hot 10.36 against 10.12 us), the phase margin is up to 3.7 deg
+lower (ff_cold 67.2 against 70.9 deg) and the bias settles up to 0.07 us
+later, mostly from the extracted wiring of the bias and amplifier. The
+amplifier tail's V_DS margin is least at ss_passives_bcs, 81.0 mV against
+87.1 mV on the schematic, because the drawn input pair has fingers of 1 um in
+place of one of 2 um. The core_dc margins are within 0.4 mV of section 1.3
+(tail 171.2 mV, pair 52.3 mV, rail 69.0 mV and restorer 146.3 mV at their
+least). The wake_code_step conversions at 100 C read 0 counts apart at both
+drift crossings. At tt_between the codes at 25 and 75 C read 47 and 47 (ratio
+46.892 and 47.559 counts), and the 10 us supply ramp gave 47 and 47 at tt,
+27 C, and 49 and 48 at ss, 1.08 V, 100 C with wcs passives.

@@ -468,11 +468,14 @@ over 30 mismatch samples at tt, 27 C, on the extracted core.
    * - untrimmed share of the half-range, sigma
      - 0.080
 
-The kit draws one width error for each device, and the extracted core writes
-a device as m equal fingers, so that error falls on one finger's width. The
-untrimmed sigma on the extracted core is therefore pessimistic against fingers
-with independent edges (doc/closing.rst, section 5). The figure below gives
-every sample's offset before and after the trim, with the limit of +-2 mV.
+Every offset figure of this section comes from the extracted core as the fold
+writes it, each device as m equal fingers, and the kit then draws one width
+and threshold error for all m. The same 30 samples on the same netlist with
+whole devices (ng fingers) gave an untrimmed sigma of 0.321 mV against
+0.328 mV (doc/closing.rst, section 7), so the figures here bound the ng form,
+and fingers with independent errors, from above by about 2 %. The figure
+below gives every sample's offset before and after the trim, with the limit
+of +-2 mV.
 
 .. image:: datasheet_offsets.png
 
@@ -597,49 +600,115 @@ clears the ring domains at once and aborts a conversion without valid.
 10. Layout
 ----------
 
-klaro_core is drawn by ``layout/klaro_core.py`` from the kit's PCells and
-measures 185.3 um by 59.0 um. The input pair sits in the centre in two rows in
-common centroid (ABBA over BAAB) with end dummies, the tail above it, and the
-trim DAC below it as a 4 x 8 array inside a ring of dummy units. ring_p and
-ring_n are mirror images at the left and right, each in its own rail well with
-every node capacitor stacked over its own inverter. The kit's KLayout deck
-finds no error, signoff matches the layout against the schematic, and every
-bench of the whole circuit simulates the extracted netlist, folded back into
-the schematic's devices with every wiring capacitor kept. Each folded device
-carries its drawn junctions and pre_layout=0, and is written as m equal
-fingers, so that it agrees with signoff's own extraction within 0.02 % in ring
-frequency. The layout slows both rings by 1.9 % against the schematic and
-moves the balance point by 0.005 count (doc/closing.rst, section 5). The drawn core's own rows, from the rings bench
-on the extracted core in the same run, are given in the following table.
+All four analog blocks are drawn, each by a short gdstk script of its own in
+``layout/`` that places the kit's PCells and wires them. The kit's KLayout
+deck finds no error in any of them, signoff matches each layout against its
+schematic, and every bench of the whole circuit simulates the four extracted
+netlists, each folded back into the schematic's devices with every wiring
+capacitor kept. The estimated wire loads between the blocks stay in the top
+level, which is not drawn. The following table gives the blocks as drawn, in
+the CI run of main CIHASH.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - f at Ve = 0 (MHz)
-     - span_counts (at least 55 at tt, 36)
-     - code_est_0 (-0.85 to +1.15)
-   * - tt
-     - 21.08
-     - 100.6
-     - 0.156
-   * - ss_cold
-     - 19.90
-     - 105.8
-     - 0.152
-   * - ff_hot
-     - 18.34
-     - 96.0
-     - 0.150
+   * - block
+     - size (um)
+     - area (um2)
+     - wiring (fF)
+     - matching
+   * - klaro_core
+     - 185.3 x 59.0
+     - CORE_AREA
+     - CORE_WIRING
+     - pair in common centroid with end dummies, tail in line with its own
+       dummies, trim units spread about the array's centre inside a dummy
+       ring, rings as mirror images
+   * - klaro_ref
+     - 74.1 x 21.5
+     - 1593
+     - 209
+     - R_A's four segments and R_B in one rppd array with a dummy at each end;
+       k_B group on one axis between two dummies; k_A group in one row,
+       mirrored about its centre, between two dummies; npn13G2 from the kit's
+       cell inside a ring of substrate taps
+   * - klaro_amp
+     - 53.0 x 51.2
+     - 2715
+     - 73
+     - input pair in one row as ABBA with end dummies, mirror load and tail
+       pair side by side, the 3.8 pF cap_cmim over all devices
+   * - klaro_restore (used twice)
+     - 8.7 x 9.1
+     - 79
+     - 6.9
+     - the two DCVS halves as mirror images with equal cross-coupling wires
+
+The macro's analog area, the sum of the blocks with the restorer counted
+twice, is ANALOG_AREA um2 before the wiring between blocks. The figure below
+shows the four blocks at one scale.
+
+.. image:: klaro_layout.png
+
+The fold writes each device as m equal fingers of its drawn finger width,
+with its drawn junctions and pre_layout=0, so that it agrees with signoff's
+own extraction within 0.02 % in ring frequency (doc/closing.rst, section 5).
+Each resistor, capacitor and bipolar transistor is placed by its nets under
+its schematic name with its drawn values. Three devices are drawn with more
+fingers than their schematic lines give: the amplifier's input devices as two
+fingers of 1 um each, and the bias's three k_A sources as two separate fingers
+of their schematic finger width. The split input pair lowers the amplifier
+tail's V_DS margin by up to 7 mV at ss and leaves the loop's phase margin
+within 0.1 deg. The layout slows both rings by 1.9 % against the schematic and
+moves the balance point by 0.005 count (doc/closing.rst, section 5).
+
+Each drawn block has a configuration of its own with its locked row, run on
+its extraction with the other blocks as fixtures. The following table gives
+those rows in the same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - row
+     - limit
+     - worst
+     - where
+   * - klaro_core
+     - lsb_typical, lsb_corners (rings.span_counts)
+     - at least 55 (tt), 36
+     - CORE_SPAN
+     - ff_hot
+   * - klaro_core
+     - balance_point (own, rings.code_est_0)
+     - -0.85 to +1.15 counts
+     - CORE_BALANCE
+     -
+   * - klaro_ref
+     - bias_startup, 0 and 100 C (klaro_amp's schematic as fixture)
+     - at most 10 us
+     - REF_STARTUP
+     - ss_cold, 100 C
+   * - klaro_amp
+     - bias_loop_pm, 0 and 100 C (klaro_ref's schematic as fixture)
+     - at least 60 deg
+     - AMP_PM
+     - ff_hot, 0 C
+   * - klaro_restore
+     - lsb_corners at the drawn restorers' outputs (core extracted)
+     - at least 36
+     - RESTORE_SPAN
+     - ff_hot
 
 The planted layout fault, node p3 of ring_p routed round the core, moves
-code_est_0 outside its row and is caught.
+code_est_0 outside its row and is caught. The two circuit faults patch the
+schematic and the layout script together and are caught on the extracted
+blocks: the amplifier's compensation at a tenth of its area on bias_loop_pm,
+and the beta multiplier's diode at twice its width on model_drift.
 
-Two checks are not run on the core. signoff runs no antenna rules on a drawn
+Two checks are not run on any block. signoff runs no antenna rules on a drawn
 block, and the extraction holds capacitance only, so the wire resistance of
-the rails, ring nodes and bias line is not simulated.
-
-.. image:: klaro_core_layout.png
+the rails, ring nodes, bias lines and resistor heads is not simulated.
 
 11. Controller implementation
 -----------------------------

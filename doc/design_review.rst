@@ -211,7 +211,9 @@ run exists and was run in this repository.
      - high
      - A circuit fault in a drawn block patches the layout script too and
        rebuilds with ``make extract``.
-     - open: klaro_ref, klaro_amp and klaro_restore are not drawn yet
+     - faults small_compensation (caught on bias_loop_pm) and
+       square_law_width (caught on model_drift) in the CI run of main
+       CIHASH, each patching the schematic and the layout script (done)
    * - R24
      - The fine mode's whole-circuit conversions and the drawn bias add about
        36 core-minutes to a run of about 140.
@@ -221,8 +223,8 @@ run exists and was run in this repository.
        session.
      - wake_code_step row in CI (done); fine bench from ring periods, one
        fine conversion in its own session in the fine_timing and agree
-       benches, and the CI run's CPU time in the README (done for the fine
-       mode); the drawn bias is still to come
+       benches, and the CI run's CPU time in the README, last for main
+       CIHASH with every analog block drawn (done)
    * - R25
      - With en following a 10 us supply ramp, a ready 150 cycles after rst_n
        and en could come before the bias settles.
@@ -236,7 +238,9 @@ run exists and was run in this repository.
        be read as names by the layout-versus-schematic reader.
      - low
      - Notes above the device lines before those blocks are drawn.
-     - open: klaro_ref and klaro_amp are not drawn yet
+     - lvs of signoff/klaro_ref.toml and signoff/klaro_amp.toml in the CI run
+       of main CIHASH, and both fault patches regenerated against the moved
+       lines (done)
    * - R27
      - The flow bench times both Liberty corners with one nominal RC
        extraction, and the datasheet did not say so.
@@ -254,8 +258,8 @@ run exists and was run in this repository.
        reltol that a study of coarse and fine conversions at tt and ss_cold,
        100 C accepts.
      - tolerance study in doc/closing.rst, section 6 (done, reltol stays
-       1e-4); bench CPU table of main f25bc5d in the README (done for the
-       fine mode); the drawn blocks are still to come
+       1e-4); bench CPU tables of main f25bc5d and CIHASH in the README
+       (done)
    * - R29
      - The fold writes each device as m fingers and the kit draws one width
        error for all m, and the rise of the untrimmed sigma from 0.251 to
@@ -263,15 +267,19 @@ run exists and was run in this repository.
      - low
      - The trim bench runs once outside CI on the schematic and on the folded
        core, and the datasheet states which form each offset figure uses.
-     - open: only four samples on each netlist so far (doc/closing.rst,
-       section 5)
+     - trim bench, 30 samples on the m and ng forms of one folded netlist,
+       doc/closing.rst, section 7: sigma 0.328 and 0.321 mV, so the rise came
+       from the new draws; the datasheet's offset section names the m form
+       (done, outside CI)
    * - R30
      - ``make sweep`` runs the conv bench's three conversions one after
        another in one ngspice session and prints nothing for minutes.
      - low
      - The conv bench runs its three conversions side by side, one session
        each, and prints each code as it ends.
-     - open: tb/conv.spice is still one session
+     - tb/conv.py with three sessions side by side and its tests;
+       ``make sweep`` timed on a fresh clone with an empty HOME, in the
+       README (done)
    * - R31
      - About 7.2 of 8 cores are kept busy, so 200 core-minutes take about
        28 minutes and a 25-minute limit cannot hold with them. The three new
@@ -279,29 +287,35 @@ run exists and was run in this repository.
      - high
      - 28 minutes of wall time with 200 core-minutes on 8 cores; the short
        configurations run with klaro_core's small job count.
-     - timed ``.ci/run`` of main f25bc5d, 26.7 minutes and 180.0 core-minutes
-       (done for the fine mode); the three configurations are not built yet
+     - timed ``.ci/run`` of main f25bc5d, 26.7 minutes and 180.0
+       core-minutes, and of main CIHASH with the three drawn blocks'
+       configurations at two slots each (done)
    * - R32
      - Benches probe klaro_amp, klaro_ref and the restorers by device name,
        which signoff's own extraction renumbers.
      - medium
      - Every drawn block whose devices a bench probes by name is folded.
-     - open: klaro_ref, klaro_amp and klaro_restore are not drawn yet
+     - all four blocks folded, with a unit test of the fold for each passive
+       kind (tests/test_fold.py); loop, core_dc, ref_temp and the model bench
+       on the folded blocks (done)
    * - R33
      - tb/crossings.py builds decks from cells.spice and inlines each deck's
        includes, so a deck that includes a fixture would define it twice.
      - medium
      - A fixture enters a deck once, and a driver that builds decks defines
        no cell twice.
-     - open: a test that fails on a duplicate .subckt comes with the drawn
-       blocks
+     - tests/test_conversion.py: a fixture that is a cell enters once, and a
+       cell defined twice fails; tests/test_crossings.py: the crossings'
+       cells each defined once (done)
    * - R34
      - A block's layout key that lands before its fault's layout patch and
        rebuild repeats R23.
      - medium
      - Each block's key lands in the same commit as its fault's layout patch
        and rebuild.
-     - open: no bias block is drawn yet
+     - klaro_amp's key landed with small_compensation's layout patch (main
+       cfa566f) and klaro_ref's with square_law_width's (main 9f61859);
+       ``signoff run signoff/klaro.toml --only faults`` on 9f61859 (done)
    * - R35
      - R29's comparison with the same 30 seeds on two netlists does not give
        the same draws, because the kit draws mismatch per instance in
@@ -309,7 +323,7 @@ run exists and was run in this repository.
      - low
      - Compare the fold's m and ng forms on one netlist in the same line
        order, and the bias on its schematic in both.
-     - open, with R29
+     - doc/closing.rst, section 7, with R29 (done, outside CI)
    * - D1
      - A start soon after valid finds busy low for only 20 to 40 ns, shorter
        than a ring_p period, so the counters keep their old values and the

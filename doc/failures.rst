@@ -310,3 +310,27 @@ its cause and its fix. Figures are from the schematic unless stated.
     fine rows come last, and the run had as many slots as cores. *Fix:* the
     fine_timing row comes first of the fine rows, and CI gives the whole
     circuit's run twice as many slots as cores.
+
+1.38 Resistor heads too close in the bias's rppd array
+    *Seen:* the first draw of klaro_ref failed the kit's DRC on Sal.e,
+    Rppd.c and Rppd.e at the ends of R_B, and on pSD.b in the PMOS row.
+    *Cause:* R_B (60 um) is shorter than the 70 um segments of R_A beside it,
+    so the long segments' salicide block ran past R_B's contact heads at the
+    0.85 um row pitch of the array. *Fix:* R_B is centred in the array with
+    1.32 um to each neighbour and 0.85 um between the other rows, and the
+    PMOS devices' implants were moved apart or merged.
+
+1.39 Substrate pieces of vss joined only through the substrate
+    *Seen:* LVS of the first clean draw of klaro_ref failed with vss split
+    in two. *Cause:* the bias has two substrate tap strips, one under the
+    resistor array and one around the NMOS devices, and the extraction does
+    not join two labelled pieces of a net through the substrate. *Fix:* both
+    strips are joined in metal.
+
+1.40 R_A's inner nodes under generated names
+    *Seen:* the extraction of the bias named the nodes between R_A's
+    segments net_73_19_09 and alike, so the fold could not place the
+    segments against the schematic's ra1 to ra3. *Cause:* only labelled nets
+    keep their names in the flat extraction, and the segments' joins carried
+    no label. *Fix:* ra1, ra2 and ra3 are labelled on their metal in the
+    top cell.

@@ -166,15 +166,20 @@ sign-off files are listed in the following table.
 |---|---|
 | `signoff/klaro.limits.toml` | the locked rows and corners of the specification, an unchanged copy |
 | `signoff/klaro.toml` | the whole circuit (kind models): leaf blocks, benches, simulator options, the project's own rows |
-| `signoff/klaro_core.limits.toml` | the locked rows of the drawn core, an unchanged copy |
+| `signoff/klaro_core.limits.toml`, `klaro_ref.limits.toml`, `klaro_amp.limits.toml`, `klaro_restore.limits.toml` | the locked rows of the drawn blocks, unchanged copies |
 | `signoff/klaro_core.toml` | the drawn core (kind analog): DRC, LVS, extraction, the rings bench and the project's own row |
+| `signoff/klaro_ref.toml` | the drawn bias (kind analog): DRC, LVS, extraction and the startup bench, with klaro_amp's schematic as a fixture |
+| `signoff/klaro_amp.toml` | the drawn amplifier (kind analog): DRC, LVS, extraction and the loop bench, with klaro_ref's schematic as a fixture |
+| `signoff/klaro_restore.toml` | the drawn restorer (kind analog): DRC, LVS, extraction and the rings bench at its clock outputs, with the core's extraction as a fixture |
 | `signoff/pending` | every row not met and every part not built yet, with its reason |
 | `tests/faults/` | planted bugs, each a patch that the sign-off applies to a copy and must catch |
 
-klaro_core has its layout and its folded extraction in both configurations, so
-every bench of the whole circuit simulates the extracted core. The other blocks
-are simulated from their schematics. The project adds the rows in the following
-table to the locked ones.
+Every analog block has its layout and its folded extraction in the whole
+circuit's configuration and in its own, so every bench of the whole circuit
+simulates the four extracted blocks. A deck includes the blocks that its
+configuration does not list as fixtures, and signoff drops a deck's own copy
+of a listed block. The project adds the rows in the following table to the
+locked ones.
 
 | row | configuration | figure | limit | reason |
 |---|---|---|---|---|
@@ -190,9 +195,12 @@ table to the locked ones.
 | model_fine_monotonic | klaro.toml | model.fine_step_min, smallest step of the fine model over +-30 mV in 0.5 mV steps | at least 0 | the fine transfer never steps back |
 
 Five planted faults are built. The bias amplifier's compensation capacitor
-drawn at a tenth of its area must fail bias_loop_pm. The beta multiplier's
-diode in klaro_ref drawn at twice its width takes the CTAT shape out of the
-tail and must fail model_drift, a figure of the model. Counter_n left without
+drawn at a tenth of its area must fail bias_loop_pm, in the whole circuit's
+configuration and in the amplifier's own. The beta multiplier's diode in
+klaro_ref drawn at twice its width takes the CTAT shape out of the tail and
+must fail model_drift, a figure of the model. Both patch the schematic and the
+layout script, and are rebuilt with `make extract`, because the benches
+simulate the extracted blocks. Counter_n left without
 its preset must fail the logic bench, and so must the fine mode's stop taken
 from bit 8 of the counters in place of bit 9. Node p3 of ring_p routed the
 long way round the drawn core must fail balance_point.
@@ -209,10 +217,10 @@ make test      # the project's unit tests
 ```
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
-`make layout` draws the core into `build/gds/klaro_core.gds`, `make extract`
-extracts it and folds the extraction back into the schematic's devices
-(`build/extracted/klaro_core_folded.spice`), and `make plot` redraws
-`doc/klaro_core_layout.png`. `make flow` runs the controller through the
+`make layout` draws the four analog blocks into `build/gds/`, `make extract`
+extracts each and folds the extraction back into the schematic's devices
+(`build/extracted/BLOCK_folded.spice`), and `make plot` redraws
+`doc/klaro_layout.png`. `make flow` runs the controller through the
 kit's OpenROAD flow into `build/flow` and prints the flow bench's figures, and
 `make datasheet` redraws the datasheet's plots from the last whole sign-off
 run in `build/signoff/klaro`. `make crossings` runs the timing, drift, loop,
@@ -245,7 +253,7 @@ trim code, or an offset outside the trim range.
 | `trim/` | the production trim script |
 | `model/` | the Python model of errors and noise, and the counting model of klaro_ctrl |
 | `flow/` | the controller's OpenROAD configuration, constraints and run script |
-| `layout/` | the core's layout script, the fold of its extraction and the layout plot |
+| `layout/` | one layout script a drawn block, their shared PCell helpers, the fold of the extractions and the layout plot |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `tests/` | unit tests, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plot script, closure runs and the drawn core, corner crossings, design review table, design failure notes |
