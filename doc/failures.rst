@@ -334,3 +334,19 @@ its cause and its fix. Figures are from the schematic unless stated.
     keep their names in the flat extraction, and the segments' joins carried
     no label. *Fix:* ra1, ra2 and ra3 are labelled on their metal in the
     top cell.
+
+1.41 CI over its wall time with every block drawn
+    *Seen:* the first CI run with all four analog blocks drawn (main
+    aec62d1) ended SIGNOFF PASS on every configuration but took 29.4 minutes
+    of wall time and 195.8 core-minutes of user CPU time, over the 28
+    minutes. For its last 5 minutes only the agree bench's fine session and
+    the fine_timing session were running. *Cause:* the conv bench's three
+    sessions side by side cost 7 core-minutes more than one session, the
+    restorers' configuration adds three rings runs, and the two fine
+    sessions, the longest single runs, ended alone. *Fix:* the rings bench
+    counts 10 ring cycles from 1 us and stops at 2.2 us (101 CPU-s a run
+    against 140, span within 0.06 count and code_est_0 within 0.003 count of
+    the 20-cycle count), and the fine sessions run at reltol 3e-4, which the
+    convergence study accepts for them (doc/closing.rst, section 6): the
+    fine conversion at ss_cold and 100 C still ends at 40.12 us, in 394
+    CPU-s against 491.

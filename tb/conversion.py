@@ -19,6 +19,11 @@ DECK = ROOT / "tb" / "conversion.spice"
 COARSE_M = 128
 FINE_M = 512
 
+# A fine session runs at the loosest tolerance that the convergence study
+# accepts for the fine conversions (doc/closing.rst, section 6). The coarse
+# sessions stay at the configuration's 1e-4.
+FINE_RELTOL = "3e-4"
+
 
 def subcircuits(text):
     """Names of the subcircuits that a netlist defines, in lower case."""
@@ -81,6 +86,8 @@ def deck(header, netlist, ve_mv, temperature=None, conversions=1, settings=(), m
     if temperature is not None:
         extra.insert(0, f".temp {temperature}")
     mode = [f".param fine_mode = {int(m == FINE_M)}"]
+    if m == FINE_M:
+        mode.append(f".option reltol={FINE_RELTOL}")
     return with_cells(DECK, header, netlist, *extra, settings=(*mode, *settings))
 
 

@@ -56,7 +56,7 @@ xwire_clkn  clk_n  0  cap_cmim w=3.7u l=3.7u
 
 .control
 set num_threads=1
-let cycles  = 20
+let cycles  = 10
 let missing = 0
 set tags    = ( m60 0 p50 )
 compose ves values -0.06 0 0.05
@@ -73,7 +73,7 @@ foreach tag $tags
 
   * alterparam and reset drop the save list, so it is given again here.
   save v(vdd) v(clk_p) v(clk_n)
-  tran 0.1n 3u
+  tran 0.1n 2.2u
   let vmid = 0.5*v(vdd)[0]
 
   * A failed measure keeps its old value, so each starts at -1.
@@ -82,9 +82,9 @@ foreach tag $tags
   let tn1 = -1
   let tn2 = -1
   meas tran tp1 when v(clk_p)=vmid rise=1 td=1u
-  meas tran tp2 when v(clk_p)=vmid rise=21 td=1u
+  meas tran tp2 when v(clk_p)=vmid rise=11 td=1u
   meas tran tn1 when v(clk_n)=vmid rise=1 td=1u
-  meas tran tn2 when v(clk_n)=vmid rise=21 td=1u
+  meas tran tn2 when v(clk_n)=vmid rise=11 td=1u
 
   if (tp1 < 0) | (tp2 < 0) | (tn1 < 0) | (tn2 < 0)
     let missing = missing + 1
@@ -106,7 +106,7 @@ end
 * ----------------------------------------------------------------------------
 * Span and balance point
 * ----------------------------------------------------------------------------
-* A ring that never reached 21 edges leaves no figure, so its rows fail.
+* A ring that never reached 11 edges leaves no figure, so its rows fail.
 if missing > 0
   echo "rings: $&missing of 3 runs missed a ring edge"
   quit 1

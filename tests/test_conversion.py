@@ -93,6 +93,7 @@ def test_fine_deck_raises_the_fine_pin_after_the_fixture():
     fixture = next(index for index, line in enumerate(lines) if line.startswith(".param trim_code = 16  fine_mode = 0"))
     assert fixture < lines.index(".param fine_mode = 1") < lines.index(".control")
     assert ".csparam stop_count = 512" in lines
+    assert lines.index(".param fine_mode = 1") < lines.index(".option reltol=3e-4") < lines.index(".control")
 
 
 def test_coarse_deck_holds_the_fine_pin_low():
@@ -100,6 +101,7 @@ def test_coarse_deck_holds_the_fine_pin_low():
     assert ".param fine_mode = 0" in lines
     assert ".param fine_mode = 1" not in lines
     assert ".csparam stop_count = 128" in lines
+    assert not any(line.startswith(".option") for line in lines)
 
 
 @pytest.mark.parametrize("m", [256, 0, True, "512"])
@@ -165,3 +167,9 @@ def test_project_decks_build_with_all_four_cells(deck):
 def test_a_missing_cells_file_fails():
     with pytest.raises(FileNotFoundError):
         conversion.deck("/h/header.spice", "/h/absent.spice", 20)
+
+
+def test_fine_timing_deck_uses_the_fine_tolerance():
+    # fine_timing.spice is a plain deck, so it carries the same line itself
+    deck = (conversion.ROOT / "tb" / "fine_timing.spice").read_text()
+    assert f".option reltol={conversion.FINE_RELTOL}" in deck.splitlines()

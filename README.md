@@ -58,18 +58,15 @@ can therefore drop en between conversions at light load and raise it 3 us
 
 ## 2. Results
 
-klaro_core is drawn, and every bench of the whole circuit simulates its
-extracted netlist (the layout's capacitance, folded back into the schematic's
-devices). klaro_ref, klaro_amp and klaro_restore are simulated from their
-schematics with estimated wire loads between the blocks. signoff's own table
-labels each row of the whole circuit "on the schematic" because those three
-blocks are not drawn. The figures are from the sign-off runs inside `.ci/run`
-on a clean clone of main f25bc5d with an empty HOME, on 2026-12-23:
-`signoff run signoff/klaro.toml` and `signoff run signoff/klaro_core.toml`
-both ended SIGNOFF PASS, and `signoff/pending` lists only klaro_ref, klaro_amp
-and klaro_restore, whose locked rows wait for their layouts. The datasheet,
-`doc/datasheet.rst`, gives every figure with its source and plots of the
-transfer, the temperature behaviour and the offsets.
+All four analog blocks are drawn, and every bench of the whole circuit
+simulates their extracted netlists (each layout's capacitance, folded back
+into the schematic's devices), with estimated wire loads only between the
+blocks. The figures are from the sign-off runs inside `.ci/run` on a clean
+clone of main CIHASH with an empty HOME, on 2026-12-24: `signoff run` ended
+SIGNOFF PASS on signoff/klaro.toml and on each drawn block's configuration,
+and `signoff/pending` lists nothing. The datasheet, `doc/datasheet.rst`, gives
+every figure with its source and plots of the transfer, the temperature
+behaviour and the offsets.
 
 The specification's rows are given in the following table, with the worst case
 over corners, temperatures and mismatch samples.
