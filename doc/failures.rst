@@ -345,8 +345,18 @@ its cause and its fix. Figures are from the schematic unless stated.
     restorers' configuration adds three rings runs, and the two fine
     sessions, the longest single runs, ended alone. *Fix:* the rings bench
     counts 10 ring cycles from 1 us and stops at 2.2 us (101 CPU-s a run
-    against 140, span within 0.06 count and code_est_0 within 0.003 count of
+    against 140, span within 0.03 count and code_est_0 within 0.003 count of
     the 20-cycle count), and the fine sessions run at reltol 3e-4, which the
     convergence study accepts for them (doc/closing.rst, section 6): the
     fine conversion at ss_cold and 100 C still ends at 40.12 us, in 394
     CPU-s against 491.
+
+1.42 Two layout builds deleted each other's PCell modules
+    *Seen:* in the CI run of main 3853e3c the fault small_compensation was
+    not caught, because its build stopped in layout/klaro_amp.py with the
+    kit's rfnmos_code.py not found. *Cause:* the kit's PCell library writes
+    each preprocessed module to the shared temporary folder under a fixed
+    name and deletes it after the import. Three fault copies rebuilt their
+    layouts at the same moment, and one deleted the file that another was
+    about to import. *Fix:* layout/kit_cells.py imports the library with a
+    temporary folder of its own for each script.

@@ -9,7 +9,9 @@ are generated one at a time and handed over as GDS. Units are um.
 
 import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -37,7 +39,17 @@ def make_pcells(devices, block):
     sys.path += [str(kit / "python"), str(kit / "python/pycell4klayout-api/source/python")]
     import klayout.db as kdb
     sys.modules.setdefault("pya", kdb)
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    # The kit's library writes each preprocessed PCell module to the shared
+    # temporary folder under a fixed name and deletes it after the import, so
+    # two scripts that start together can delete each other's file. Each
+    # script therefore imports it with a temporary folder of its own.
+    private = tempfile.mkdtemp(prefix=f"{block}_pcells_")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     layout = kdb.Layout()
     layout.technology_name = "sg13g2"
