@@ -60,11 +60,19 @@ The blocks are given in the following table.
 
 Every figure in this datasheet names its source: the Python model
 (model/klaro_model.py, parameters from block simulations at the same corner),
-the transistors with the drawn core's extracted netlist ("extracted"; klaro_ref,
-klaro_amp and the restorers are then schematics with estimated wire loads), or
-the transistors from schematics alone ("schematic"). Unless stated, the run is
-the sign-off run inside ``.ci/run`` on a clean clone of main f25bc5d with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS). The plots are drawn by ``doc/plot_datasheet.py`` from that
-run's folder (``make datasheet`` after a whole sign-off run).
+the transistors with extracted netlists ("extracted"), or the transistors from
+schematics alone ("schematic"). Sections 4 and 10 come from the sign-off run
+inside ``.ci/run`` on a clean clone of main CIHASH with an empty HOME, on
+2026-12-24, where all four analog blocks are extracted. Unless stated, the
+other sections and the plots come from the earlier run of main f25bc5d on
+2026-12-23, where only the core was drawn and klaro_ref, klaro_amp and the
+restorers were schematics with estimated wire loads ("extracted" there means
+the core's extraction). Between the two runs every coarse code at the conv
+and drift inputs moved by at most 1 count. Against its limit, the largest
+change of a section 4 row was the bias loop's phase margin, 3.7 deg lower,
+and both conversion times rose by 0.08 us. The plots
+are drawn by ``doc/plot_datasheet.py`` from the run's folder (``make
+datasheet`` after a whole sign-off run).
 
 2. Pins
 -------
@@ -159,7 +167,10 @@ The operating conditions are given in the following table.
 The rows of the specification and the project's own rows are given in the
 following table, with the worst figure over the corners (tt, ss_cold, ff_hot),
 the temperatures that each row names and the mismatch samples. The run is
-the sign-off run inside ``.ci/run`` on a clean clone of main f25bc5d with an empty HOME, on 2026-12-23 (``signoff run signoff/klaro.toml`` and ``signoff run signoff/klaro_core.toml``, both SIGNOFF PASS).
+the sign-off run inside ``.ci/run`` on a clean clone of main CIHASH with an
+empty HOME, on 2026-12-24, with all four analog blocks extracted
+(``signoff run`` on signoff/klaro.toml and on each drawn block's
+configuration, all SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -182,13 +193,13 @@ the sign-off run inside ``.ci/run`` on a clean clone of main f25bc5d with an emp
      - extracted
    * - model_drift (own), model's spread at +50 mV at 0, 25, 50, 75, 100 C
      - at most 3 counts
-     - 0.80
+     - 0.81
      - ss_cold
      - model
    * - offset_trimmed, after the production trim
      - -2 to +2 mV
-     - +0.234 mV
-     - tt, sample 10 of 30
+     - +0.261 mV
+     - tt, sample 25 of 30
      - extracted
    * - trim_range, sigma of the untrimmed offset over the half-range
      - at most 0.25
@@ -197,27 +208,27 @@ the sign-off run inside ``.ci/run`` on a clean clone of main f25bc5d with an emp
      - extracted
    * - trim_share (own), untrimmed offset over the half-range, every sample
      - -1 to +1
-     - +0.227
+     - +0.250
      - tt, sample 24 of 30
      - extracted
    * - offset_untrimmed, sigma (reported)
      - none
-     - 0.328 mV
+     - 0.325 mV
      - tt, 30 samples
      - extracted
    * - monotonic, smaller of count(0) - count(-60 mV) and count(+50 mV) - count(0)
      - at least 1 count
-     - 45
+     - 44
      - ff_hot
      - extracted
    * - model_monotonic, smallest step of the model over +-60 mV in 2 mV steps
      - at least 0
-     - 1.06 counts
+     - 1.09 counts
      - ss_cold
      - model
    * - conversion_time at Ve = 0, 0 and 100 C
      - at most 12 us
-     - 10.28 us
+     - 10.36 us
      - ss_cold, 100 C
      - extracted
    * - lsb_typical, count(+50 mV) - count(-60 mV)
@@ -227,29 +238,29 @@ the sign-off run inside ``.ci/run`` on a clean clone of main f25bc5d with an emp
      - extracted
    * - lsb_corners, count(+50 mV) - count(-60 mV)
      - at least 36 counts
-     - 96
+     - 95
      - ff_hot
      - extracted
    * - model_agreement, largest model-transistor difference at -60, 0, +50 mV
      - at most 2 counts
-     - 0.52
+     - 0.53
      - tt
      - model and extracted
    * - supply_current, 1.2 V, 27 C
      - at most 200 uA
-     - 162.4 uA
+     - 162.6 uA
      - tt
-     - extracted (82.4 uA) and the controller's allowance (80 uA)
+     - extracted (82.6 uA) and the controller's allowance (80 uA)
    * - bias_loop_pm, 0 and 100 C
      - at least 60 deg
-     - 70.9 deg
+     - 67.2 deg
      - ff_hot, 0 C
-     - schematic
+     - extracted
    * - bias_startup, 0 and 100 C
      - at most 10 us
-     - 0.53 us
+     - 0.60 us
      - ss_cold, 100 C
-     - schematic
+     - extracted
    * - logic_bench, logic_reset
      - 0
      - 0
@@ -272,42 +283,43 @@ the sign-off run inside ``.ci/run`` on a clean clone of main f25bc5d with an emp
      - routed netlist
    * - balance_point (own, drawn core), code_est_0
      - -0.85 to +1.15 counts
-     - 0.156
+     - 0.158
      - tt
      - extracted
    * - wake_code_step (own), first code after en rose against the next one, +50 mV, 100 C
      - at most 1 count
      - 1
-     - ff_hot
+     - tt
      - extracted
    * - fine_lsb (own), fine span from ring periods, -20 to +20 mV
      - at least 133 counts
-     - 159.01
+     - 158.83
      - ff_hot
      - extracted
    * - fine_drift (own), fine ratio spread at +20 mV at 0, 50, 100 C
      - at most 3 counts
-     - 1.52
+     - 1.51
      - ss_cold
      - extracted
    * - fine_conversion_time (own), one fine conversion at Ve = 0
      - at most 48 us
-     - 40.04 us
+     - 40.12 us
      - ss_cold, 100 C
      - extracted
    * - fine_agreement (own), model against a fine conversion at +20 mV
      - at most 4 counts
-     - 0.47
+     - 0.45
      - tt
      - model and extracted
    * - model_fine_monotonic (own), smallest step of the fine model over +-30 mV
      - at least 0
-     - 0.19 counts
+     - 0.23 counts
      - ss_cold
      - model
 
-The drawn core's own configuration judges the rings bench on the extracted
-core with klaro_ref, klaro_amp and both restorers as schematic fixtures.
+Each drawn block's own configuration judges its locked row on its
+extraction, with the blocks that it does not list as schematic fixtures, or
+the core's extraction for the restorers (section 10).
 
 5. Transfer
 -----------
@@ -619,8 +631,8 @@ the CI run of main CIHASH.
      - matching
    * - klaro_core
      - 185.3 x 59.0
-     - CORE_AREA
-     - CORE_WIRING
+     - 10923
+     - 488
      - pair in common centroid with end dummies, tail in line with its own
        dummies, trim units spread about the array's centre inside a dummy
        ring, rings as mirror images
@@ -645,7 +657,7 @@ the CI run of main CIHASH.
      - the two DCVS halves as mirror images with equal cross-coupling wires
 
 The macro's analog area, the sum of the blocks with the restorer counted
-twice, is ANALOG_AREA um2 before the wiring between blocks. The figure below
+twice, is 15389 um2 before the wiring between blocks. The figure below
 shows the four blocks at one scale.
 
 .. image:: klaro_layout.png
@@ -677,27 +689,27 @@ those rows in the same CI run.
    * - klaro_core
      - lsb_typical, lsb_corners (rings.span_counts)
      - at least 55 (tt), 36
-     - CORE_SPAN
+     - 95.96
      - ff_hot
    * - klaro_core
      - balance_point (own, rings.code_est_0)
      - -0.85 to +1.15 counts
-     - CORE_BALANCE
-     -
+     - 0.150 to 0.158
+     - all corners
    * - klaro_ref
      - bias_startup, 0 and 100 C (klaro_amp's schematic as fixture)
      - at most 10 us
-     - REF_STARTUP
+     - 0.61 us
      - ss_cold, 100 C
    * - klaro_amp
      - bias_loop_pm, 0 and 100 C (klaro_ref's schematic as fixture)
      - at least 60 deg
-     - AMP_PM
+     - 69.9 deg
      - ff_hot, 0 C
    * - klaro_restore
      - lsb_corners at the drawn restorers' outputs (core extracted)
      - at least 36
-     - RESTORE_SPAN
+     - 95.88
      - ff_hot
 
 The planted layout fault, node p3 of ring_p routed round the core, moves

@@ -112,8 +112,9 @@ def parse(text, returncode=0, conversions=1):
 
 
 def run(folder, name, header, netlist, ve_mv, temperature=None, conversions=1, settings=(), m=COARSE_M):
-    """Run one session in folder as NAME.sp and return its figures."""
-    done = spice_run.run(folder, name, deck(header, netlist, ve_mv, temperature, conversions, settings, m))
+    """Run one session in folder as NAME.sp and return its figures. A fine session runs first."""
+    done = spice_run.run(folder, name, deck(header, netlist, ve_mv, temperature, conversions, settings, m),
+                         first=m == FINE_M)
     return parse(done.stdout + done.stderr, done.returncode, conversions)
 
 

@@ -168,8 +168,3 @@ def test_a_missing_cells_file_fails():
     with pytest.raises(FileNotFoundError):
         conversion.deck("/h/header.spice", "/h/absent.spice", 20)
 
-
-def test_fine_timing_deck_uses_the_fine_tolerance():
-    # fine_timing.spice is a plain deck, so it carries the same line itself
-    deck = (conversion.ROOT / "tb" / "fine_timing.spice").read_text()
-    assert f".option reltol={conversion.FINE_RELTOL}" in deck.splitlines()

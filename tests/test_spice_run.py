@@ -241,3 +241,15 @@ def test_command_bench_failure_exits_1_without_figures(capsys, error):
     assert ended.value.code == 1
     captured = capsys.readouterr()
     assert captured.out == "" and captured.err.startswith("drift: ")
+
+
+def test_a_first_session_runs_at_a_higher_priority(ngspice, work):
+    ngspice("time_us = 12.5\n")
+    base = os.nice(0)
+    done = spice_run.run(work, "fine", "* title\n.end\n", first=True)
+    assert done.returncode == 0
+    # ahead lowers a child's niceness by 5 where the system allows it
+    probe = spice_run.subprocess.run([sys.executable, "-c", "import os; print(os.nice(0))"], capture_output=True,
+                                     text=True, preexec_fn=spice_run.ahead)
+    expected = base - 5 if os.geteuid() == 0 else base
+    assert int(probe.stdout) == max(expected, -20)

@@ -75,40 +75,56 @@ over corners, temperatures and mismatch samples.
 |---|---|---|---|---|
 | drift_p50, code spread at Ve = +50 mV over 0, 50, 100 C | at most 3 counts | 2 | ss_cold | extracted |
 | drift_p50_extracted (stretch) | at most 1 count | 1 | tt | extracted |
-| offset_trimmed, after the production trim | within +-2 mV | +0.234 mV | tt, sample 10 of 30 | extracted |
+| offset_trimmed, after the production trim | within +-2 mV | +0.261 mV | tt, sample 25 of 30 | extracted |
 | trim_range, sigma of untrimmed offset over the half-range | at most 0.25 | 0.080 | tt, 30 samples | extracted |
-| offset_untrimmed, sigma (reported) | none | 0.328 mV | tt, 30 samples | extracted |
-| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 45 counts | ff_hot | extracted |
-| conversion_time at the balance point, 0 and 100 C | at most 12 us | 10.28 us | ss_cold, 100 C | extracted |
+| offset_untrimmed, sigma (reported) | none | 0.325 mV | tt, 30 samples | extracted |
+| monotonic, smaller step of count(0) - count(-60 mV) and count(+50 mV) - count(0) | at least 1 | 44 counts | ff_hot | extracted |
+| conversion_time at the balance point, 0 and 100 C | at most 12 us | 10.36 us | ss_cold, 100 C | extracted |
 | lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 101 counts | tt | extracted |
-| lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 96 counts | ff_hot | extracted |
-| supply_current, 1.2 V, 27 C | at most 200 uA | 162.4 uA | tt | extracted plus the controller's allowance |
-| bias_loop_pm, 0 and 100 C | at least 60 deg | 70.9 deg | ff_hot, 0 C | schematic |
-| bias_startup, 0 and 100 C | at most 10 us | 0.53 us | ss_cold, 100 C | schematic |
-| model_monotonic, smallest step of the model over +-60 mV in 2 mV steps | at least 0 | 1.06 counts | ss_cold | model |
-| model_agreement, model against transistors at -60, 0, +50 mV | at most 2 counts | 0.52 | tt | model and extracted |
+| lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 95 counts | ff_hot | extracted |
+| supply_current, 1.2 V, 27 C | at most 200 uA | 162.6 uA | tt | extracted plus the controller's allowance |
+| bias_loop_pm, 0 and 100 C | at least 60 deg | 67.2 deg | ff_hot, 0 C | extracted |
+| bias_startup, 0 and 100 C | at most 10 us | 0.60 us | ss_cold, 100 C | extracted |
+| model_monotonic, smallest step of the model over +-60 mV in 2 mV steps | at least 0 | 1.09 counts | ss_cold | model |
+| model_agreement, model against transistors at -60, 0, +50 mV | at most 2 counts | 0.53 | tt | model and extracted |
 | logic_bench failures, logic_reset unknown outputs | 0 | 0 | Icarus | RTL |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 | 0, 8.35 ns, 0.121 ns | slow and fast Liberty | routed netlist |
-| trim_share (own), untrimmed offset over the half-range, every sample | -1 to +1 | +0.227 | tt, sample 24 of 30 | extracted |
-| model_drift (own), model's code spread at +50 mV over 0 to 100 C | at most 3 counts | 0.80 | ss_cold | model |
-| wake_code_step (own), first code after en rose against the next, +50 mV, 100 C | at most 1 count | 1 | ff_hot | extracted |
+| trim_share (own), untrimmed offset over the half-range, every sample | -1 to +1 | +0.250 | tt, sample 24 of 30 | extracted |
+| model_drift (own), model's code spread at +50 mV over 0 to 100 C | at most 3 counts | 0.81 | ss_cold | model |
+| wake_code_step (own), first code after en rose against the next, +50 mV, 100 C | at most 1 count | 1 | tt | extracted |
 | flow_gate_bench, flow_gate_reset (own) | 0 | 0 | Icarus | routed netlist |
 | flow_logic_current (own), the larger of the coarse and fine modes | at most 80 uA | 78.9 uA | typical Liberty, coarse mode | routed netlist |
-| fine_lsb (own), fine span 512 (1 - f_slow/f_fast) from -20 to +20 mV | at least 133 counts | 159.01 | ff_hot | extracted |
+| fine_lsb (own), fine span 512 (1 - f_slow/f_fast) from -20 to +20 mV | at least 133 counts | 158.83 | ff_hot | extracted |
 | fine_drift (own), fine ratio spread at +20 mV over 0, 50, 100 C | at most 3 counts | 1.52 | ss_cold | extracted |
-| fine_conversion_time (own), one fine conversion at Ve = 0 | at most 48 us | 40.04 us | ss_cold, 100 C | extracted |
-| fine_agreement (own), model against a fine conversion at +20 mV | at most 4 counts | 0.47 | tt | model and extracted |
-| model_fine_monotonic (own), smallest step of the fine model over +-30 mV | at least 0 | 0.19 counts | ss_cold | model |
+| fine_conversion_time (own), one fine conversion at Ve = 0 | at most 48 us | 40.12 us | ss_cold, 100 C | extracted |
+| fine_agreement (own), model against a fine conversion at +20 mV | at most 4 counts | 0.45 | tt | model and extracted |
+| model_fine_monotonic (own), smallest step of the fine model over +-30 mV | at least 0 | 0.23 counts | ss_cold | model |
 
-The drawn core's own rows, from its extracted netlist with klaro_ref,
-klaro_amp and both restorers as schematic fixtures, are given in the following
-table.
+Each drawn block's own configuration, with the blocks that it does not list
+as fixtures, gives the rows in the following table.
 
-| row | limit | tt | ss_cold | ff_hot |
+| configuration | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| klaro_core | lsb_typical, lsb_corners: span_counts | at least 55 (tt), 36 | 100.6 | 105.8 | 96.0 |
+| klaro_core | balance_point (own): code_est_0 | -0.85 to +1.15 counts | 0.158 | 0.153 | 0.150 |
+| klaro_ref | bias_startup, worst of 0 and 100 C | at most 10 us | 0.51 | 0.61 | 0.43 |
+| klaro_amp | bias_loop_pm, worst of 0 and 100 C | at least 60 deg | 72.3 | 74.8 | 69.9 |
+| klaro_restore | lsb_corners at the drawn restorers' outputs | at least 36 | 100.6 | 105.8 | 95.9 |
+
+The drawn blocks are given in the following table. Each passed the kit's DRC
+deck with no error and signoff's LVS, and each is simulated from its folded
+extraction.
+
+| block | size | area | wiring capacitance | DRC, LVS |
 |---|---|---|---|---|
-| lsb_typical, lsb_corners: span_counts | at least 55 (tt), 36 | 100.6 | 105.8 | 96.0 |
-| balance_point (own): code_est_0 | -0.85 to +1.15 counts | 0.156 | 0.152 | 0.150 |
-| drc, lvs | no error, match | passed | | |
+| klaro_core | 185.3 x 59.0 um | 10923 um2 | 488 fF | no error, match |
+| klaro_ref | 74.1 x 21.5 um | 1593 um2 | 209 fF | no error, match |
+| klaro_amp | 53.0 x 51.2 um | 2715 um2 | 73 fF | no error, match |
+| klaro_restore (two instances) | 8.7 x 9.1 um | 79 um2 | 6.9 fF | no error, match |
+
+The analog area of the macro, the blocks with the restorer counted twice, is
+15389 um2 before the wiring between blocks. signoff runs no antenna rules on
+the blocks and extracts no wire resistance.
 
 The conversions of the conv bench, the codes of the drift bench and the
 model's figures are given in the following table (trim code 16, whole circuit
@@ -116,9 +132,9 @@ with the controller in Icarus, model averaged over the start phase).
 
 | corner | code at -60 / 0 / +50 mV | model at -60 / 0 / +50 mV | drift codes at 0 / 50 / 100 C | ring ratio change | model drift |
 |---|---|---|---|---|---|
-| tt | -54 / 0 / 47 | -53.48 / 0.16 / 46.89 | 48 / 47 / 48 | 0.47 counts | 0.69 counts |
-| ss_cold | -56 / 0 / 50 | -56.00 / 0.16 / 49.41 | 50 / 48 / 49 | 0.81 counts | 0.80 counts |
-| ff_hot | -51 / 0 / 45 | -51.00 / 0.14 / 44.69 | 44 / 45 / 44 | 0.40 counts | 0.39 counts |
+| tt | -54 / 0 / 47 | -53.47 / 0.16 / 46.89 | 47 / 47 / 48 | 0.47 counts | 0.69 counts |
+| ss_cold | -56 / 0 / 50 | -56.00 / 0.16 / 49.39 | 50 / 49 / 48 | 0.81 counts | 0.81 counts |
+| ff_hot | -51 / 0 / 44 | -51.00 / 0.16 / 44.64 | 44 / 45 / 44 | 0.39 counts | 0.39 counts |
 
 The headroom run of design review R7 (`signoff sim signoff/klaro.toml core_dc
 --corner CORNER` on the extracted core, the core and both restorers on the real
@@ -135,9 +151,9 @@ earlier round that closed the corners.
 
 The gain near Ve = 0 is about 1.1 counts per mV, because the pair runs at a gm/ID
 of 12 with a 125 mV overdrive. The trim step is 0.26 mV over a half-range of
-4.1 mV. The supply current of 162.4 uA is 82.4 uA measured on the analog blocks
+4.1 mV. The supply current of 162.6 uA is 82.6 uA measured on the analog blocks
 plus an allowance of 80 uA for the controller, which runs in Icarus and draws
-nothing in the simulation. The flow bench reads 73.9 uA for the
+nothing in the simulation. The flow bench reads 78.9 uA for the
 controller during conversions at the typical Liberty corner, after clock
 gating took it down from 191.5 uA (doc/failures.rst, note 1.28). The model
 (`model/klaro_model.py`) takes its parameters from block simulations of the
@@ -148,7 +164,7 @@ closed the corners and drew the core are recorded in `doc/closing.rst`, the
 runs at corner crossings outside CI in `doc/crossings.rst`, and the design
 review findings with their tests in `doc/design_review.rst`.
 
-![Layout of klaro_core, 185.3 um x 59.0 um](doc/klaro_core_layout.png)
+![The four drawn analog blocks at one scale](doc/klaro_layout.png)
 
 ![CTAT tail against temperature](doc/tail_current.png)
 
@@ -212,6 +228,13 @@ all the set-up it needs:
 make sweep     # conversions at Ve = -60, 0 and +50 mV at the typical corner
 make test      # the project's unit tests
 ```
+
+`make sweep` runs the three conversions in three ngspice sessions side by
+side and prints the codes when the last one ends. The conv bench's log
+(`build/signoff/klaro.sim.conv/spec/conv/tt/command.log`) gets each code as
+its session ends. On a fresh clone of main aec62d1 with an empty HOME it took
+3 minutes 14 seconds of wall time on 8 cores and 528 CPU-seconds, set-up and
+build included.
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
 `make layout` draws the four analog blocks into `build/gds/`, `make extract`
