@@ -62,7 +62,7 @@ Every figure in this datasheet names its source: the Python model
 (model/klaro_model.py, parameters from block simulations at the same corner),
 the transistors with extracted netlists ("extracted"), or the transistors from
 schematics alone ("schematic"). Sections 4 and 10 come from the sign-off run
-inside ``.ci/run`` on a clean clone of main CIHASH with an empty HOME, on
+inside ``.ci/run`` on a clean clone of main 3ebe4b0 with an empty HOME, on
 2026-12-24, where all four analog blocks are extracted. Unless stated, the
 other sections and the plots come from the earlier run of main f25bc5d on
 2026-12-23, where only the core was drawn and klaro_ref, klaro_amp and the
@@ -167,7 +167,7 @@ The operating conditions are given in the following table.
 The rows of the specification and the project's own rows are given in the
 following table, with the worst figure over the corners (tt, ss_cold, ff_hot),
 the temperatures that each row names and the mismatch samples. The run is
-the sign-off run inside ``.ci/run`` on a clean clone of main CIHASH with an
+the sign-off run inside ``.ci/run`` on a clean clone of main 3ebe4b0 with an
 empty HOME, on 2026-12-24, with all four analog blocks extracted
 (``signoff run`` on signoff/klaro.toml and on each drawn block's
 configuration, all SIGNOFF PASS).
@@ -619,7 +619,7 @@ schematic, and every bench of the whole circuit simulates the four extracted
 netlists, each folded back into the schematic's devices with every wiring
 capacitor kept. The estimated wire loads between the blocks stay in the top
 level, which is not drawn. The following table gives the blocks as drawn, in
-the CI run of main CIHASH.
+the CI run of main 3ebe4b0.
 
 .. list-table::
    :header-rows: 1
@@ -666,12 +666,13 @@ The fold writes each device as m equal fingers of its drawn finger width,
 with its drawn junctions and pre_layout=0, so that it agrees with signoff's
 own extraction within 0.02 % in ring frequency (doc/closing.rst, section 5).
 Each resistor, capacitor and bipolar transistor is placed by its nets under
-its schematic name with its drawn values. Three devices are drawn with more
-fingers than their schematic lines give: the amplifier's input devices as two
-fingers of 1 um each, and the bias's three k_A sources as two separate fingers
-of their schematic finger width. The split input pair lowers the amplifier
-tail's V_DS margin by up to 7 mV at ss and leaves the loop's phase margin
-within 0.1 deg. The layout slows both rings by 1.9 % against the schematic and
+its schematic name with its drawn values. Two devices are drawn with more
+fingers than their schematic lines give: the amplifier's input devices, each
+as two fingers of 1 um for the common centroid. A schematic run with the pair
+written as two fingers lowered the amplifier tail's V_DS margin by up to 7 mV
+at ss and moved the loop's phase margin by less than 0.1 deg. The bias's
+three k_A sources keep the schematic's two fingers, drawn as separate cells
+mirrored about the row's centre. The layout slows both rings by 1.9 % against the schematic and
 moves the balance point by 0.005 count (doc/closing.rst, section 5).
 
 Each drawn block has a configuration of its own with its locked row, run on

@@ -213,7 +213,7 @@ run exists and was run in this repository.
        rebuilds with ``make extract``.
      - faults small_compensation (caught on bias_loop_pm) and
        square_law_width (caught on model_drift) in the CI run of main
-       CIHASH, each patching the schematic and the layout script (done)
+       3ebe4b0, each patching the schematic and the layout script (done)
    * - R24
      - The fine mode's whole-circuit conversions and the drawn bias add about
        36 core-minutes to a run of about 140.
@@ -224,7 +224,8 @@ run exists and was run in this repository.
      - wake_code_step row in CI (done); fine bench from ring periods, one
        fine conversion in its own session in the fine_timing and agree
        benches, and the CI run's CPU time in the README, last for main
-       CIHASH with every analog block drawn (done)
+       3ebe4b0 with every analog block drawn (done; the budget is missed,
+       R31)
    * - R25
      - With en following a 10 us supply ramp, a ready 150 cycles after rst_n
        and en could come before the bias settles.
@@ -239,7 +240,7 @@ run exists and was run in this repository.
      - low
      - Notes above the device lines before those blocks are drawn.
      - lvs of signoff/klaro_ref.toml and signoff/klaro_amp.toml in the CI run
-       of main CIHASH, and both fault patches regenerated against the moved
+       of main 3ebe4b0, and both fault patches regenerated against the moved
        lines (done)
    * - R27
      - The flow bench times both Liberty corners with one nominal RC
@@ -258,8 +259,9 @@ run exists and was run in this repository.
        reltol that a study of coarse and fine conversions at tt and ss_cold,
        100 C accepts.
      - tolerance study in doc/closing.rst, section 6 (done, reltol stays
-       1e-4); bench CPU tables of main f25bc5d and CIHASH in the README
-       (done)
+       1e-4 for coarse sessions, 3e-4 for the fine ones); bench CPU tables of
+       main f25bc5d, 3853e3c and 3ebe4b0 in the README (done); the budget
+       itself is missed with all four blocks drawn (R31)
    * - R29
      - The fold writes each device as m fingers and the kit draws one width
        error for all m, and the rise of the untrimmed sigma from 0.251 to
@@ -288,8 +290,9 @@ run exists and was run in this repository.
      - 28 minutes of wall time with 200 core-minutes on 8 cores; the short
        configurations run with klaro_core's small job count.
      - timed ``.ci/run`` of main f25bc5d, 26.7 minutes and 180.0
-       core-minutes, and of main CIHASH with the three drawn blocks'
-       configurations at two slots each (done)
+       core-minutes; with all four blocks drawn, five timed runs of 28.8 to
+       30.7 minutes and 192.7 to 228.7 core-minutes (doc/failures.rst, note
+       1.41): open, the limit is missed
    * - R32
      - Benches probe klaro_amp, klaro_ref and the restorers by device name,
        which signoff's own extraction renumbers.

@@ -343,13 +343,31 @@ its cause and its fix. Figures are from the schematic unless stated.
     the fine_timing session were running. *Cause:* the conv bench's three
     sessions side by side cost 7 core-minutes more than one session, the
     restorers' configuration adds three rings runs, and the two fine
-    sessions, the longest single runs, ended alone. *Fix:* the rings bench
-    counts 10 ring cycles from 1 us and stops at 2.2 us (101 CPU-s a run
-    against 140, span within 0.03 count and code_est_0 within 0.003 count of
-    the 20-cycle count), and the fine sessions run at reltol 3e-4, which the
-    convergence study accepts for them (doc/closing.rst, section 6): the
-    fine conversion at ss_cold and 100 C still ends at 40.12 us, in 394
-    CPU-s against 491.
+    sessions, the longest single runs, start late in signoff's row order and
+    ended alone. *Attempts:* (1) main 3853e3c: the rings bench counts 10
+    ring cycles from 1 us and stops at 2.2 us (101 CPU-s a run against 140,
+    span within 0.03 count and code_est_0 within 0.003 count of the 20-cycle
+    count), and the fine sessions run at reltol 3e-4, which the convergence
+    study accepts for them (doc/closing.rst, section 6), so the fine
+    conversion at ss_cold and 100 C still ends at 40.12 us, in 394 CPU-s
+    against 491: 28.8 minutes and 192.7 core-minutes, and a fault build
+    failed (note 1.42). (2) main a531f70, a slot for every run of the whole
+    circuit: every session started at once, but the same work then took 221
+    core-minutes and 30.7 minutes. (3) main e74137d, the drawn blocks'
+    configurations at a lower priority: they were held back to the end and
+    the run took over 30 minutes; it was stopped in its faults phase. (4)
+    main 3ebe4b0, two slots a core as in (1), with the fine sessions at a
+    raised priority (nice -5) and fine_timing as a command bench: every
+    configuration SIGNOFF PASS and every fault caught, but 30.5 minutes and
+    228.7 core-minutes. The fine sessions no longer ended alone. The drift,
+    conv, trim and timing benches took 21 to 26 % more CPU time than in (1)
+    for the same work (trim 32.9 against 27.3 core-minutes), and the raised
+    fine sessions 3 %, so the other sessions lost time to them or the
+    machine was slower. *Open:*
+    the limit of 28 minutes and 200 core-minutes is missed in every run with
+    all four blocks drawn. Attempt (1) came closest. The levers left are the
+    coarse sessions' tolerance, which the study's time bound holds at 1e-4,
+    and fewer whole-circuit sessions, which the rows' benches fix.
 
 1.42 Two layout builds deleted each other's PCell modules
     *Seen:* in the CI run of main 3853e3c the fault small_compensation was
