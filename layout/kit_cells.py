@@ -33,7 +33,10 @@ def sizes(devices):
 
 
 def make_pcells(devices, block):
-    """Generate every kit cell of a device table, one at a time, and read them back as gdstk cells named by key."""
+    """Generate every kit cell of a device table, one at a time, and read them back as gdstk cells by key.
+
+    Keys with the same parameters share one cell, named after the first of them.
+    """
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
     os.environ.setdefault("KLAYOUT_PATH", str(kit))
     sys.path += [str(kit / "python"), str(kit / "python/pycell4klayout-api/source/python")]
@@ -57,7 +60,7 @@ def make_pcells(devices, block):
     for key, (kind, params) in devices.items():
         cell = layout.create_cell(kind, "SG13_dev", params)
         holder.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans()))
-        names[cell.name] = key
+        names.setdefault(cell.name, []).append(key)
     options = kdb.SaveLayoutOptions()
     options.write_context_info = False
     WORK.mkdir(parents=True, exist_ok=True)
@@ -65,8 +68,9 @@ def make_pcells(devices, block):
     cells = {}
     for cell in gdstk.read_gds(str(WORK / f"{block}_pcells.gds")).cells:
         if cell.name in names:
-            cell.name = "klaro_" + names[cell.name]
-            cells[cell.name[6:]] = cell
+            keys = names[cell.name]
+            cell.name = "klaro_" + keys[0]
+            cells.update(dict.fromkeys(keys, cell))
     return cells
 
 

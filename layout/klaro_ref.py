@@ -73,15 +73,6 @@ WELL_TOP = 12.8    # n-well, top edge
 R_PITCHES = (0.85, 0.85, 1.32, 1.32, 0.85, 0.85)
 
 
-def kit_pcells(devices):
-    """The kit's cells by key; keys with the same parameters share one cell."""
-    first = {}
-    for key, spec in devices.items():
-        first.setdefault(repr(spec), key)
-    cells = make_pcells({key: devices[key] for key in first.values()}, "klaro_ref")
-    return {key: cells[first[repr(spec)]] for key, spec in devices.items()}
-
-
 class Block(Canvas):
     """The canvas with the drops that the trunks collect."""
 
@@ -363,7 +354,7 @@ def draw_resistors(block, source, y_tap):
 
 
 def main():
-    block = Block(kit_pcells(DEVICES))
+    block = Block(make_pcells(DEVICES, "klaro_ref"))
     vdd_y = draw_ka_row(block)
     draw_p_others(block, vdd_y)
 

@@ -167,4 +167,3 @@ def test_project_decks_build_with_all_four_cells(deck):
 def test_a_missing_cells_file_fails():
     with pytest.raises(FileNotFoundError):
         conversion.deck("/h/header.spice", "/h/absent.spice", 20)
-
