@@ -41,8 +41,11 @@ def main():
 
     with ThreadPoolExecutor(3) as pool:
         fine_job = pool.submit(conversion.run, folder, f"fine_p{FINE_MV}mv", header, netlist, FINE_MV,
-                               m=conversion.FINE_M)
-        transistor_job = pool.submit(conversion.side_by_side, folder, header, netlist, list(INPUTS_MV.values()))
+                               temperature, m=conversion.FINE_M)
+        # The coarse sessions are those of the conv bench at the same corner,
+        # so whichever bench reaches one first runs it for both.
+        transistor_job = pool.submit(conversion.side_by_side, folder, header, netlist, list(INPUTS_MV.values()),
+                                     temperature)
         model_job = pool.submit(model_bench.block_parameters, folder, header, netlist, temperature, vdd)
         points, parameters, fine = transistor_job.result(), model_job.result(), fine_job.result()
 

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 import conversion  # noqa: E402
+import drift  # noqa: E402
 import spice_run  # noqa: E402
 
 INPUTS_MV = {"m60": -60, "0": 0, "p50": 50}
@@ -33,14 +34,26 @@ def figures(points):
     return result
 
 
+def conversions(ve_mv, temperature):
+    """Conversions of the session at one input: two where it is the drift bench's wake session."""
+    return 2 if (ve_mv, temperature) == (drift.VE_MV, drift.WAKE_TEMPERATURE) else 1
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    # The temperature is stated in the deck, so that a bench at another
+    # corner's temperature that converts at the same input shares the session
+    # (tb/spice_run.py). At +50 mV and 100 C the session converts a second
+    # time, as the drift bench's wake session does, and shares it; the second
+    # code is not read here.
+    temperature = float(os.environ["SIGNOFF_TEMP"])
 
     points = {}
     with ThreadPoolExecutor(len(INPUTS_MV)) as pool:
-        jobs = {pool.submit(conversion.run, folder, f"conversion_{tag}mv", header, netlist, ve_mv): ve_mv
-                for tag, ve_mv in INPUTS_MV.items()}
+        jobs = {pool.submit(conversion.run, folder, conversion.session_name(ve_mv), header, netlist, ve_mv,
+                            temperature, conversions(ve_mv, temperature)): ve_mv
+                for ve_mv in INPUTS_MV.values()}
         for job in as_completed(jobs):
             ve_mv = jobs[job]
             points[ve_mv] = job.result()

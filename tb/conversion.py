@@ -84,7 +84,7 @@ def deck(header, netlist, ve_mv, temperature=None, conversions=1, settings=(), m
         raise ValueError(f"m must be {COARSE_M} or {FINE_M}, got {m!r}")
     extra = [f".param ve = {ve_mv / 1000:g}", f".csparam conversions = {conversions}", f".csparam stop_count = {m}"]
     if temperature is not None:
-        extra.insert(0, f".temp {temperature}")
+        extra.insert(0, f".temp {float(temperature):g}")
     mode = [f".param fine_mode = {int(m == FINE_M)}"]
     if m == FINE_M:
         mode.append(f".option reltol={FINE_RELTOL}")
@@ -92,7 +92,10 @@ def deck(header, netlist, ve_mv, temperature=None, conversions=1, settings=(), m
 
 
 def parse(text, returncode=0, conversions=1):
-    """{figure: value} of one session. An error, a failed measure or a missing figure fails."""
+    """{figure: value} of one session. An error, a failed measure or a missing figure fails.
+
+    idd_analog_ua is there only where the session covered its window.
+    """
     spice_run.check_log(text, returncode)
     names = ["code", "time_us", "ratio_counts"]
     if conversions > 1:
@@ -103,6 +106,11 @@ def parse(text, returncode=0, conversions=1):
         if len(found) != 1:
             raise RuntimeError(f"expected one {name} line, got {len(found)}")
         figures[name] = float(found[0])
+    found = re.findall(r"(?m)^idd_analog_ua = (\S+)$", text)
+    if len(found) > 1:
+        raise RuntimeError(f"expected at most one idd_analog_ua line, got {len(found)}")
+    if found:
+        figures["idd_analog_ua"] = float(found[0])
     for name in ("code", "code_next"):
         if name in figures:
             if not figures[name].is_integer():
@@ -118,11 +126,16 @@ def run(folder, name, header, netlist, ve_mv, temperature=None, conversions=1, s
     return parse(done.stdout + done.stderr, done.returncode, conversions)
 
 
-def side_by_side(folder, header, netlist, inputs_mv):
+def session_name(ve_mv):
+    """conversion_m60mv, conversion_0mv, conversion_p50mv: the session of one input."""
+    sign = "m" if ve_mv < 0 else "p" if ve_mv > 0 else ""
+    return f"conversion_{sign}{abs(ve_mv):g}mv"
+
+
+def side_by_side(folder, header, netlist, inputs_mv, temperature=None):
     """{Ve in mV: figures} of one conversion at each input, each in its own session."""
     def one(ve_mv):
-        sign = "m" if ve_mv < 0 else "p" if ve_mv > 0 else ""
-        return run(folder, f"conversion_{sign}{abs(ve_mv)}mv", header, netlist, ve_mv)
+        return run(folder, session_name(ve_mv), header, netlist, ve_mv, temperature)
 
     with ThreadPoolExecutor(len(inputs_mv)) as pool:
         return dict(zip(inputs_mv, pool.map(one, inputs_mv)))

@@ -11,7 +11,7 @@ vvin vin_src 0 {0.25 + ve}
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xklaro.clk_p) v(xklaro.clk_n)
+save v(vdd) i(vsupply) v(start) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(xklaro.clk_p) v(xklaro.clk_n)
 
 * Stop at each valid
 * The dac bridge holds valid at vdd/2 until reset, and no conversion can end
@@ -77,6 +77,17 @@ meas tran tn0 when v(xklaro.clk_n)=$&half rise=1 from=$&t_first
 meas tran tn1 when v(xklaro.clk_n)=$&half rise=41 from=$&t_first
 let ratio_counts = stop_count * (1 - (tp1 - tp0) / (tn1 - tn0))
 echo "ratio_counts = $&ratio_counts"
+
+* Supply current with the rings running, 12.5 to 14.5 us, inside the first
+* conversion, which starts near 11.6 us and lasts at least 4.8 us. The
+* source's current flows into its positive node, so the supply current is its
+* negative. A session that ends before the window prints no figure.
+let t_last = time[length(time)-1]
+if t_last gt 14.5e-6
+  meas tran i_mean avg i(vsupply) from=12.5u to=14.5u
+  let idd_analog_ua = -i_mean * 1e6
+  echo "idd_analog_ua = $&idd_analog_ua"
+end
 
 * Own CPU time from /proc, because rusage reports wall time in this OpenMP build
 let cpu_ticks = `cut "-d " -f14 /proc/$$/stat` + `cut "-d " -f15 /proc/$$/stat`

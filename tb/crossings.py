@@ -23,6 +23,7 @@ import conversion  # noqa: E402
 import drift  # noqa: E402
 import gmid  # noqa: E402
 import spice_run  # noqa: E402
+import timing  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Crossings
@@ -70,7 +71,7 @@ def netlist(config=ROOT / "signoff" / "klaro.toml"):
 
 
 # bench deck and the figures that its rows read
-DECKS = {"timing": ("time_us",), "loop": ("pm_deg", "tail_margin_mv"), "startup": ("settle_us",),
+DECKS = {"loop": ("pm_deg", "tail_margin_mv"), "startup": ("settle_us",),
          "core_dc": ("tail_sat_mv", "pair_sat_mv", "rail_headroom_mv", "restore_od_mv")}
 
 
@@ -106,6 +107,15 @@ def run_drift(folder, head, cells, temperatures=drift.TEMPERATURES):
     return row
 
 
+def run_timing(folder, head, cells):
+    """The timing bench's conversion at Ve = 0, at the header's temperature."""
+    try:
+        point = conversion.run(folder, "timing", head, cells, timing.VE_MV)
+    except RuntimeError as error:
+        return {"time_us": f"failed: {error}"}
+    return {"time_us": point["time_us"]}
+
+
 def run_supply_ramp(folder, head, cells):
     try:
         point = conversion.run(folder, "supply_ramp", head, cells, drift.VE_MV, conversions=2, settings=SUPPLY_RAMP)
@@ -124,6 +134,8 @@ def crossing(entry):
     head.write_text(header(models, process, vdd, temperature, res, cap, hbt))
     cells.write_text(netlist())
     row = {"crossing": name, "process": process, "vdd": vdd, "temp_c": temperature, "passives": res}
+    if "timing" in benches:
+        row |= run_timing(folder, head, cells)
     for bench in DECKS:
         if bench in benches:
             row |= run_deck(folder, head, cells, bench)

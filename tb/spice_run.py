@@ -6,13 +6,27 @@
 The caller judges the run by the returned process. Note that ngspice writes
 its "Error:" lines to stderr and its figures to stdout, so a parser must read
 both.
+
+Inside a sign-off run, benches share sessions: several benches simulate the
+same deck at the same corner (the coarse conversions of the agree bench are
+those of the conv bench at tt, and the conversion time at a corner's own
+temperature is the conv bench's conversion at 0 mV). The first bench to reach
+a deck runs it, and every other bench that reaches the same deck waits for
+that run and takes its log, writing both into its own folder with a line that
+names the run it took. Two decks are the same when their text is, with their
+includes written out and comments left out, so any difference of netlist,
+corner, temperature, input or option gives a run of its own.
 """
 
+import hashlib
+import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 
@@ -24,14 +38,40 @@ def ahead():
         pass
 
 
-def run(folder, name, text, first=False):
+def run(folder, name, text, first=False, outputs=()):
     """Run FOLDER/NAME.sp holding text, write NAME.log, and return the completed process.
 
     first raises the session's priority a little. The fine sessions are the
     longest single runs of CI and start late in signoff's row order, so they
     would otherwise end alone on an otherwise idle machine.
+
+    outputs names the files that the deck writes into its folder. Where the
+    session is taken from another bench's run, they are copied from that
+    run's folder.
     """
     folder = Path(folder)
+    store = session_store()
+    if store is None:
+        return simulate(folder, name, text, first)
+    entry = store / session_key(text, folder)
+    store.mkdir(parents=True, exist_ok=True)
+    try:
+        entry.mkdir()
+    except FileExistsError:
+        return taken(entry, folder, name, text, outputs)
+    (entry / "owner.json").write_text(json.dumps({"pid": os.getpid(), "deck": str(folder / f"{name}.sp")}))
+    try:
+        done = simulate(folder, name, text, first)
+    except BaseException as error:
+        publish(entry, {"error": f"{type(error).__name__}: {error}"})
+        raise
+    publish(entry, {"deck": str(folder / f"{name}.sp"), "returncode": done.returncode,
+                    "stdout": done.stdout, "stderr": done.stderr})
+    return done
+
+
+def simulate(folder, name, text, first=False):
+    """Write the deck, run ngspice on it in folder, and keep its log."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     try:
@@ -41,6 +81,111 @@ def run(folder, name, text, first=False):
         raise RuntimeError(f"ngspice did not start: {error}") from None
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     return done
+
+
+# ----------------------------------------------------------------------------
+# Sessions shared among the benches of one sign-off run
+# ----------------------------------------------------------------------------
+WAIT_S = 1.0
+CLAIM_S = 60.0
+
+
+def session_store():
+    """The folder where one sign-off run's benches meet, or None outside a sign-off run.
+
+    signoff runs a bench in RUN/spec/BENCH/CASE and empties RUN at the start
+    of every run, so a store in RUN/sessions never holds another run's logs.
+    """
+    found = os.environ.get("SIGNOFF_DIR", "").strip()
+    if not found:
+        return None
+    case = Path(found).resolve()
+    if case.parents[1].name != "spec":
+        return None
+    return case.parents[2] / "sessions"
+
+
+def expanded(text, base, seen=()):
+    """The deck's lines with each .include written out and comments and blank lines left out.
+
+    A relative include is read from base, the folder of the file that names it.
+    """
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        found = re.match(r"\.include\s+(\S+)\s*$", stripped, re.I)
+        if found:
+            path = (base / found[1].strip("'\"")).resolve()
+            if path in seen:
+                raise RuntimeError(f"{path} includes itself")
+            try:
+                included = path.read_text()
+            except OSError as error:
+                raise RuntimeError(f"cannot read the included {path}: {error}") from None
+            lines += expanded(included, path.parent, (*seen, path))
+            continue
+        lines.append(stripped)
+    return lines
+
+
+def session_key(text, folder):
+    """The key of a deck: equal for decks that simulate the same, apart from comments and file names.
+
+    The title line of a deck is a comment to ngspice whatever it says, so it
+    is left out.
+    """
+    body = text.split("\n", 1)[1] if "\n" in text else ""
+    return hashlib.sha256("\n".join(expanded(body, Path(folder).resolve())).encode()).hexdigest()[:24]
+
+
+def publish(entry, result):
+    """Write a finished session's result where the waiting benches read it, in one step."""
+    partial = entry / "result.json.part"
+    partial.write_text(json.dumps(result))
+    partial.replace(entry / "result.json")
+
+
+def owner_alive(entry):
+    """True while the process that claimed the session may still write its result."""
+    try:
+        owner = json.loads((entry / "owner.json").read_text())
+    except (OSError, ValueError):
+        # claimed a moment ago, the owner's file not written yet
+        return time.time() - entry.stat().st_mtime < CLAIM_S
+    try:
+        os.kill(int(owner["pid"]), 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def taken(entry, folder, name, text, outputs):
+    """Wait for the bench that runs the same deck, and take its log and output files."""
+    result_file = entry / "result.json"
+    while not result_file.is_file():
+        if not owner_alive(entry):
+            if result_file.is_file():
+                break
+            raise RuntimeError(f"the run of the same deck ended without a result ({entry})")
+        time.sleep(WAIT_S)
+    result = json.loads(result_file.read_text())
+    if "error" in result:
+        raise RuntimeError(f"the run of the same deck failed: {result['error']}")
+    source = Path(result["deck"])
+    for output in outputs:
+        try:
+            shutil.copyfile(source.parent / output, folder / output)
+        except OSError as error:
+            raise RuntimeError(f"the run of the same deck left no {output}: {error}") from None
+    (folder / f"{name}.sp").write_text(text)
+    note = f"* taken from the run of the same deck {source}\n"
+    (folder / f"{name}.log").write_text(note + result["stdout"] + result["stderr"])
+    return subprocess.CompletedProcess(["ngspice", "-b", str(source)], result["returncode"],
+                                       result["stdout"], result["stderr"])
 
 
 ITERATION_LIMIT = "too many iterations without convergence"

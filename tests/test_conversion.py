@@ -156,7 +156,7 @@ def test_an_include_of_a_cell_and_a_fixture_fails(tmp_path):
         conversion.with_cells(deck, tmp_path / "header.spice", cells)
 
 
-@pytest.mark.parametrize("deck", ["startup", "loop", "rings", "timing", "supply", "core_dc", "conversion"])
+@pytest.mark.parametrize("deck", ["startup", "loop", "rings", "core_dc", "conversion"])
 def test_project_decks_build_with_all_four_cells(deck):
     # the cells come in once, through the include of CELLS
     text = conversion.with_cells(conversion.ROOT / "tb" / f"{deck}.spice", "/h/header.spice", CELLS)
@@ -167,3 +167,23 @@ def test_project_decks_build_with_all_four_cells(deck):
 def test_a_missing_cells_file_fails():
     with pytest.raises(FileNotFoundError):
         conversion.deck("/h/header.spice", "/h/absent.spice", 20)
+
+
+# ----------------------------------------------------------------------------
+# Supply current inside the first conversion
+# ----------------------------------------------------------------------------
+def test_supply_current_is_read_where_the_session_printed_it():
+    assert conversion.parse(LOG + "idd_analog_ua = 82.61\n")["idd_analog_ua"] == pytest.approx(82.61)
+    assert "idd_analog_ua" not in conversion.parse(LOG)
+
+
+def test_two_supply_lines_fail():
+    with pytest.raises(RuntimeError, match="at most one idd_analog_ua"):
+        conversion.parse(LOG + "idd_analog_ua = 82.61\nidd_analog_ua = 80.0\n")
+
+
+def test_the_deck_averages_the_supply_inside_the_first_conversion():
+    text = conversion.deck("/h/header.spice", CELLS, 0)
+    assert "save v(vdd) i(vsupply)" in text
+    assert "meas tran i_mean avg i(vsupply) from=12.5u to=14.5u" in text
+    assert "let idd_analog_ua = -i_mean * 1e6" in text
