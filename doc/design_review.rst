@@ -224,8 +224,7 @@ run exists and was run in this repository.
      - wake_code_step row in CI (done); fine bench from ring periods, one
        fine conversion in its own session in the fine_timing and agree
        benches, and the CI run's CPU time in the README, last for main
-       3ebe4b0 with every analog block drawn (done; the budget is missed,
-       R31)
+       339f303 with every analog block drawn (done; the budget is met, R31)
    * - R25
      - With en following a 10 us supply ramp, a ready 150 cycles after rst_n
        and en could come before the bias settles.
@@ -260,8 +259,8 @@ run exists and was run in this repository.
        100 C accepts.
      - tolerance study in doc/closing.rst, section 6 (done, reltol stays
        1e-4 for coarse sessions, 3e-4 for the fine ones); bench CPU tables of
-       main f25bc5d, 3853e3c and 3ebe4b0 in the README (done); the budget
-       itself is missed with all four blocks drawn (R31)
+       main 3853e3c, 3ebe4b0 and 339f303 in the README (done); the budget
+       is met with all four blocks drawn (R31)
    * - R29
      - The fold writes each device as m fingers and the kit draws one width
        error for all m, and the rise of the untrimmed sigma from 0.251 to
@@ -292,7 +291,8 @@ run exists and was run in this repository.
      - timed ``.ci/run`` of main f25bc5d, 26.7 minutes and 180.0
        core-minutes; with all four blocks drawn, five timed runs of 28.8 to
        30.7 minutes and 192.7 to 228.7 core-minutes (doc/failures.rst, note
-       1.41): open, the limit is missed
+       1.41), then main 339f303, where benches share their common sessions,
+       24.3 minutes and 168.6 core-minutes (done)
    * - R32
      - Benches probe klaro_amp, klaro_ref and the restorers by device name,
        which signoff's own extraction renumbers.

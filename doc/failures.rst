@@ -363,11 +363,21 @@ its cause and its fix. Figures are from the schematic unless stated.
     conv, trim and timing benches took 21 to 26 % more CPU time than in (1)
     for the same work (trim 32.9 against 27.3 core-minutes), and the raised
     fine sessions 3 %, so the other sessions lost time to them or the
-    machine was slower. *Open:*
-    the limit of 28 minutes and 200 core-minutes is missed in every run with
-    all four blocks drawn. Attempt (1) came closest. The levers left are the
-    coarse sessions' tolerance, which the study's time bound holds at 1e-4,
-    and fewer whole-circuit sessions, which the rows' benches fix.
+    machine was slower. *Fix:* (5) main 339f303: several benches
+    simulated the same deck at the same corner, and 15 sessions of a run
+    were such repeats (34 core-minutes in the run of 3ebe4b0): the agree
+    bench's three coarse conversions and seven model sessions at tt, the
+    conversion time at ss_cold, 0 C and ff_hot, 100 C, the +50 mV conversion
+    at those two, and the supply current at tt. The benches of one sign-off
+    run now share a session whose deck, its includes written out and its
+    comments left out, is the same text; the timing and supply benches run
+    the conversion deck as command benches, the conv bench states the
+    temperature in its decks as the others do, and at +50 mV and 100 C it
+    converts twice as the drift bench's wake session does. Every row's
+    figure of every configuration came out as in 3ebe4b0, every fault was
+    caught, and the run took 24.3 minutes and 168.6 core-minutes. The
+    machine ran at about 3853e3c's speed; at 3ebe4b0's the same work would
+    take about 200 core-minutes.
 
 1.42 Two layout builds deleted each other's PCell modules
     *Seen:* in the CI run of main 3853e3c the fault small_compensation was

@@ -63,8 +63,11 @@ simulates their extracted netlists (each layout's capacitance, folded back
 into the schematic's devices), with estimated wire loads only between the
 blocks. The figures are from the sign-off runs inside `.ci/run` on a clean
 clone of main 3ebe4b0 with an empty HOME, on 2026-12-24: `signoff run` ended
-SIGNOFF PASS on signoff/klaro.toml and on each drawn block's configuration,
-and `signoff/pending` lists only the CI budget, which is missed (section 6). The datasheet, `doc/datasheet.rst`, gives
+SIGNOFF PASS on signoff/klaro.toml and on each drawn block's configuration.
+The run of main 339f303, where benches share their common sessions, gave the
+same figure for every row of signoff/klaro.toml and met the CI budget
+(section 6), and `signoff/pending` lists nothing. The datasheet,
+`doc/datasheet.rst`, gives
 every figure with its source and plots of the transfer, the temperature
 behaviour and the offsets.
 
@@ -281,31 +284,33 @@ trim code, or an offset outside the trim range.
 ## 6. Bench CPU time
 
 The CPU time of each bench in the whole circuit's sign-off runs of three
-`.ci/run`s on clean clones with an empty HOME is given in the following table:
-main f25bc5d, where only the core was drawn, and main 3853e3c and 3ebe4b0,
-where all four analog blocks are drawn and simulated extracted. The last two
-did the same work and gave the same figure for every row. Every run prints its
+`.ci/run`s on clean clones with an empty HOME, all with the four analog blocks
+drawn and simulated extracted, is given in the following table: main 3853e3c
+and 3ebe4b0, which did the same work and gave the same figure for every row,
+and main 339f303, where benches share the sessions that they have in common
+(below) and every row's figure came out the same again. Every run prints its
 own CPU time as `cpu_s`: a deck reads its ngspice process's user and system
-time from /proc, and a command bench sums its finished children.
-`python3 doc/bench_cpu.py build/signoff/klaro` makes the table from the run
-folders.
+time from /proc, and a command bench sums its finished children, so a session
+that a bench takes from another bench's run counts only once, with the bench
+that ran it. `python3 doc/bench_cpu.py build/signoff/klaro` makes the table
+from the run folders.
 
-| bench | runs | total, f25bc5d (core-minutes) | longest run, f25bc5d | total, 3853e3c | longest run, 3853e3c | total, 3ebe4b0 | longest run, 3ebe4b0 |
+| bench | runs | total, 3853e3c (core-minutes) | longest run, 3853e3c | total, 3ebe4b0 | longest run, 3ebe4b0 | total, 339f303 | longest run, 339f303 |
 |---|---|---|---|---|---|---|---|
-| drift | 3 | 31.6 | 10.6 | 32.8 | 11.0 | 40.5 | 13.7 |
-| conv | 3 | 21.7 | 7.9 | 29.0 | 10.3 | 36.5 | 12.9 |
-| trim | 30 | 26.2 | 0.95 | 27.3 | 0.98 | 32.9 | 1.22 |
-| timing | 6 | 20.1 | 3.7 | 20.6 | 3.9 | 25.9 | 4.7 |
-| agree | 1 | 22.0 | 22.0 | 21.0 | 21.0 | 23.5 | 23.5 |
-| fine | 3 | 8.1 | 3.2 | 8.2 | 3.1 | 8.9 | 3.4 |
-| fine_timing | 1 | 9.2 | 9.2 | 7.8 | 7.8 | 8.0 | 8.0 |
-| model | 3 | 7.4 | 2.8 | 7.6 | 2.9 | 9.3 | 3.5 |
-| flow | 1 | 4.3 | 4.3 | 4.4 | 4.4 | 4.8 | 4.8 |
-| supply | 1 | 2.4 | 2.4 | 2.4 | 2.4 | 3.0 | 3.0 |
-| logic | 1 | 0.35 | 0.35 | 0.36 | 0.36 | 0.42 | 0.42 |
-| startup | 6 | 0.24 | 0.04 | 0.27 | 0.05 | 0.36 | 0.07 |
-| loop | 6 | 0.04 | 0.01 | 0.04 | 0.01 | 0.06 | 0.01 |
-| total | 65 | 153.6 | | 161.7 | | 194.1 | |
+| drift | 3 | 32.8 | 11.0 | 40.5 | 13.7 | 34.5 | 11.6 |
+| conv | 3 | 29.0 | 10.3 | 36.5 | 12.9 | 24.3 | 10.7 |
+| trim | 30 | 27.3 | 0.98 | 32.9 | 1.22 | 28.1 | 1.04 |
+| timing | 6 | 20.6 | 3.9 | 25.9 | 4.7 | 14.8 | 4.0 |
+| agree | 1 | 21.0 | 21.0 | 23.5 | 23.5 | 7.0 | 7.0 |
+| fine | 3 | 8.2 | 3.1 | 8.9 | 3.4 | 8.1 | 3.2 |
+| fine_timing | 1 | 7.8 | 7.8 | 8.0 | 8.0 | 7.4 | 7.4 |
+| model | 3 | 7.6 | 2.9 | 9.3 | 3.5 | 8.5 | 3.1 |
+| flow | 1 | 4.4 | 4.4 | 4.8 | 4.8 | 4.1 | 4.1 |
+| supply | 1 | 2.4 | 2.4 | 3.0 | 3.0 | 0.0 | 0.0 |
+| logic | 1 | 0.36 | 0.36 | 0.42 | 0.42 | 0.36 | 0.36 |
+| startup | 6 | 0.27 | 0.05 | 0.36 | 0.07 | 0.27 | 0.05 |
+| loop | 6 | 0.04 | 0.01 | 0.06 | 0.01 | 0.04 | 0.01 |
+| total | 65 | 161.7 | | 194.1 | | 137.4 | |
 
 A drift run holds three conversions side by side, each in its own ngspice
 session, with a second conversion in its 100 C session, a conv run three
@@ -315,11 +320,31 @@ six block sessions. The model bench starts all of its sessions at once, and
 `KLARO_JOBS=N` in its environment holds it to N at a time. The fine sessions
 run at reltol 3e-4 and at a raised priority, the coarse ones at 1e-4
 (doc/closing.rst, section 6). The planted faults rerun their rows at every
-corner and are not in the table. Each drawn block's configuration adds its
-DRC, LVS and its own bench's runs, and the core's and amplifier's their
-planted faults. Every whole-circuit session releases rst_n at 1.5 us and
-raises en at 8.5 us, so its rings run only for the 3 us wake and the
-conversions.
+corner and are not in the table; in 339f303 the square_law_width fault's
+three model runs took 12.7 core-minutes and the other faults of the whole
+circuit 0.4. Each drawn block's configuration adds its DRC, LVS and its own
+bench's runs (the core's and the restorers' three rings runs took 5.5
+core-minutes each in 339f303), and the core's and amplifier's their planted
+faults (ring_detour 5.6). Every whole-circuit session releases rst_n at
+1.5 us and raises en at 8.5 us, so its rings run only for the 3 us wake and
+the conversions.
+
+Since 339f303 the benches of one sign-off run share every session whose deck
+they have in common (tb/spice_run.py): the first bench to reach a deck runs
+it, and any other bench that reaches a deck with the same text, its includes
+written out and its comments left out, waits for that run and takes its log,
+which it keeps in its own folder under a line that names the run it took.
+The store lies in the run's folder, which signoff empties at the start of
+every run, and outside a sign-off run every session runs on its own. In
+339f303 the agree bench took its three coarse conversions from the conv
+bench at tt and its seven block sessions from the model bench at tt; the
+timing bench took the conv bench's conversion at 0 mV at ss_cold, 0 C and at
+ff_hot, 100 C, the corners' own temperatures; the conv bench took its
++50 mV conversion from the drift bench at ss_cold, 0 C and at ff_hot, 100 C
+(there the session converts twice, as the drift bench's wake session does);
+and the supply bench, which reads the supply current from 12.5 to 14.5 us
+inside the conversion at 0 mV at tt, took that conversion from the conv
+bench. That is 15 sessions, which took 34 core-minutes in the run of 3ebe4b0.
 
 The wall and CPU time of `.ci/run` on a clean clone with an empty HOME on
 8 cores, as `time` reports them, are given in the following table. Every run
@@ -333,11 +358,15 @@ caught, except where noted.
 | 3853e3c | all four | 28.8 min | 192.7 core-min | small_compensation's build failed on a race of the kit's PCell library (doc/failures.rst, note 1.42) |
 | a531f70 | all four | 30.7 min | 221.0 core-min | a slot for every run |
 | 3ebe4b0 | all four | 30.5 min | 228.7 core-min | two slots a core, fine sessions at a raised priority |
+| 339f303 | all four | 24.3 min | 168.6 core-min | benches share the sessions that they have in common |
 
-With all four blocks drawn, no run met the budget of 28 minutes and 200
-core-minutes of architecture section 5, and this stays open
-(doc/failures.rst, note 1.41, and `signoff/pending`). The machine's speed
-moved by about 20 % between the runs of 3853e3c and 3ebe4b0 for the same
-work. The crossings of doc/crossings.rst took 17.6 minutes and 59.5
-core-minutes outside CI, and the fold-form study of doc/closing.rst,
-section 7, two trim runs of 30 samples.
+Main 339f303 met the budget of 28 minutes and 200 core-minutes of
+architecture section 5, with 3.7 minutes and 31 core-minutes to spare
+(doc/failures.rst, note 1.41). Its benches ran at about the speed of
+3853e3c's (trim 28.1 against 27.3 core-minutes for the same 30 samples).
+The machine's speed moved by about 20 % between the runs of 3853e3c and
+3ebe4b0 for the same work, and at 3ebe4b0's speed the work of 339f303 would
+take about 200 core-minutes, so a slow run may still reach the limit. The
+crossings of doc/crossings.rst took 17.6 minutes and 59.5 core-minutes
+outside CI, and the fold-form study of doc/closing.rst, section 7, two trim
+runs of 30 samples.
