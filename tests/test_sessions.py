@@ -235,3 +235,24 @@ def test_supply_shares_the_conversion_at_0_mv(signoff_run, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert supply.main() == 0
     assert calls[0][1:] == ("conversion_0mv", "/h/header.spice", "/h/cells.spice", 0, 27.0)
+
+
+def test_fine_timing_runs_the_timing_conversion_in_the_fine_mode(tmp_path, monkeypatch):
+    # a stand-in ngspice that answers with one fine session's figures
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!{sys.executable}\nprint('code = 45\\ntime_us = 40.1234\\nratio_counts = 44.3436')\n")
+    fake.chmod(0o755)
+    work = tmp_path / "work"
+    work.mkdir()
+    environment = {"PATH": f"{tools}:/usr/bin:/bin", "SIGNOFF_DIR": str(work), "SIGNOFF_TEMP": "100",
+                   "SIGNOFF_HEADER": "/h/header.spice",
+                   "SIGNOFF_NETLIST": str(ROOT / "tests" / "cases" / "deck_cells.spice")}
+    done = subprocess.run([sys.executable, str(ROOT / "tb" / "fine_timing.py")], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[:3] == ["code = 45", "ratio_counts = 44.3436", "time_us = 40.1234"]
+    assert done.stdout.splitlines()[3].startswith("cpu_s = ")
+    deck = (work / "fine_timing.sp").read_text().splitlines()
+    assert ".csparam stop_count = 512" in deck and ".temp 100" in deck
