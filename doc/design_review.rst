@@ -291,8 +291,9 @@ run exists and was run in this repository.
      - timed ``.ci/run`` of main f25bc5d, 26.7 minutes and 180.0
        core-minutes; with all four blocks drawn, five timed runs of 28.8 to
        30.7 minutes and 192.7 to 228.7 core-minutes (doc/failures.rst, note
-       1.41), then main 339f303, where benches share their common sessions,
-       24.3 minutes and 168.6 core-minutes (done)
+       1.41), then main 339f303 and 4dfbad9, where benches share their
+       common sessions, 24.3 minutes and 168.6 core-minutes and 22.3 minutes
+       and 155.8 core-minutes (done)
    * - R32
      - Benches probe klaro_amp, klaro_ref and the restorers by device name,
        which signoff's own extraction renumbers.

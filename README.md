@@ -64,9 +64,9 @@ into the schematic's devices), with estimated wire loads only between the
 blocks. The figures are from the sign-off runs inside `.ci/run` on a clean
 clone of main 3ebe4b0 with an empty HOME, on 2026-12-24: `signoff run` ended
 SIGNOFF PASS on signoff/klaro.toml and on each drawn block's configuration.
-The run of main 339f303, where benches share their common sessions, gave the
-same figure for every row of signoff/klaro.toml and met the CI budget
-(section 6), and `signoff/pending` lists nothing. The datasheet,
+The runs of main 339f303 and 4dfbad9, where benches share their common
+sessions, gave the same figure for every row of every configuration and met
+the CI budget (section 6), and `signoff/pending` lists nothing. The datasheet,
 `doc/datasheet.rst`, gives
 every figure with its source and plots of the transfer, the temperature
 behaviour and the offsets.
@@ -283,34 +283,35 @@ trim code, or an offset outside the trim range.
 
 ## 6. Bench CPU time
 
-The CPU time of each bench in the whole circuit's sign-off runs of three
+The CPU time of each bench in the whole circuit's sign-off runs of four
 `.ci/run`s on clean clones with an empty HOME, all with the four analog blocks
 drawn and simulated extracted, is given in the following table: main 3853e3c
 and 3ebe4b0, which did the same work and gave the same figure for every row,
-and main 339f303, where benches share the sessions that they have in common
-(below) and every row's figure came out the same again. Every run prints its
+and main 339f303 and 4dfbad9, where benches share the sessions that they have
+in common (below) and every row's figure came out the same again (4dfbad9
+prints the conversion time to four decimals, 9.0 us in place of 9.00002). Every run prints its
 own CPU time as `cpu_s`: a deck reads its ngspice process's user and system
 time from /proc, and a command bench sums its finished children, so a session
 that a bench takes from another bench's run counts only once, with the bench
 that ran it. `python3 doc/bench_cpu.py build/signoff/klaro` makes the table
 from the run folders.
 
-| bench | runs | total, 3853e3c (core-minutes) | longest run, 3853e3c | total, 3ebe4b0 | longest run, 3ebe4b0 | total, 339f303 | longest run, 339f303 |
-|---|---|---|---|---|---|---|---|
-| drift | 3 | 32.8 | 11.0 | 40.5 | 13.7 | 34.5 | 11.6 |
-| conv | 3 | 29.0 | 10.3 | 36.5 | 12.9 | 24.3 | 10.7 |
-| trim | 30 | 27.3 | 0.98 | 32.9 | 1.22 | 28.1 | 1.04 |
-| timing | 6 | 20.6 | 3.9 | 25.9 | 4.7 | 14.8 | 4.0 |
-| agree | 1 | 21.0 | 21.0 | 23.5 | 23.5 | 7.0 | 7.0 |
-| fine | 3 | 8.2 | 3.1 | 8.9 | 3.4 | 8.1 | 3.2 |
-| fine_timing | 1 | 7.8 | 7.8 | 8.0 | 8.0 | 7.4 | 7.4 |
-| model | 3 | 7.6 | 2.9 | 9.3 | 3.5 | 8.5 | 3.1 |
-| flow | 1 | 4.4 | 4.4 | 4.8 | 4.8 | 4.1 | 4.1 |
-| supply | 1 | 2.4 | 2.4 | 3.0 | 3.0 | 0.0 | 0.0 |
-| logic | 1 | 0.36 | 0.36 | 0.42 | 0.42 | 0.36 | 0.36 |
-| startup | 6 | 0.27 | 0.05 | 0.36 | 0.07 | 0.27 | 0.05 |
-| loop | 6 | 0.04 | 0.01 | 0.06 | 0.01 | 0.04 | 0.01 |
-| total | 65 | 161.7 | | 194.1 | | 137.4 | |
+| bench | runs | total, 3853e3c (core-minutes) | total, 3ebe4b0 | total, 339f303 | total, 4dfbad9 | longest run, 4dfbad9 |
+|---|---|---|---|---|---|---|
+| drift | 3 | 32.8 | 40.5 | 34.5 | 32.1 | 10.8 |
+| conv | 3 | 29.0 | 36.5 | 24.3 | 22.9 | 10.0 |
+| trim | 30 | 27.3 | 32.9 | 28.1 | 26.0 | 0.91 |
+| timing | 6 | 20.6 | 25.9 | 14.8 | 13.9 | 3.8 |
+| agree | 1 | 21.0 | 23.5 | 7.0 | 6.4 | 6.4 |
+| fine | 3 | 8.2 | 8.9 | 8.1 | 7.2 | 2.8 |
+| fine_timing | 1 | 7.8 | 8.0 | 7.4 | 6.5 | 6.5 |
+| model | 3 | 7.6 | 9.3 | 8.5 | 8.2 | 3.1 |
+| flow | 1 | 4.4 | 4.8 | 4.1 | 3.8 | 3.8 |
+| supply | 1 | 2.4 | 3.0 | 0.0 | 0.0 | 0.0 |
+| logic | 1 | 0.36 | 0.42 | 0.36 | 0.36 | 0.36 |
+| startup | 6 | 0.27 | 0.36 | 0.27 | 0.26 | 0.05 |
+| loop | 6 | 0.04 | 0.06 | 0.04 | 0.05 | 0.01 |
+| total | 65 | 161.7 | 194.1 | 137.4 | 127.6 | |
 
 A drift run holds three conversions side by side, each in its own ngspice
 session, with a second conversion in its 100 C session, a conv run three
@@ -359,14 +360,16 @@ caught, except where noted.
 | a531f70 | all four | 30.7 min | 221.0 core-min | a slot for every run |
 | 3ebe4b0 | all four | 30.5 min | 228.7 core-min | two slots a core, fine sessions at a raised priority |
 | 339f303 | all four | 24.3 min | 168.6 core-min | benches share the sessions that they have in common |
+| 4dfbad9 | all four | 22.3 min | 155.8 core-min | as 339f303; fine_timing runs the timing bench's conversion in the fine mode |
 
-Main 339f303 met the budget of 28 minutes and 200 core-minutes of
-architecture section 5, with 3.7 minutes and 31 core-minutes to spare
-(doc/failures.rst, note 1.41). Its benches ran at about the speed of
-3853e3c's (trim 28.1 against 27.3 core-minutes for the same 30 samples).
-The machine's speed moved by about 20 % between the runs of 3853e3c and
-3ebe4b0 for the same work, and at 3ebe4b0's speed the work of 339f303 would
-take about 200 core-minutes, so a slow run may still reach the limit. The
+Main 339f303 and 4dfbad9 met the budget of 28 minutes and 200 core-minutes
+of architecture section 5, 4dfbad9 with 5.7 minutes and 44 core-minutes to
+spare (doc/failures.rst, note 1.41). Their benches ran at about the speed of
+3853e3c's (trim 28.1 and 26.0 against 27.3 core-minutes for the same 30
+samples). The machine's speed moved by about 20 % between the runs of
+3853e3c and 3ebe4b0 for the same work, and at 3ebe4b0's speed the work of
+339f303 would take about 200 core-minutes, so a slow run may still reach the
+limit. The
 crossings of doc/crossings.rst took 17.6 minutes and 59.5 core-minutes
 outside CI, and the fold-form study of doc/closing.rst, section 7, two trim
 runs of 30 samples.
