@@ -349,10 +349,7 @@ def block_parameters(folder, header, netlist, corner_temperature, vdd):
 
     def session(temperature):
         rings = temperature in ring_temperatures
-        # The session at the corner's temperature writes the input noise file.
-        outputs = ("input_noise.txt",) if temperature == corner_temperature else ()
-        done = spice_run.run(folder, f"model_{temperature:g}c", deck(header, netlist, temperature, corner_temperature, rings),
-                             outputs=outputs)
+        done = spice_run.run(folder, f"model_{temperature:g}c", deck(header, netlist, temperature, corner_temperature, rings))
         return parse_session(done.stdout + done.stderr, temperature, rings, done.returncode)
 
     with ThreadPoolExecutor(session_jobs(len(temperatures))) as pool:
@@ -363,8 +360,7 @@ def block_parameters(folder, header, netlist, corner_temperature, vdd):
     parameters["noise"] = parse_noise(folder)
     rings = sessions[corner_temperature]["rings"]
     current = rings["i_ring_p"][rings["ve_mv"].index(0)]
-    done = spice_run.run(folder, "stage", stage_deck(header, Path(netlist).read_text(), current, vdd, corner_temperature),
-                         outputs=("stage_noise.txt",))
+    done = spice_run.run(folder, "stage", stage_deck(header, Path(netlist).read_text(), current, vdd, corner_temperature))
     parameters["stage"] = parse_stage(done.stdout + done.stderr, folder, current, done.returncode)
     return parameters
 

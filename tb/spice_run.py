@@ -38,16 +38,15 @@ def ahead():
         pass
 
 
-def run(folder, name, text, first=False, outputs=()):
+def run(folder, name, text, first=False):
     """Run FOLDER/NAME.sp holding text, write NAME.log, and return the completed process.
 
     first raises the session's priority a little. The fine sessions are the
     longest single runs of CI and start late in signoff's row order, so they
     would otherwise end alone on an otherwise idle machine.
 
-    outputs names the files that the deck writes into its folder. Where the
-    session is taken from another bench's run, they are copied from that
-    run's folder.
+    Where the session is taken from another bench's run, the files that the
+    deck writes with wrdata are copied from that run's folder.
     """
     folder = Path(folder)
     store = session_store()
@@ -58,7 +57,7 @@ def run(folder, name, text, first=False, outputs=()):
     try:
         entry.mkdir()
     except FileExistsError:
-        return taken(entry, folder, name, text, outputs)
+        return taken(entry, folder, name, text)
     (entry / "owner.json").write_text(json.dumps({"pid": os.getpid(), "deck": str(folder / f"{name}.sp")}))
     try:
         done = simulate(folder, name, text, first)
@@ -163,7 +162,12 @@ def owner_alive(entry):
     return True
 
 
-def taken(entry, folder, name, text, outputs):
+def written(text):
+    """Names of the files that a deck writes into its folder with wrdata."""
+    return re.findall(r"(?im)^\s*wrdata\s+(\S+)", text)
+
+
+def taken(entry, folder, name, text):
     """Wait for the bench that runs the same deck, and take its log and output files."""
     result_file = entry / "result.json"
     while not result_file.is_file():
@@ -176,7 +180,7 @@ def taken(entry, folder, name, text, outputs):
     if "error" in result:
         raise RuntimeError(f"the run of the same deck failed: {result['error']}")
     source = Path(result["deck"])
-    for output in outputs:
+    for output in written(text):
         try:
             shutil.copyfile(source.parent / output, folder / output)
         except OSError as error:

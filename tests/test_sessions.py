@@ -117,19 +117,26 @@ def test_an_include_of_itself_fails(tmp_path):
 # Runs
 # ----------------------------------------------------------------------------
 DECK = "* title\n.param ve = 0.05\n.end\n"
+WRITES = "* title\n.param ve = 0.05\n.control\nwrdata noise.txt v(a)\n.endc\n.end\n"
 
 
 def test_the_second_bench_takes_the_first_run(signoff_run, simulated):
     _, first, second = signoff_run
-    done = spice_run.run(first, "conversion_p50mv", DECK, outputs=("noise.txt",))
-    taken = spice_run.run(second, "conversion_p50mv", DECK.replace("title", "other title"), outputs=("noise.txt",))
+    done = spice_run.run(first, "conversion_p50mv", WRITES)
+    taken = spice_run.run(second, "conversion_p50mv", WRITES.replace("title", "other title"))
     assert simulated == [(first, "conversion_p50mv")]
     assert (taken.stdout, taken.returncode) == (done.stdout, 0)
     assert (second / "noise.txt").read_text() == "conversion_p50mv in conv\n"
     log = (second / "conversion_p50mv.log").read_text()
     assert log.splitlines()[0] == f"* taken from the run of the same deck {first / 'conversion_p50mv.sp'}"
     assert log.endswith(done.stdout)
-    assert (second / "conversion_p50mv.sp").read_text() == DECK.replace("title", "other title")
+    assert (second / "conversion_p50mv.sp").read_text() == WRITES.replace("title", "other title")
+
+
+def test_the_files_that_a_deck_writes_are_read_from_its_wrdata_lines():
+    assert spice_run.written(WRITES) == ["noise.txt"]
+    assert spice_run.written("* title\n  WRDATA input_noise.txt inoise_spectrum\n") == ["input_noise.txt"]
+    assert spice_run.written(DECK) == []
 
 
 def test_other_decks_run_apart(signoff_run, simulated):
@@ -154,9 +161,10 @@ def test_benches_at_the_same_moment_run_once(signoff_run, simulated):
 
 def test_an_output_that_the_run_left_out_fails(signoff_run, simulated):
     _, first, second = signoff_run
-    spice_run.run(first, "s", DECK)
+    stage = WRITES.replace("noise.txt", "stage_noise.txt")
+    spice_run.run(first, "s", stage)
     with pytest.raises(RuntimeError, match="left no stage_noise.txt"):
-        spice_run.run(second, "s", DECK, outputs=("stage_noise.txt",))
+        spice_run.run(second, "s", stage)
 
 
 def test_a_failed_run_fails_the_bench_that_waits(signoff_run, monkeypatch):
