@@ -378,7 +378,8 @@ its cause and its fix. Figures are from the schematic unless stated.
     caught, and the run took 24.3 minutes and 168.6 core-minutes. The
     machine ran at about 3853e3c's speed; at 3ebe4b0's the same work would
     take about 200 core-minutes. The run of main 4dfbad9, with the same
-    sharing, took 22.3 minutes and 155.8 core-minutes.
+    sharing, took 22.3 minutes and 155.8 core-minutes, and that of 8ad8493
+    22.9 minutes and 158.3 core-minutes.
 
 1.42 Two layout builds deleted each other's PCell modules
     *Seen:* in the CI run of main 3853e3c the fault small_compensation was

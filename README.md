@@ -361,8 +361,9 @@ caught, except where noted.
 | 3ebe4b0 | all four | 30.5 min | 228.7 core-min | two slots a core, fine sessions at a raised priority |
 | 339f303 | all four | 24.3 min | 168.6 core-min | benches share the sessions that they have in common |
 | 4dfbad9 | all four | 22.3 min | 155.8 core-min | as 339f303; fine_timing runs the timing bench's conversion in the fine mode |
+| 8ad8493 | all four | 22.9 min | 158.3 core-min | as 4dfbad9; a shared session hands over the files of its deck's wrdata lines |
 
-Main 339f303 and 4dfbad9 met the budget of 28 minutes and 200 core-minutes
+Main 339f303, 4dfbad9 and 8ad8493 met the budget of 28 minutes and 200 core-minutes
 of architecture section 5, 4dfbad9 with 5.7 minutes and 44 core-minutes to
 spare (doc/failures.rst, note 1.41). Their benches ran at about the speed of
 3853e3c's (trim 28.1 and 26.0 against 27.3 core-minutes for the same 30
