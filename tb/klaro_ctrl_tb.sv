@@ -159,6 +159,14 @@ module klaro_ctrl_tb;
             end
     end
 
+    // An unknown fine at an accepted start is counted as an unknown output,
+    // because RTL simulation masks the unknown mode it loads and no output
+    // shows it. The reset copies never start, so only the main one is watched.
+    always @(posedge clk)
+        if (reset_released && start === 1'b1 && ready === 1'b1 && busy === 1'b0
+            && fine !== 1'b0 && fine !== 1'b1)
+            unknown++;
+
     // Both waits are counted in clk edges seen with the input high. Stimulus
     // changes at negedge clk, so counting at posedge and judging ready as it
     // changes leaves no race between a case and this monitor.
@@ -905,8 +913,8 @@ module klaro_ctrl_tb;
 
     initial begin
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
-        void'($urandom(seed));
         $display("seed %0d", seed);
+        void'($urandom(seed));
 
         // power-up with every flop unknown
         rst_n = 1'b1;
