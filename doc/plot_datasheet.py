@@ -106,9 +106,9 @@ def plot_drift(run, out):
         model = figures(log)
         axes.plot(MODEL_TEMPERATURES, [need(model, f"code_p50_{t}c", log) for t in MODEL_TEMPERATURES],
                   color=COLOURS[corner], label=f"model, {corner}")
-        log = run_log(run / "spec" / "drift" / corner)
-        drift = figures(log)
-        axes.plot(TRANSISTOR_TEMPERATURES, [need(drift, f"code_{t}c", log) for t in TRANSISTOR_TEMPERATURES],
+        log = run_log(run / "spec" / "conv" / corner)
+        transistors = figures(log)
+        axes.plot(TRANSISTOR_TEMPERATURES, [need(transistors, f"code_{t}c", log) for t in TRANSISTOR_TEMPERATURES],
                   "o", color=COLOURS[corner], label=f"transistors, {corner}")
     save(figure, axes, "temperature (C)", "code at Ve = +50 mV (counts)", out / "datasheet_drift.png")
 
@@ -119,7 +119,7 @@ def plot_fine(run, out):
     for corner in CORNERS:
         model_and_points(axes, run, corner, "model_fine_transfer.csv", "fine",
                          {-20: "fine_ratio_m20", 20: "fine_ratio_p20"}, "ring periods")
-    log = run_log(run / "spec" / "agree" / "tt")
+    log = run_log(run / "spec" / "conv" / "tt")
     code = need(figures(log), "count_fine_p20", log)
     axes.plot([20], [code], "s", markerfacecolor="none", color="black", label="conversion, tt")
     save(figure, axes, "Ve (mV)", "fine code (counts)", out / "datasheet_fine.png")

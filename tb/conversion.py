@@ -4,12 +4,10 @@
 # ============================================================================
 """Write and run tb/conversion.spice with signoff's header and cells, and read
 its codes. The controller's Icarus simulation can run only once in an ngspice
-session, so every input or temperature gets a session of its own, and
-sessions at several inputs run side by side.
+session, so every input or temperature gets a session of its own.
 """
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import spice_run
@@ -120,22 +118,13 @@ def parse(text, returncode=0, conversions=1):
 
 
 def run(folder, name, header, netlist, ve_mv, temperature=None, conversions=1, settings=(), m=COARSE_M):
-    """Run one session in folder as NAME.sp and return its figures. A fine session runs first."""
-    done = spice_run.run(folder, name, deck(header, netlist, ve_mv, temperature, conversions, settings, m),
-                         first=m == FINE_M)
+    """Run one session in folder as NAME.sp and return its figures."""
+    done = spice_run.run(folder, name, deck(header, netlist, ve_mv, temperature, conversions, settings, m))
     return parse(done.stdout + done.stderr, done.returncode, conversions)
 
 
-def session_name(ve_mv):
-    """conversion_m60mv, conversion_0mv, conversion_p50mv: the session of one input."""
+def session_name(ve_mv, temperature=None, m=COARSE_M):
+    """conversion_m60mv, conversion_p50mv_100c, fine_p20mv: the session of one input, temperature and mode."""
     sign = "m" if ve_mv < 0 else "p" if ve_mv > 0 else ""
-    return f"conversion_{sign}{abs(ve_mv):g}mv"
-
-
-def side_by_side(folder, header, netlist, inputs_mv, temperature=None):
-    """{Ve in mV: figures} of one conversion at each input, each in its own session."""
-    def one(ve_mv):
-        return run(folder, session_name(ve_mv), header, netlist, ve_mv, temperature)
-
-    with ThreadPoolExecutor(len(inputs_mv)) as pool:
-        return dict(zip(inputs_mv, pool.map(one, inputs_mv)))
+    name = f"{'fine' if m == FINE_M else 'conversion'}_{sign}{abs(ve_mv):g}mv"
+    return name if temperature is None else f"{name}_{float(temperature):g}c"

@@ -2,7 +2,7 @@
 # ============================================================================
 # crossings.py  benches at corner crossings outside the locked corners
 # ============================================================================
-"""Run the timing, drift, loop and startup benches once at the crossings that the
+"""Run the shortest bench of every row once at the crossings that the
 specification's ranges allow beyond the locked corners, and write the figures
 to a CSV file. This is a make target, not part of the sign-off run.
 """
@@ -19,24 +19,23 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "tables"))
 
+import conv  # noqa: E402
 import conversion  # noqa: E402
-import drift  # noqa: E402
 import gmid  # noqa: E402
 import spice_run  # noqa: E402
-import timing  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
 # name, process, vdd, temperature, res, cap, hbt, benches
 CROSSINGS = [
-    ("ss_hot",          "ss", 1.08, 100, "wcs", "wcs", "wcs", ("timing", "loop", "startup", "core_dc")),
-    ("ff_low_hot",      "ff", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "loop", "startup", "core_dc")),
-    ("ff_cold",         "ff", 1.32,   0, "bcs", "bcs", "bcs", ("timing", "loop", "startup", "core_dc")),
-    ("tt_passives_wcs", "tt", 1.20, 100, "wcs", "wcs", "wcs", ("timing", "loop", "startup", "core_dc")),
-    ("tt_passives_bcs", "tt", 1.20, 100, "bcs", "bcs", "bcs", ("timing", "loop", "startup", "core_dc")),
-    ("ss_passives_bcs", "ss", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "drift", "loop", "startup", "core_dc")),
-    ("ff_passives_wcs", "ff", 1.32, 100, "wcs", "wcs", "wcs", ("timing", "drift", "loop", "startup", "core_dc")),
+    ("ss_hot",          "ss", 1.08, 100, "wcs", "wcs", "wcs", ("timing", "fine_timing", "loop", "startup", "core_dc", "fine")),
+    ("ff_low_hot",      "ff", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "fine_timing", "loop", "startup", "core_dc", "fine")),
+    ("ff_cold",         "ff", 1.32,   0, "bcs", "bcs", "bcs", ("timing", "fine_timing", "loop", "startup", "core_dc", "fine")),
+    ("tt_passives_wcs", "tt", 1.20, 100, "wcs", "wcs", "wcs", ("timing", "fine_timing", "loop", "startup", "core_dc", "fine")),
+    ("tt_passives_bcs", "tt", 1.20, 100, "bcs", "bcs", "bcs", ("timing", "fine_timing", "loop", "startup", "core_dc", "fine")),
+    ("ss_passives_bcs", "ss", 1.08, 100, "bcs", "bcs", "bcs", ("timing", "fine_timing", "drift", "loop", "startup", "core_dc", "fine")),
+    ("ff_passives_wcs", "ff", 1.32, 100, "wcs", "wcs", "wcs", ("timing", "fine_timing", "drift", "loop", "startup", "core_dc", "fine")),
     ("tt_between",      "tt", 1.20,  27, "typ", "typ", "typ", ("drift_between",)),
     ("tt_supply_ramp",  "tt", 1.20,  27, "typ", "typ", "typ", ("supply_ramp",)),
     ("ss_hot_ramp",     "ss", 1.08, 100, "wcs", "wcs", "wcs", ("supply_ramp",)),
@@ -72,7 +71,8 @@ def netlist(config=ROOT / "signoff" / "klaro.toml"):
 
 # bench deck and the figures that its rows read
 DECKS = {"loop": ("pm_deg", "tail_margin_mv"), "startup": ("settle_us",),
-         "core_dc": ("tail_sat_mv", "pair_sat_mv", "rail_headroom_mv", "restore_od_mv")}
+         "core_dc": ("tail_sat_mv", "pair_sat_mv", "rail_headroom_mv", "restore_od_mv"),
+         "fine": ("fine_span_counts", "fine_drift_counts")}
 
 
 def run_deck(folder, head, cells, bench):
@@ -90,38 +90,42 @@ def parse_figures(text, names, returncode=0):
     return row
 
 
-def run_drift(folder, head, cells, temperatures=drift.TEMPERATURES):
+def run_drift(folder, head, cells, temperatures=conv.DRIFT_TEMPERATURES):
+    """The conv bench's conversions at +50 mV over temperature, the hot one converting twice."""
     try:
-        points = [drift.run(folder, head, cells, temperature) for temperature in temperatures]
+        points = [conversion.run(folder, conversion.session_name(conv.DRIFT_MV, temperature), head, cells,
+                                 conv.DRIFT_MV, temperature, 2 if (conv.DRIFT_MV, temperature) == conv.WAKE else 1)
+                  for temperature in temperatures]
     except RuntimeError as error:
         return {"count_change": f"failed: {error}"}
     codes = [point["code"] for point in points]
     ratios = [point["ratio_counts"] for point in points]
-    row = {"count_change": drift.spread(codes),
-           "ratio_change_counts": round(drift.spread(ratios), 3),
+    row = {"count_change": conv.spread(codes),
+           "ratio_change_counts": round(conv.spread(ratios), 3),
            "codes": " ".join(str(code) for code in codes),
            "ratios": " ".join(f"{ratio:.3f}" for ratio in ratios)}
     for point in points:
         if "code_next" in point:
-            row["wake_code_step"] = drift.wake_code_step(point)
+            row["wake_code_step"] = conv.wake_code_step(point)
     return row
 
 
-def run_timing(folder, head, cells):
-    """The timing bench's conversion at Ve = 0, at the header's temperature."""
+def run_timing(folder, head, cells, m=conversion.COARSE_M):
+    """One conversion at the balance point, at the header's temperature, with stop count m."""
+    name = "fine_time_us" if m == conversion.FINE_M else "time_us"
     try:
-        point = conversion.run(folder, "timing", head, cells, timing.VE_MV)
+        point = conversion.run(folder, conversion.session_name(conv.TIME_MV, m=m), head, cells, conv.TIME_MV, m=m)
     except RuntimeError as error:
-        return {"time_us": f"failed: {error}"}
-    return {"time_us": point["time_us"]}
+        return {name: f"failed: {error}"}
+    return {name: point["time_us"]}
 
 
 def run_supply_ramp(folder, head, cells):
     try:
-        point = conversion.run(folder, "supply_ramp", head, cells, drift.VE_MV, conversions=2, settings=SUPPLY_RAMP)
+        point = conversion.run(folder, "supply_ramp", head, cells, conv.DRIFT_MV, conversions=2, settings=SUPPLY_RAMP)
     except RuntimeError as error:
         return {"ramp_codes": f"failed: {error}"}
-    return {"ramp_codes": f"{point['code']} {point['code_next']}", "ramp_code_step": drift.wake_code_step(point)}
+    return {"ramp_codes": f"{point['code']} {point['code_next']}", "ramp_code_step": conv.wake_code_step(point)}
 
 
 def crossing(entry):
@@ -136,6 +140,8 @@ def crossing(entry):
     row = {"crossing": name, "process": process, "vdd": vdd, "temp_c": temperature, "passives": res}
     if "timing" in benches:
         row |= run_timing(folder, head, cells)
+    if "fine_timing" in benches:
+        row |= run_timing(folder, head, cells, conversion.FINE_M)
     for bench in DECKS:
         if bench in benches:
             row |= run_deck(folder, head, cells, bench)
@@ -162,8 +168,8 @@ def main():
         chosen = [(*entry[:-1], tuple(bench for bench in entry[-1] if bench in wanted)) for entry in chosen]
     with ThreadPoolExecutor(args.jobs) as pool:
         rows = list(pool.map(crossing, chosen))
-    fields = ["crossing", "process", "vdd", "temp_c", "passives", "time_us", "count_change", "ratio_change_counts", "codes",
-              "ratios", "wake_code_step", "ramp_codes", "ramp_code_step", "pm_deg", "tail_margin_mv", "settle_us", *DECKS["core_dc"]]
+    fields = ["crossing", "process", "vdd", "temp_c", "passives", "time_us", "fine_time_us", "count_change", "ratio_change_counts", "codes",
+              "ratios", "wake_code_step", "ramp_codes", "ramp_code_step", "pm_deg", "tail_margin_mv", "settle_us", *DECKS["core_dc"], *DECKS["fine"]]
     with open(args.out, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()

@@ -8,12 +8,12 @@ by side. The fitted parameters are written to model_parameters.json in the run
 folder, and the model's figures are printed.
 """
 
+import functools
 import json
 import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -332,28 +332,24 @@ def parse_stage(text, folder, current, returncode=0):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def session_jobs(sessions):
-    """Sessions run side by side, all at once unless KLARO_JOBS holds a smaller count."""
-    text = os.environ.get("KLARO_JOBS", "").strip()
-    if not text:
-        return sessions
-    if not text.isdigit() or int(text) < 1:
-        raise RuntimeError(f"KLARO_JOBS must be a positive whole number, got {text!r}")
-    return min(sessions, int(text))
-
-
-def block_parameters(folder, header, netlist, corner_temperature, vdd):
-    """Run every session and collect the model's parameters."""
+def block_sessions(folder, header, netlist, corner_temperature):
+    """(name, function) of each temperature's block session; a function returns (temperature, parameters)."""
     temperatures = sorted(set(DC_TEMPERATURES) | {corner_temperature})
     ring_temperatures = set(RING_TEMPERATURES) | {corner_temperature}
 
     def session(temperature):
         rings = temperature in ring_temperatures
         done = spice_run.run(folder, f"model_{temperature:g}c", deck(header, netlist, temperature, corner_temperature, rings))
-        return parse_session(done.stdout + done.stderr, temperature, rings, done.returncode)
+        return temperature, parse_session(done.stdout + done.stderr, temperature, rings, done.returncode)
 
-    with ThreadPoolExecutor(session_jobs(len(temperatures))) as pool:
-        sessions = dict(zip(temperatures, pool.map(session, temperatures)))
+    return [(f"model_{temperature:g}c", functools.partial(session, temperature)) for temperature in temperatures]
+
+
+def collect(folder, header, netlist, corner_temperature, vdd, results):
+    """The model's parameters from the block sessions' results, with the ring stage's noise run after them."""
+    sessions = dict(results)
+    if corner_temperature not in sessions:
+        raise RuntimeError(f"no block session at the corner's {corner_temperature:g} C")
     parameters = {group: {f"{temperature:g}": values[group] for temperature, values in sessions.items()
                           if group in values}
                   for group in ("bias", "unit", "rings")}
@@ -363,6 +359,12 @@ def block_parameters(folder, header, netlist, corner_temperature, vdd):
     done = spice_run.run(folder, "stage", stage_deck(header, Path(netlist).read_text(), current, vdd, corner_temperature))
     parameters["stage"] = parse_stage(done.stdout + done.stderr, folder, current, done.returncode)
     return parameters
+
+
+def block_parameters(folder, header, netlist, corner_temperature, vdd):
+    """Run every block session side by side and collect the model's parameters."""
+    results = spice_run.side_by_side(block_sessions(folder, header, netlist, corner_temperature))
+    return collect(folder, header, netlist, corner_temperature, vdd, results.values())
 
 
 # ----------------------------------------------------------------------------

@@ -73,12 +73,11 @@ def test_deck_keeps_the_header_temperature():
     assert ".temp" not in conversion.deck("/h/header.spice", CELLS, 50)
 
 
-def test_side_by_side_names_each_session(monkeypatch):
-    names = []
-    monkeypatch.setattr(conversion, "run", lambda folder, name, *rest: names.append(name) or {"code": len(name)})
-    points = conversion.side_by_side("/work", "/h/header.spice", "/h/cells.spice", [-60, 0, 50])
-    assert sorted(names) == ["conversion_0mv", "conversion_m60mv", "conversion_p50mv"]
-    assert list(points) == [-60, 0, 50]
+def test_session_names():
+    assert conversion.session_name(-60) == "conversion_m60mv"
+    assert conversion.session_name(50, 100.0) == "conversion_p50mv_100c"
+    assert conversion.session_name(0, 0) == "conversion_0mv_0c"
+    assert conversion.session_name(20, 27.0, conversion.FINE_M) == "fine_p20mv_27c"
 
 
 def test_settings_follow_the_fixture_parameters():

@@ -13,7 +13,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 sys.path.insert(0, str(ROOT / "model"))
 
-import agree  # noqa: E402
 import klaro_model  # noqa: E402
 import model_bench  # noqa: E402
 
@@ -93,21 +92,6 @@ def test_bad_stage_fails(tmp_path, text):
     (tmp_path / "stage_noise.txt").write_text(" frequency onoise_spectrum\n 1e6 1e-08\n")
     with pytest.raises(RuntimeError):
         model_bench.parse_stage(text, tmp_path, 2e-05)
-
-
-def test_session_jobs(monkeypatch):
-    monkeypatch.delenv("KLARO_JOBS", raising=False)
-    assert model_bench.session_jobs(7) == 7
-    monkeypatch.setenv("KLARO_JOBS", "3")
-    assert model_bench.session_jobs(7) == 3
-    assert model_bench.session_jobs(2) == 2
-
-
-@pytest.mark.parametrize("text", ["0", "-2", "three", "2.5"])
-def test_bad_session_jobs_fail(monkeypatch, text):
-    monkeypatch.setenv("KLARO_JOBS", text)
-    with pytest.raises(RuntimeError):
-        model_bench.session_jobs(7)
 
 
 # ----------------------------------------------------------------------------
@@ -257,14 +241,3 @@ def test_fine_mode_outside_the_fitted_currents_fails():
 
 def test_transfer_table():
     assert model_bench.transfer_table([(-0.5, -2.1234), (0, 0.25)]) == "ve_mv,code\n-0.5,-2.123\n0,0.250\n"
-
-
-# ----------------------------------------------------------------------------
-# Agreement
-# ----------------------------------------------------------------------------
-def test_count_error_in_both_orders():
-    transistors = {-60: -54, 0: 0, 50: 46}
-    assert agree.count_error({-60: -51.5, 0: 0.2, 50: 46.4}, transistors) == pytest.approx(2.5)
-    assert agree.count_error({-60: -54.2, 0: 0.2, 50: 48.5}, transistors) == pytest.approx(2.5)
-    with pytest.raises(RuntimeError):
-        agree.count_error({-60: -54, 0: 0}, transistors)

@@ -51,9 +51,9 @@ def fine_run(folder):
         fine = folder / "spec" / "fine" / corner
         fine.mkdir(parents=True)
         (fine / "run.log").write_text("fine_ratio_m20 = -83.3\nfine_ratio_p20 = 84.5\n")
-    agree = folder / "spec" / "agree" / "tt"
-    agree.mkdir(parents=True)
-    (agree / "command.log").write_text("count_fine_p20 = 84\n")
+    conv = folder / "spec" / "conv" / "tt"
+    conv.mkdir(parents=True)
+    (conv / "command.log").write_text("count_fine_p20 = 84\n")
 
 
 def test_fine_plot_is_written(tmp_path):
@@ -62,7 +62,7 @@ def test_fine_plot_is_written(tmp_path):
     assert (tmp_path / "datasheet_fine.png").stat().st_size > 0
 
 
-@pytest.mark.parametrize("damage", ["spec/agree/tt/command.log", "spec/fine/ss_cold/run.log",
+@pytest.mark.parametrize("damage", ["spec/conv/tt/command.log", "spec/fine/ss_cold/run.log",
                                     "spec/model/ff_hot/model_fine_transfer.csv"])
 def test_fine_plot_needs_every_run(tmp_path, damage):
     fine_run(tmp_path)
@@ -73,6 +73,6 @@ def test_fine_plot_needs_every_run(tmp_path, damage):
 
 def test_fine_plot_needs_the_conversion_code(tmp_path):
     fine_run(tmp_path)
-    (tmp_path / "spec/agree/tt/command.log").write_text("count_p50 = 47\n")
+    (tmp_path / "spec/conv/tt/command.log").write_text("count_p50 = 47\n")
     with pytest.raises(plot_datasheet.RunError):
         plot_datasheet.plot_fine(tmp_path, tmp_path)

@@ -1,9 +1,12 @@
 # ============================================================================
 # test_spice_run.py  tests of the ngspice run helper and its callers
 # ============================================================================
+import functools
 import os
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -15,7 +18,6 @@ sys.path.insert(0, str(ROOT / "tables"))
 
 import conversion  # noqa: E402
 import crossings  # noqa: E402
-import drift  # noqa: E402
 import spice_run  # noqa: E402
 import trim_bench  # noqa: E402
 
@@ -142,34 +144,39 @@ def test_iteration_limit_is_matched_in_any_case():
 POINT = "code = 46\ntime_us = 6.04\nratio_counts = 45.9821\n"
 
 
-def test_drift_point_known_answer(ngspice, work):
+def convert(work, temperature, conversions=1):
+    name = conversion.session_name(50, temperature)
+    return conversion.run(work, name, "/h/header.spice", CELLS, 50, temperature, conversions)
+
+
+def test_conversion_known_answer(ngspice, work):
     ngspice(POINT)
-    point = drift.run(work, "/h/header.spice", CELLS, 50)
+    point = convert(work, 50)
     assert (point["code"], point["ratio_counts"]) == (46, pytest.approx(45.9821))
     deck = conversion.deck("/h/header.spice", CELLS, 50, 50, 1)
-    assert (work / "drift_50c.sp").read_text() == deck
-    assert (work / "drift_50c.log").exists()
+    assert (work / "conversion_p50mv_50c.sp").read_text() == deck
+    assert (work / "conversion_p50mv_50c.log").exists()
 
 
-def test_drift_hot_point_converts_twice(ngspice, work):
+def test_conversion_twice(ngspice, work):
     ngspice(POINT + "code_next = 47\n")
-    point = drift.run(work, "/h/header.spice", CELLS, 100)
+    point = convert(work, 100, 2)
     assert (point["code"], point["code_next"]) == (46, 47)
-    assert ".csparam conversions = 2" in (work / "drift_100c.sp").read_text()
+    assert ".csparam conversions = 2" in (work / "conversion_p50mv_100c.sp").read_text()
 
 
 @pytest.mark.parametrize("text, code", [(POINT, 1), ("code = 46\n", 0)])
-def test_drift_point_failure(ngspice, work, text, code):
+def test_conversion_failure(ngspice, work, text, code):
     ngspice(text, code)
     with pytest.raises(RuntimeError):
-        drift.run(work, "/h/header.spice", CELLS, 50)
+        convert(work, 50)
 
 
-def test_drift_point_error_on_stderr_fails(ngspice, work):
+def test_conversion_error_on_stderr_fails(ngspice, work):
     # ngspice prints its errors on stderr and may still exit 0
     ngspice(POINT, stderr="Error: no such vector v(xklaro.clk_p)\n")
     with pytest.raises(RuntimeError, match="error"):
-        drift.run(work, "/h/header.spice", CELLS, 50)
+        convert(work, 50)
 
 
 TRIM_LOG = """\
@@ -243,13 +250,72 @@ def test_command_bench_failure_exits_1_without_figures(capsys, error):
     assert captured.out == "" and captured.err.startswith("drift: ")
 
 
-def test_a_first_session_runs_at_a_higher_priority(ngspice, work):
-    ngspice("time_us = 12.5\n")
-    base = os.nice(0)
-    done = spice_run.run(work, "fine", "* title\n.end\n", first=True)
-    assert done.returncode == 0
-    # ahead lowers a child's niceness by 5 where the system allows it
-    probe = spice_run.subprocess.run([sys.executable, "-c", "import os; print(os.nice(0))"], capture_output=True,
-                                     text=True, preexec_fn=spice_run.ahead)
-    expected = base - 5 if os.geteuid() == 0 else base
-    assert int(probe.stdout) == max(expected, -20)
+# ----------------------------------------------------------------------------
+# Sessions side by side
+# ----------------------------------------------------------------------------
+def test_session_jobs(monkeypatch):
+    monkeypatch.delenv("KLARO_JOBS", raising=False)
+    assert spice_run.session_jobs(2) == min(2, os.cpu_count())
+    assert spice_run.session_jobs(500) == os.cpu_count()
+    monkeypatch.setenv("KLARO_JOBS", "3")
+    assert spice_run.session_jobs(7) == 3
+    assert spice_run.session_jobs(2) == 2
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", "1.5"])
+def test_bad_session_jobs_fail(monkeypatch, text):
+    monkeypatch.setenv("KLARO_JOBS", text)
+    with pytest.raises(RuntimeError, match="KLARO_JOBS"):
+        spice_run.session_jobs(7)
+
+
+def test_side_by_side_holds_the_count_and_reports_each_session(monkeypatch):
+    monkeypatch.setenv("KLARO_JOBS", "2")
+    lock = threading.Lock()
+    running, highest, reported = [0], [0], []
+
+    def task(value):
+        with lock:
+            running[0] += 1
+            highest[0] = max(highest[0], running[0])
+        time.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        return value * 10
+
+    tasks = [(f"s{index}", functools.partial(task, index)) for index in range(6)]
+    results = spice_run.side_by_side(tasks, lambda name, result: reported.append((name, result)))
+    assert results == {f"s{index}": index * 10 for index in range(6)}
+    assert list(results) == [f"s{index}" for index in range(6)]
+    assert sorted(reported) == sorted(results.items())
+    assert highest[0] == 2
+
+
+def test_side_by_side_starts_in_the_order_given(monkeypatch):
+    monkeypatch.setenv("KLARO_JOBS", "1")
+    started = []
+    tasks = [(name, functools.partial(started.append, name)) for name in ("long", "short", "block")]
+    spice_run.side_by_side(tasks)
+    assert started == ["long", "short", "block"]
+
+
+def test_a_failed_session_is_named_and_stops_the_rest(monkeypatch):
+    monkeypatch.setenv("KLARO_JOBS", "1")
+    started = []
+
+    def task(name):
+        started.append(name)
+        if name == "conversion_0mv_100c":
+            raise RuntimeError("ngspice exited with 1")
+        return name
+
+    tasks = [(name, functools.partial(task, name)) for name in ("conversion_m60mv_27c", "conversion_0mv_100c", "model_0c")]
+    with pytest.raises(RuntimeError, match="session conversion_0mv_100c failed: ngspice exited with 1"):
+        spice_run.side_by_side(tasks)
+    assert started == ["conversion_m60mv_27c", "conversion_0mv_100c"]
+
+
+def test_sessions_named_twice_fail():
+    with pytest.raises(RuntimeError, match="named twice"):
+        spice_run.side_by_side([("a", lambda: 1), ("a", lambda: 2)])
+
