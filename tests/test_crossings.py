@@ -125,3 +125,51 @@ def test_project_cells_are_each_defined_once():
     text = crossings.netlist()
     names = crossings.conversion.subcircuits(text)
     assert sorted(names) == ["klaro_amp", "klaro_core", "klaro_ref", "klaro_restore"]
+
+
+# ----------------------------------------------------------------------------
+# Benches at each crossing
+# ----------------------------------------------------------------------------
+CORNER_CROSSINGS = ("ss_hot", "ff_low_hot", "ff_cold", "tt_passives_wcs", "tt_passives_bcs", "ss_passives_bcs",
+                    "ff_passives_wcs")
+
+
+def test_every_corner_crossing_runs_the_fine_benches():
+    benches = {entry[0]: entry[-1] for entry in crossings.CROSSINGS}
+    for name in CORNER_CROSSINGS:
+        assert {"timing", "fine_timing", "loop", "startup", "core_dc", "fine"} <= set(benches[name]), name
+
+
+def test_drift_converts_twice_only_at_100_c(monkeypatch):
+    calls = []
+
+    def run(folder, name, head, cells, ve_mv, temperature, conversions):
+        calls.append((name, ve_mv, temperature, conversions))
+        point = {"code": 44 + temperature // 50, "ratio_counts": 44.0 + temperature / 100}
+        return point | ({"code_next": 47} if conversions == 2 else {})
+
+    monkeypatch.setattr(crossings.conversion, "run", run)
+    row = crossings.run_drift("/work", "/h/header.spice", "/h/cells.spice")
+    assert calls == [("conversion_p50mv_0c", 50, 0, 1), ("conversion_p50mv_50c", 50, 50, 1),
+                     ("conversion_p50mv_100c", 50, 100, 2)]
+    assert (row["count_change"], row["codes"], row["wake_code_step"]) == (2, "44 45 46", 1)
+
+
+@pytest.mark.parametrize("m, name", [(128, "time_us"), (512, "fine_time_us")])
+def test_timing_in_each_mode(monkeypatch, m, name):
+    calls = []
+    monkeypatch.setattr(crossings.conversion, "run",
+                        lambda folder, session, head, cells, ve_mv, m: calls.append((session, ve_mv, m)) or
+                        {"time_us": 10.5 if m == 128 else 41.2})
+    row = crossings.run_timing("/work", "/h/header.spice", "/h/cells.spice", m)
+    assert row == {name: 10.5 if m == 128 else 41.2}
+    assert calls[0][1:] == (0, m)
+
+
+def test_failed_fine_timing_is_written_as_failed(monkeypatch):
+    def run(*arguments, **settings):
+        raise RuntimeError("ngspice exited with 1")
+
+    monkeypatch.setattr(crossings.conversion, "run", run)
+    row = crossings.run_timing("/work", "/h/header.spice", "/h/cells.spice", 512)
+    assert row == {"fine_time_us": "failed: ngspice exited with 1"}
