@@ -40,7 +40,8 @@ run exists and was run in this repository.
      - high
      - Ring frequency at Ve = 0 of at least 11.5 MHz at 100 C at every corner,
        about 22 MHz typical, and 134 ring cycles plus 4 clk in the budget.
-     - timing bench at the balance point at 0 and 100 C at every corner (done)
+     - conv bench's conversions at the balance point at 0 and 100 C at every
+       corner (done)
    * - R3
      - The VBE at the bias amplifier's input is 0.58 to 0.61 V at 100 C, so
        an NMOS-input amplifier's tail leaves saturation at ss, 1.08 V, 100 C.
@@ -62,7 +63,7 @@ run exists and was run in this repository.
      - high
      - Counter_n starts after counter_p, so one random phase remains and the
        spread is at most 1 count away from balance.
-     - logic bench at ratios 0.45, 0.7 and 2.2; drift bench prints
+     - logic bench at ratios 0.45, 0.7 and 2.2; conv bench prints
        ratio_change_counts (done)
    * - R6
      - A winner stopped at its own MSB and a loser stopped through a
@@ -105,7 +106,8 @@ run exists and was run in this repository.
        which a drift bench at 0 and 100 C alone cannot see.
      - high
      - Drift is the spread of the codes at 0, 50 and 100 C.
-     - drift bench at three temperatures at every corner (done)
+     - conv bench's conversions at +50 mV at 0, 50 and 100 C at every corner
+       (done)
    * - R12
      - A 4 uA steering DAC gave a 0.78 mV step and a +-12 mV range, and a
        single-conversion trim could land a code off.
@@ -187,9 +189,9 @@ run exists and was run in this repository.
        cores, with no room for the fine mode.
      - high
      - rst_n is released first and en rises 3 us before the first start, so
-       the rings run only for the wake and the conversions. The agree bench
-       runs its three conversions side by side, and conversions in one
-       session start when busy falls.
+       the rings run only for the wake and the conversions. The conv bench
+       runs its conversions side by side, and conversions in one session
+       start when busy falls.
      - timed ``.ci/run`` on a clean clone with an empty HOME and the bench
        CPU table in the README (done)
    * - R21
@@ -219,10 +221,10 @@ run exists and was run in this repository.
        36 core-minutes to a run of about 140.
      - medium
      - One whole-circuit fine conversion a session, the fine span from ring
-       periods, and the wake_code_step conversion in the drift bench's 100 C
-       session.
+       periods, and the wake_code_step conversion in the conv bench's
+       session at +50 mV and 100 C.
      - wake_code_step row in CI (done); fine bench from ring periods, one
-       fine conversion in its own session in the fine_timing and agree
+       fine conversion in its own session in the fine_timing and conv
        benches, and the CI run's CPU time in the README, last for main
        339f303 with every analog block drawn (done; the budget is met, R31)
    * - R25
@@ -328,6 +330,72 @@ run exists and was run in this repository.
      - Compare the fold's m and ng forms on one netlist in the same line
        order, and the bias on its schematic in both.
      - doc/closing.rst, section 7, with R29 (done, outside CI)
+   * - R36
+     - tb/spice_run.py let the benches of one sign-off run share ngspice
+       sessions through a store in the run's folder, and raised the fine
+       sessions' priority. A figure that signoff judged came from another
+       bench's run (15 sessions in a20457d), because the locked rows named
+       five benches that simulated the same decks.
+     - high
+     - The locked rows name conv.count_change, conv.time_us, conv.idd_ua and
+       conv.count_error. One conv bench runs every coarse conversion that a
+       corner needs once, and the store, the waiting and the priority change
+       are removed.
+     - tests/test_conv.py (the session list at each corner, the slower end
+       in both orders, a garbled session log), tests/test_spice_run.py (the
+       bounded pool and a failed session); ``.ci/run`` on a clean clone,
+       README section 6 (done)
+   * - R37
+     - With en low and clk running, the controller's sample and state clocks
+       tick on every clk cycle, and gating all but the en synchroniser would
+       stop the 500-cycle power-on wait.
+     - high
+     - The clk domain is gated after the power-on wait while en is low,
+       except what must see en rise, with a standby row from the flow's
+       power report and a leakage row on the extracted macro.
+     - open: not built (the parked controller, signoff/pending)
+   * - R38
+     - Six generated kit cell names repeat across the four blocks' GDS files
+       for different geometries, so a merged macro library holds one of each.
+     - high
+     - Every generated cell carries its block's name, and the macro script
+       stops on a name that two inputs define differently.
+     - open: not built (the hard macro, signoff/pending)
+   * - R39
+     - A top level shared by simulation and LVS carries 13 wire-load
+       capacitors that nothing draws, and a clk_p and clk_n swap written
+       twice would pass LVS.
+     - high
+     - One subcircuit of the five block instances is shared, and a unit test
+       compares the controller's port maps of both top levels.
+     - open: not built (the hard macro, signoff/pending)
+   * - R40
+     - A conv bench with the model's block sessions at every corner and a
+       separate agree bench would cost about 11 core-minutes more than
+       a20457d, and pools that default to the core count would start 24
+       sessions under signoff's 16 slots.
+     - medium
+     - The model comparison and the fine agreement run in conv at tt only,
+       the agree bench is removed, and KLARO_JOBS and signoff's job counts in
+       ``.ci/run`` keep about one session a core.
+     - per-bench CPU table of the clean-clone run, README section 6 (done)
+   * - R41
+     - A LEF that obstructs only drawn metal lets the chip's router and fill
+       reach the matched core.
+     - medium
+     - The LEF obstructs every routing layer over the analog blocks and the
+       controller except the supply straps, and the macro draws the no-fill
+       layers over the analog blocks.
+     - open: not built (the hard macro, signoff/pending)
+   * - R42
+     - Waiting for start, the controller draws 143.4 uA (gate-level power
+       run of main a20457d), so KLARO draws about 226 uA against the
+       specification's 200 uA in a state that no bench covers.
+     - high
+     - The controller gates every clk-domain flop that need not see start,
+       en or the waits while no conversion runs, and flow_logic_current
+       takes the larger of the converting and waiting states.
+     - open: listed as supply_waiting in signoff/pending
    * - D1
      - A start soon after valid finds busy low for only 20 to 40 ns, shorter
        than a ring_p period, so the counters keep their old values and the
@@ -405,9 +473,10 @@ faults that were shown.
        conversion time was not run again after the change, which adds 3 to 6
        clk cycles from the last ring edge to valid.
      - low
-     - The supply bench adds 80 uA for the controller, held by the
-       flow_logic_current row; the timing bench runs in every sign-off.
-     - supply, timing and flow benches in CI (done)
+     - The conv bench adds 80 uA for the controller to the supply current,
+       held by the flow_logic_current row, and converts at the balance point
+       at 0 and 100 C in every sign-off.
+     - conv and flow benches in CI (done)
 
 The reviewer also checked, and found sound, starts at every offset after a
 start, valid width and code stability, codes against the previous RTL over 600

@@ -202,12 +202,13 @@ locked ones.
 | trim_share | klaro.toml | untrimmed offset over the trim half-range, every sample | -1 to +1 | trim_range judges a sigma, which leaves out the mean and any single sample |
 | balance_point | klaro_core.toml | rings.code_est_0, the code estimate at Ve = 0 | -0.85 to +1.15 counts | a ring asymmetry cancels in the span and shows only here; the schematic reads 0.15 |
 | model_drift | klaro.toml | model.drift_counts, spread of the model's codes at +50 mV at 0, 25, 50, 75, 100 C | at most 3 counts | the model covers the temperatures between the transistor runs |
+| wake_code_step | klaro.toml | conv.wake_code_step, the first code after en rose against the next, +50 mV, 100 C | at most 1 count | a buck controller that drops en between conversions reads the first code after the wake |
 | flow_gate_bench, flow_gate_reset | klaro.toml | flow.gate_failures, flow.gate_unknown_outputs | 0 | the testbench and reset test also run on the routed netlist |
-| flow_logic_current | klaro.toml | flow.logic_ua, the controller's current during conversions at typical, the larger of both modes | at most 80 uA | the supply bench adds 80 uA for the controller, which draws nothing in Icarus |
+| flow_logic_current | klaro.toml | flow.logic_ua, the controller's current during conversions at typical, the larger of both modes | at most 80 uA | the conv bench adds 80 uA for the controller, which draws nothing in Icarus |
 | fine_lsb | klaro.toml | fine.fine_span_counts, 512 (1 - f_slow/f_fast) at +20 mV less that at -20 mV | at least 133 counts | 0.3 mV per count in the fine mode at every corner |
 | fine_drift | klaro.toml | fine.fine_drift_counts, spread of 512 (1 - f_n/f_p) at +20 mV at 0, 50, 100 C | at most 3 counts | the fine mode's own temperature stability |
 | fine_conversion_time | klaro.toml | fine_timing.time_us, one fine conversion at Ve = 0, ss_cold, 100 C | at most 48 us | the slowest fine conversion |
-| fine_agreement | klaro.toml | agree.fine_count_error, model against one fine conversion at +20 mV, tt | at most 4 counts | the model's fine transfer feeds the datasheet |
+| fine_agreement | klaro.toml | conv.fine_count_error, model against one fine conversion at +20 mV, tt | at most 4 counts | the model's fine transfer feeds the datasheet |
 | model_fine_monotonic | klaro.toml | model.fine_step_min, smallest step of the fine model over +-30 mV in 0.5 mV steps | at least 0 | the fine transfer never steps back |
 
 Five planted faults are built. The bias amplifier's compensation capacitor
@@ -228,7 +229,7 @@ kit under `$PDK_ROOT` and `signoff` installed), each of these two commands does
 all the set-up it needs:
 
 ```
-make sweep     # conversions at Ve = -60, 0 and +50 mV at the typical corner
+make sweep     # the conv bench at the typical corner
 make test      # the project's unit tests
 ```
 
