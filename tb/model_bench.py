@@ -362,8 +362,13 @@ def collect(folder, header, netlist, corner_temperature, vdd, results):
 
 
 def block_parameters(folder, header, netlist, corner_temperature, vdd):
-    """Run every block session side by side and collect the model's parameters."""
-    results = spice_run.side_by_side(block_sessions(folder, header, netlist, corner_temperature))
+    """Run every block session side by side and collect the model's parameters.
+
+    The sessions all start at once, up to one a core, because they are short
+    and a planted fault reruns this bench at each corner in turn with the
+    machine otherwise idle.
+    """
+    results = spice_run.side_by_side(block_sessions(folder, header, netlist, corner_temperature), variable=None)
     return collect(folder, header, netlist, corner_temperature, vdd, results.values())
 
 

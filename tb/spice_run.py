@@ -34,18 +34,21 @@ def run(folder, name, text):
 # ----------------------------------------------------------------------------
 # Sessions side by side
 # ----------------------------------------------------------------------------
-def session_jobs(sessions):
-    """How many of a bench's sessions run at once: KLARO_JOBS if set, else one a core, never more than sessions."""
-    text = os.environ.get("KLARO_JOBS", "").strip()
+def session_jobs(sessions, variable="KLARO_JOBS"):
+    """How many of a bench's sessions run at once: the variable's count if set, else one a core, never more than sessions."""
+    text = os.environ.get(variable, "").strip() if variable else ""
     if not text:
         return max(1, min(sessions, os.cpu_count() or 1))
     if not text.isdigit() or int(text) < 1:
-        raise RuntimeError(f"KLARO_JOBS must be a positive whole number, got {text!r}")
+        raise RuntimeError(f"{variable} must be a positive whole number, got {text!r}")
     return max(1, min(sessions, int(text)))
 
 
-def side_by_side(tasks, report=None):
+def side_by_side(tasks, report=None, variable="KLARO_JOBS"):
     """{name: result} of tasks, a list of (name, function), at most session_jobs() at a time in the order given.
+
+    variable names the environment variable that holds the count, or is None
+    for one session a core.
 
     report(name, result) is called as each task ends. The first task that
     fails stops the tasks not yet started, and once the running ones have
@@ -67,7 +70,7 @@ def side_by_side(tasks, report=None):
             raise
 
     results = {}
-    with ThreadPoolExecutor(session_jobs(len(tasks))) as pool:
+    with ThreadPoolExecutor(session_jobs(len(tasks), variable)) as pool:
         futures = {pool.submit(guarded, function): name for name, function in tasks}
         for future in as_completed(futures):
             name = futures[future]

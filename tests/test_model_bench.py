@@ -241,3 +241,17 @@ def test_fine_mode_outside_the_fitted_currents_fails():
 
 def test_transfer_table():
     assert model_bench.transfer_table([(-0.5, -2.1234), (0, 0.25)]) == "ve_mv,code\n-0.5,-2.123\n0,0.250\n"
+
+
+def test_block_sessions_start_together_whatever_klaro_jobs_says(monkeypatch):
+    seen = {}
+
+    def side_by_side(tasks, report=None, variable="KLARO_JOBS"):
+        seen.update(variable=variable, names=[name for name, _ in tasks])
+        return {}
+
+    monkeypatch.setattr(model_bench.spice_run, "side_by_side", side_by_side)
+    with pytest.raises(RuntimeError, match="no block session"):
+        model_bench.block_parameters("/work", "/h/header.spice", "/h/cells.spice", 100.0, 1.32)
+    assert seen["variable"] is None
+    assert seen["names"] == ["model_0c", "model_25c", "model_27c", "model_50c", "model_75c", "model_100c"]

@@ -260,6 +260,7 @@ def test_session_jobs(monkeypatch):
     monkeypatch.setenv("KLARO_JOBS", "3")
     assert spice_run.session_jobs(7) == 3
     assert spice_run.session_jobs(2) == 2
+    assert spice_run.session_jobs(7, None) == min(7, os.cpu_count())
 
 
 @pytest.mark.parametrize("text", ["0", "-2", "two", "1.5"])
