@@ -61,18 +61,12 @@ The blocks are given in the following table.
 Every figure in this datasheet names its source: the Python model
 (model/klaro_model.py, parameters from block simulations at the same corner),
 the transistors with extracted netlists ("extracted"), or the transistors from
-schematics alone ("schematic"). Sections 4 and 10 come from the sign-off run
-inside ``.ci/run`` on a clean clone of main 3ebe4b0 with an empty HOME, on
-2026-12-24, where all four analog blocks are extracted. Unless stated, the
-other sections and the plots come from the earlier run of main f25bc5d on
-2026-12-23, where only the core was drawn and klaro_ref, klaro_amp and the
-restorers were schematics with estimated wire loads ("extracted" there means
-the core's extraction). Between the two runs every coarse code at the conv
-and drift inputs moved by at most 1 count. Against its limit, the largest
-change of a section 4 row was the bias loop's phase margin, 3.7 deg lower,
-and both conversion times rose by 0.08 us. The plots
-are drawn by ``doc/plot_datasheet.py`` from the run's folder (``make
-datasheet`` after a whole sign-off run).
+schematics alone ("schematic"). Unless stated, the figures and the plots
+come from the sign-off run inside ``.ci/run`` on a clean clone of main 8d11a94
+with an empty HOME, on 2026-12-24, where all four analog blocks are drawn and
+every transistor bench simulates their extractions, with estimated wire loads
+only between the blocks. The plots are drawn by ``doc/plot_datasheet.py`` from
+the run's folder (``make datasheet`` after a whole sign-off run).
 
 2. Pins
 -------
@@ -167,10 +161,8 @@ The operating conditions are given in the following table.
 The rows of the specification and the project's own rows are given in the
 following table, with the worst figure over the corners (tt, ss_cold, ff_hot),
 the temperatures that each row names and the mismatch samples. The run is
-the sign-off run inside ``.ci/run`` on a clean clone of main 3ebe4b0 with an
-empty HOME, on 2026-12-24, with all four analog blocks extracted
-(``signoff run`` on signoff/klaro.toml and on each drawn block's
-configuration, all SIGNOFF PASS).
+the sign-off run of section 1 (``signoff run`` on signoff/klaro.toml and on
+each drawn block's configuration, all SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -345,22 +337,23 @@ conversion each, trim code 16).
      - transistors at -60 / 0 / +50 mV
      - model span, +50 to -60 mV
    * - tt
-     - -53.48 / 0.16 / 46.89
+     - -53.47 / 0.16 / 46.89
      - -54 / 0 / 47
      - 100.4
    * - ss_cold
-     - -56.00 / 0.16 / 49.41
+     - -56.00 / 0.16 / 49.39
      - -56 / 0 / 50
      - 105.4
    * - ff_hot
-     - -51.00 / 0.14 / 44.69
-     - -51 / 0 / 45
-     - 95.7
+     - -51.00 / 0.16 / 44.64
+     - -51 / 0 / 44
+     - 95.6
 
 The model's smallest step over -60 to +60 mV in 2 mV steps is the
-model_monotonic row. The agree bench runs the model and three whole-circuit
-conversions at tt in the same run, each in a session of its own, and gives a
-largest difference of 0.52 counts against the limit of 2 (model_agreement).
+model_monotonic row. At tt the conv bench runs the model's block sessions
+beside its whole-circuit conversions, each in a session of its own, and gives
+a largest difference of 0.53 counts against the limit of 2
+(model_agreement).
 
 6. Temperature behaviour
 ------------------------
@@ -369,7 +362,7 @@ The fixed-number count depends only on the ratio of the two ring frequencies.
 The CTAT tail falls from 47.2 uA at 0 C to 22.8 uA at 100 C at tt, about
 as fast as the PMOS mobility, so the pair's overdrive, and with it the current
 ratio at a given Ve, stays nearly constant. The following table gives the spread of
-the code at Ve = +50 mV over temperature. The transistor figure is the drift
+the code at Ve = +50 mV over temperature. The transistor figure is the conv
 bench's spread of single conversions at 0, 50 and 100 C, and its ring-ratio
 figure is the spread of 128 (1 - f_n/f_p) from measured ring periods, free of
 quantization. The model's figures cover 0, 25, 50, 75 and 100 C.
@@ -383,19 +376,19 @@ quantization. The model's figures cover 0, 25, 50, 75 and 100 C.
      - model codes at 0 / 25 / 50 / 75 / 100 C
      - model spread
    * - tt
-     - 48 / 47 / 48
+     - 47 / 47 / 48
      - 0.47
-     - 47.09 / 46.89 / 47.13 / 47.36 / 47.58
+     - 47.08 / 46.88 / 47.13 / 47.36 / 47.56
      - 0.69
    * - ss_cold
-     - 50 / 48 / 49
+     - 50 / 49 / 48
      - 0.81
-     - 49.41 / 48.83 / 48.67 / 48.61 / 48.61
-     - 0.80
+     - 49.39 / 48.81 / 48.66 / 48.58 / 48.59
+     - 0.81
    * - ff_hot
      - 44 / 45 / 44
-     - 0.40
-     - 44.66 / 44.73 / 45.05 / 45.02 / 44.69
+     - 0.39
+     - 44.64 / 44.72 / 45.03 / 45.00 / 44.64
      - 0.39
 
 The figure below gives the code at +50 mV against temperature, with the model
@@ -423,7 +416,7 @@ Temperature Independence of Ring-ADCs", section 6).
      - ff_hot
    * - fixed number, CTAT tail (KLARO)
      - 0.69
-     - 0.80
+     - 0.81
      - 0.39
    * - fixed number, tail held at 27 C
      - 14.4
@@ -438,7 +431,7 @@ The reference reports a 2 mV bin over 0 to 100 C for its fixed-number
 converter with a CTAT tail and a 16 mV bin for the fixed-time converter with a
 conventional bias, both over a 120 mV span, in a 0.35 um process. KLARO's
 model gives the same ordering in this kit. Either algorithm alone leaves more
-than 13 counts, about 12 mV at the gain of 1.14 counts per mV, and only their
+than 13 counts, about 12 mV at the gain of about 1.1 counts per mV, and only their
 combination holds the code within one count. The flat-tail case is also the
 model's own test of finding R15 (tests/test_model.py).
 
@@ -470,11 +463,11 @@ over 30 mismatch samples at tt, 27 C, on the extracted core.
    * - trim step (model bench, three corners)
      - 0.248 to 0.272 mV
    * - untrimmed offset, sigma
-     - 0.328 mV
+     - 0.325 mV
    * - untrimmed offset, range
-     - -0.462 to +0.944 mV
+     - -0.433 to +1.011 mV
    * - offset after the trim, range
-     - -0.173 to +0.234 mV
+     - -0.225 to +0.261 mV
    * - chosen trim codes
      - 13 to 19
    * - untrimmed share of the half-range, sigma
@@ -484,7 +477,8 @@ Every offset figure of this section comes from the extracted core as the fold
 writes it, each device as m equal fingers, and the kit then draws one width
 and threshold error for all m. The same 30 samples on the same netlist with
 whole devices (ng fingers) gave an untrimmed sigma of 0.321 mV against
-0.328 mV (doc/closing.rst, section 7), so the figures here bound the ng form,
+0.328 mV in the m form (doc/closing.rst, section 7, schematic bias), so the
+figures here bound the ng form,
 and fingers with independent errors, from above by about 2 %. The figure
 below gives every sample's offset before and after the trim, with the limit
 of +-2 mV.
@@ -532,7 +526,7 @@ The following table gives both terms and their sum in counts at Ve = 0.
      - 20.4
      - 0.022
      - 0.011
-     - 0.025
+     - 0.024
 
 The window is 6.3 us at tt. Flicker noise dominates the input term, and the
 20 kohm source impedance of vin adds 18 nV per root hertz of white noise.
@@ -573,8 +567,8 @@ A conversion runs as given in the following table.
 
 The conversion time, from the start pulse to valid, is longest at the balance
 point (Ve = 0), where both rings run at half the tail current, and at 100 C,
-where the CTAT tail is lowest. The following table gives the timing bench's
-conversion at Ve = 0 at both temperature ends.
+where the CTAT tail is lowest. The following table gives the conv bench's
+conversions at Ve = 0 at both temperature ends.
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +581,7 @@ conversion at Ve = 0 at both temperature ends.
      - 9.00 us
    * - ss_cold
      - 6.76 us
-     - 10.28 us
+     - 10.36 us
    * - ff_hot
      - 4.84 us
      - 7.32 us
@@ -597,10 +591,10 @@ cycles (3 us) after en rises, once the 500-cycle power-on wait after rst_n is
 over. The bias settles within 0.53 us of en at every corner (bias_startup), so
 a buck controller can drop en between conversions and raise it 3 us before
 the next start. Every whole-circuit bench wakes this way, with en raised
-3 us before its first start. The drift bench's 100 C session then starts a
-second conversion as soon as busy falls, and the wake_code_step row holds the
-two codes within 1 count of each other. They read 48 and 48 at tt, 49 and 49
-at ss_cold and 44 and 45 at ff_hot. Outside CI, a 10 us supply ramp with en
+3 us before its first start. The conv bench's session at +50 mV and 100 C
+then starts a second conversion as soon as busy falls, and the wake_code_step
+row holds the two codes within 1 count of each other. They read 48 and 47 at
+tt, 48 and 48 at ss_cold and 44 and 44 at ff_hot. Outside CI, a 10 us supply ramp with en
 tied to the supply gave 47 and 47 at tt and 49 and 48 at ss, 1.08 V, 100 C
 (doc/crossings.rst, section 1.4, schematic).
 
@@ -619,7 +613,7 @@ schematic, and every bench of the whole circuit simulates the four extracted
 netlists, each folded back into the schematic's devices with every wiring
 capacitor kept. The estimated wire loads between the blocks stay in the top
 level, which is not drawn. The following table gives the blocks as drawn, in
-the CI run of main 3ebe4b0.
+the run of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -772,7 +766,7 @@ rules and no RC corners.
 The kit's KLayout deck runs on the final GDS with its extra and antenna
 rules. Its density rules are left out, because a block of 150 um with no
 Activ fill can't meet them, and density is judged on the whole chip after its
-own fill. The supply bench adds an allowance of 80 uA for the
+own fill. The conv bench adds an allowance of 80 uA for the
 controller to the analog blocks' current, because the controller runs in
 Icarus and draws nothing in the transistor runs. The project's row
 flow_logic_current holds the flow's figure at or below that allowance.
@@ -793,7 +787,7 @@ fine mode near regulation, where the coarse mode's 0.9 mV per count limits
 the output's DC accuracy, and in the coarse mode during transients.
 
 The fine rows are given in the following table with their figures at each
-corner. The run is the sign-off run of main f25bc5d (section 1).
+corner, from the run of section 1.
 
 .. list-table::
    :header-rows: 1
@@ -807,43 +801,43 @@ corner. The run is the sign-off run of main f25bc5d (section 1).
      - source
    * - fine_lsb, 512 (1 - f_slow/f_fast) at +20 mV less that at -20 mV
      - at least 133 counts
-     - 167.83
-     - 178.08
-     - 159.01
+     - 167.78
+     - 178.05
+     - 158.83
      - extracted
    * - fine_drift, spread of 512 (1 - f_n/f_p) at +20 mV at 0, 50, 100 C
      - at most 3 counts
      - 1.06
-     - 1.52
-     - 0.85
+     - 1.51
+     - 0.84
      - extracted
    * - fine_conversion_time, one fine conversion at Ve = 0, 100 C
      - at most 48 us
      -
-     - 40.04 us
+     - 40.12 us
      -
      - extracted
    * - fine_agreement, model against one fine conversion at +20 mV
      - at most 4 counts
-     - 0.47
+     - 0.45
      -
      -
      - model and extracted
    * - model_fine_monotonic, smallest step over +-30 mV in 0.5 mV steps
      - at least 0
-     - 1.70
-     - 0.19
+     - 1.72
+     - 0.23
      - 1.61
      - model
 
 The span over 40 mV gives 0.238 mV per count at tt, 0.225 mV at ss_cold and
-0.252 mV at ff_hot. The smallest step of the model at ss_cold, 0.19 count,
+0.252 mV at ff_hot. The smallest step of the model at ss_cold, 0.23 count,
 is its last one, from +29.5 to +30 mV, where the mean code meets +127.
 
 The figure below gives the model's fine transfer at the three corners, with
-the ring-period ratios of the fine bench at -20 and +20 mV and the agree
+the ring-period ratios of the fine bench at -20 and +20 mV and the conv
 bench's whole-circuit fine conversion at +20 mV and tt, which read 84 against
-the model's 84.47.
+the model's 84.45.
 
 .. image:: datasheet_fine.png
 
@@ -869,15 +863,15 @@ code noise, estimated as in section 8 over the fine window.
    * - ff_hot
      - -34.5 to +33.5
      - 3.97
-     - 0.080
+     - 0.079
 
 The noise stays far below one fine count, and the start phase spreads the
 code of a fixed input over at most 1 count as in the coarse mode.
 
 A fine conversion takes about four coarse windows. At Ve = 0 it took
-40.04 us at ss_cold and 100 C (fine_timing bench), and a fine conversion at
+40.12 us at ss_cold and 100 C (fine_timing bench), and a fine conversion at
 +10 mV took 23.56 us at tt and 27 C (doc/closing.rst, section 6). The fine
 watchdog is 3200 clk cycles (64 us), above the slowest fine conversion. The
 controller draws 78.9 uA in the coarse mode and 77.9 uA in the fine mode
 during back-to-back conversions (flow bench, typical Liberty corner), within
-the supply bench's 80 uA allowance.
+the conv bench's 80 uA allowance.

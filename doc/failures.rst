@@ -380,6 +380,8 @@ its cause and its fix. Figures are from the schematic unless stated.
     take about 200 core-minutes. The run of main 4dfbad9, with the same
     sharing, took 22.3 minutes and 155.8 core-minutes, and that of 8ad8493
     22.9 minutes and 158.3 core-minutes.
+    The sharing itself was later removed, because a figure that signoff
+    judges must come from its own bench's run (note 1.43).
 
 1.42 Two layout builds deleted each other's PCell modules
     *Seen:* in the CI run of main 3853e3c the fault small_compensation was
@@ -390,3 +392,43 @@ its cause and its fix. Figures are from the schematic unless stated.
     layouts at the same moment, and one deleted the file that another was
     about to import. *Fix:* layout/kit_cells.py imports the library with a
     temporary folder of its own for each script.
+
+1.43 Figures taken from another bench's sessions
+    *Seen:* in the runs of main 339f303 to 8ad8493 the agree, timing, conv
+    and supply benches took 15 sessions of a sign-off run from other
+    benches' runs through a store in the run's folder, and the fine sessions
+    ran at a raised priority. Benches share no results and write no cache,
+    so those rows were judged on figures that their own benches had not
+    simulated. *Cause:* the locked rows named five benches (drift, timing,
+    supply, agree and conv) that simulated the same conversion decks at the
+    same corner, so the repeats could only be avoided across benches.
+    *Fix:* the locked rows now name the conv bench's figures, and the conv
+    bench runs every coarse conversion of a corner once, one ngspice session
+    each: -60, 0 and +50 mV at the corner's temperature, +50 mV at 0, 50 and
+    100 C (twice at 100 C for wake_code_step) and 0 mV at 0 and 100 C, eight
+    sessions at tt and six at the other corners. At tt it also runs the
+    model's block sessions and one fine conversion at +20 mV for the
+    agreement rows. The store, the waiting, the copied logs and the priority
+    change are removed, and the drift, timing, supply and agree benches with
+    them. The conv bench at tt, run alone with ``signoff sim`` and eight
+    sessions at a time on the code of main 8ba8f61 before it was committed,
+    gave the figures of the README's tt row unchanged, in 7.2 minutes and
+    38.5 core-minutes.
+
+1.44 CI over its wall time once each bench ran its own sessions
+    *Seen:* the first CI run with one conv bench a corner (main 8ba8f61)
+    ended SIGNOFF PASS on every configuration with every fault caught, but
+    took 31.7 minutes and 186.3 core-minutes. *Cause:* with the whole
+    circuit's run at -j 6 and three conv sessions at a time, the conv run at
+    tt (15 sessions, 42 core-minutes) ended at 21.8 minutes, and the three
+    slots left over took the 30 trim samples until 17.4 minutes, so the
+    fine conversion time, queued after them, ran from 17.7 to 25.4 minutes
+    nearly alone. The planted fault square_law_width then reran the model
+    bench one corner after another with three block sessions at a time, 5.2
+    minutes with the machine otherwise idle. The trim samples took 1.05
+    core-minutes each against 0.87 in 4dfbad9, so the machine was also
+    slower. *Fix:* main 8d11a94 gives the whole circuit's run a slot a core
+    (-j 8), so the fine conversion time starts at 13.9 minutes, and the
+    model bench starts its six block sessions together, so the fault's
+    reruns take 2.9 minutes: 26.9 minutes and 182.1 core-minutes.
+

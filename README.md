@@ -62,14 +62,15 @@ All four analog blocks are drawn, and every bench of the whole circuit
 simulates their extracted netlists (each layout's capacitance, folded back
 into the schematic's devices), with estimated wire loads only between the
 blocks. The figures are from the sign-off runs inside `.ci/run` on a clean
-clone of main 3ebe4b0 with an empty HOME, on 2026-12-24: `signoff run` ended
-SIGNOFF PASS on signoff/klaro.toml and on each drawn block's configuration.
-The runs of main 339f303 and 4dfbad9, where benches share their common
-sessions, gave the same figure for every row of every configuration and met
-the CI budget (section 6), and `signoff/pending` lists nothing. The datasheet,
-`doc/datasheet.rst`, gives
-every figure with its source and plots of the transfer, the temperature
-behaviour and the offsets.
+clone of main 8d11a94 with an empty HOME, on 2026-12-24: `signoff run` ended
+SIGNOFF PASS on signoff/klaro.toml and on each drawn block's configuration,
+and every planted fault was caught. Each figure comes from a simulation that
+its own bench ran, and every row's figure equals that of the runs of main
+3ebe4b0 to 8ad8493. `signoff/pending` lists the two parts of the
+specification that are not built yet: the hard macro, and a supply current
+within 200 uA while the controller waits for start (design review R42). The
+datasheet, `doc/datasheet.rst`, gives every figure with its source and plots
+of the transfer, the temperature behaviour and the offsets.
 
 The specification's rows are given in the following table, with the worst case
 over corners, temperatures and mismatch samples.
@@ -129,15 +130,15 @@ The analog area of the macro, the blocks with the restorer counted twice, is
 15389 um2 before the wiring between blocks. signoff runs no antenna rules on
 the blocks and extracts no wire resistance.
 
-The conversions of the conv bench, the codes of the drift bench and the
-model's figures are given in the following table (trim code 16, whole circuit
-with the controller in Icarus, model averaged over the start phase).
+The conv bench's conversions and the model's figures are given in the
+following table (trim code 16, whole circuit with the controller in Icarus,
+model averaged over the start phase).
 
-| corner | code at -60 / 0 / +50 mV | model at -60 / 0 / +50 mV | drift codes at 0 / 50 / 100 C | ring ratio change | model drift |
-|---|---|---|---|---|---|
-| tt | -54 / 0 / 47 | -53.47 / 0.16 / 46.89 | 47 / 47 / 48 | 0.47 counts | 0.69 counts |
-| ss_cold | -56 / 0 / 50 | -56.00 / 0.16 / 49.39 | 50 / 49 / 48 | 0.81 counts | 0.81 counts |
-| ff_hot | -51 / 0 / 44 | -51.00 / 0.16 / 44.64 | 44 / 45 / 44 | 0.39 counts | 0.39 counts |
+| corner | code at -60 / 0 / +50 mV | model at -60 / 0 / +50 mV | codes at +50 mV, 0 / 50 / 100 C | second code at 100 C | ring ratio change | model drift | time at 0 mV, 0 / 100 C |
+|---|---|---|---|---|---|---|---|
+| tt | -54 / 0 / 47 | -53.47 / 0.16 / 46.89 | 47 / 47 / 48 | 47 | 0.47 counts | 0.69 counts | 5.72 / 9.00 us |
+| ss_cold | -56 / 0 / 50 | -56.00 / 0.16 / 49.39 | 50 / 49 / 48 | 48 | 0.81 counts | 0.81 counts | 6.76 / 10.36 us |
+| ff_hot | -51 / 0 / 44 | -51.00 / 0.16 / 44.64 | 44 / 45 / 44 | 44 | 0.39 counts | 0.39 counts | 4.84 / 7.32 us |
 
 The headroom run of design review R7 (`signoff sim signoff/klaro.toml core_dc
 --corner CORNER` on the extracted core, the core and both restorers on the real
@@ -233,12 +234,15 @@ make sweep     # the conv bench at the typical corner
 make test      # the project's unit tests
 ```
 
-`make sweep` runs the three conversions in three ngspice sessions side by
-side and prints the codes when the last one ends. The conv bench's log
+`make sweep` runs the conv bench at the typical corner: the eight
+whole-circuit conversions of the corner's rows, the model's block sessions
+and one fine conversion, one ngspice session each and up to one a core at a
+time, and prints every figure when the last session ends. The bench's log
 (`build/signoff/klaro.sim.conv/spec/conv/tt/command.log`) gets each code as
-its session ends. On a fresh clone of main aec62d1 with an empty HOME it took
-3 minutes 14 seconds of wall time on 8 cores and 528 CPU-seconds, set-up and
-build included.
+its session ends. On a fresh clone of main 8d11a94 with an empty HOME it took
+9 minutes 27 seconds of wall time on 8 cores and 48.5 core-minutes of user
+CPU time, set-up and build included. The fine session, the longest, takes
+about 7 of those minutes.
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
 `make layout` draws the four analog blocks into `build/gds/`, `make extract`
@@ -247,10 +251,11 @@ extracts each and folds the extraction back into the schematic's devices
 `doc/klaro_layout.png`. `make flow` runs the controller through the
 kit's OpenROAD flow into `build/flow` and prints the flow bench's figures, and
 `make datasheet` redraws the datasheet's plots from the last whole sign-off
-run in `build/signoff/klaro`. `make crossings` runs the timing, drift, loop,
-startup and core_dc benches once at the corner crossings outside the locked
-corners, and two conversions after a 10 us supply ramp with en tied to the
-supply, and `make tables` regenerates the sizing tables and checks them
+run in `build/signoff/klaro`. `make crossings` runs the shortest bench of
+every row once at the corner crossings outside the locked corners (the
+conversion time in both modes, the drift, loop, startup, core_dc and fine
+benches) through the conv bench's conversion helper, and two conversions
+after a 10 us supply ramp with en tied to the supply, and `make tables` regenerates the sizing tables and checks them
 against the committed ones. `make setup` installs the Python packages, and
 gdstk into `$PYTHON_EXE` too, which runs the layout script with KLayout's
 module.
@@ -284,20 +289,58 @@ trim code, or an offset outside the trim range.
 
 ## 6. Bench CPU time
 
-The CPU time of each bench in the whole circuit's sign-off runs of four
-`.ci/run`s on clean clones with an empty HOME, all with the four analog blocks
-drawn and simulated extracted, is given in the following table: main 3853e3c
-and 3ebe4b0, which did the same work and gave the same figure for every row,
-and main 339f303 and 4dfbad9, where benches share the sessions that they have
-in common (below) and every row's figure came out the same again (4dfbad9
-prints the conversion time to four decimals, 9.0 us in place of 9.00002). Every run prints its
-own CPU time as `cpu_s`: a deck reads its ngspice process's user and system
-time from /proc, and a command bench sums its finished children, so a session
-that a bench takes from another bench's run counts only once, with the bench
-that ran it. `python3 doc/bench_cpu.py build/signoff/klaro` makes the table
-from the run folders.
+Every run prints its own CPU time as `cpu_s`: a deck reads its ngspice
+process's user and system time from /proc, and a command bench sums its
+finished children. `python3 doc/bench_cpu.py build/signoff/klaro` makes the
+table from the run folders. The CPU time of each bench in the whole
+circuit's sign-off runs of `.ci/run` on clean clones of main 8ba8f61 and
+8d11a94 with an empty HOME is given in the following table. Both ran the
+same sessions and gave the same figure for every row, and every bench ran
+every session whose figure it prints.
 
-| bench | runs | total, 3853e3c (core-minutes) | total, 3ebe4b0 | total, 339f303 | total, 4dfbad9 | longest run, 4dfbad9 |
+| bench | runs | total, 8ba8f61 (core-minutes) | total, 8d11a94 | longest run, 8d11a94 |
+|---|---|---|---|---|
+| conv | 3 | 91.0 | 86.6 | 41.3 |
+| trim | 30 | 32.0 | 29.8 | 1.05 |
+| model | 3 | 8.8 | 9.1 | 3.5 |
+| fine | 3 | 8.4 | 8.5 | 3.2 |
+| fine_timing | 1 | 7.3 | 8.0 | 8.0 |
+| flow | 1 | 4.8 | 5.0 | 5.0 |
+| logic | 1 | 0.54 | 0.52 | 0.52 |
+| startup | 6 | 0.31 | 0.28 | 0.05 |
+| loop | 6 | 0.05 | 0.04 | 0.01 |
+| total | 54 | 153.3 | 147.8 | |
+
+A conv run converts at every input and temperature that its corner's rows
+need, one ngspice session each: 8 sessions at tt and 6 at ss_cold and
+ff_hot. At tt it also runs the model's six block sessions and a fine
+conversion at +20 mV, and the fine session alone took 7 core-minutes. The
+conv bench starts `KLARO_JOBS` sessions at a time (one a core when the
+variable is unset), which `.ci/run` sets to 3 on 8 cores, and starts the
+longest first: the fine session, then the +50 mV session at 100 C, which
+converts twice. The model bench starts its block sessions together. The
+fine sessions run at reltol 3e-4, the coarse ones at 1e-4 (doc/closing.rst,
+section 6). The planted faults rerun their rows at every corner and are not
+in the table. In 8d11a94 the square_law_width fault's three model runs took
+14.0 core-minutes and the other faults of the whole circuit 0.5. Each drawn
+block's configuration adds its DRC, LVS and its own bench's runs (the
+core's and the restorers' three rings runs took 5.7 core-minutes each), and
+the core's and the amplifier's their planted faults (ring_detour 6.0).
+
+The trim bench did the same work in every run listed here and below, and
+its CPU time tells the machine's speed: 29.8 core-minutes in 8d11a94
+against 26.0 in 4dfbad9, so the machine ran about 15 % slower for the runs
+of this table than for 4dfbad9's.
+
+The following table gives the benches of the runs before 8ba8f61, which
+had drift, timing, supply and agree benches beside conv. In main 339f303
+and 4dfbad9 (marked shared) those benches took 15 sessions of each run from
+other benches' runs through a store in the run's folder, and a session
+taken that way counts only with the bench that ran it. That sharing was
+removed, because a figure that signoff judges must come from its own
+bench's run (doc/failures.rst, note 1.43).
+
+| bench | runs | total, 3853e3c (core-minutes) | total, 3ebe4b0 | total, 339f303, shared | total, 4dfbad9, shared | longest run, 4dfbad9 |
 |---|---|---|---|---|---|---|
 | drift | 3 | 32.8 | 40.5 | 34.5 | 32.1 | 10.8 |
 | conv | 3 | 29.0 | 36.5 | 24.3 | 22.9 | 10.0 |
@@ -314,39 +357,12 @@ from the run folders.
 | loop | 6 | 0.04 | 0.06 | 0.04 | 0.05 | 0.01 |
 | total | 65 | 161.7 | 194.1 | 137.4 | 127.6 | |
 
-A drift run holds three conversions side by side, each in its own ngspice
-session, with a second conversion in its 100 C session, a conv run three
-conversions side by side, an agree run three coarse conversions and one fine
-conversion side by side beside the model's block sessions, and a model run
-six block sessions. The model bench starts all of its sessions at once, and
-`KLARO_JOBS=N` in its environment holds it to N at a time. The fine sessions
-run at reltol 3e-4 and at a raised priority, the coarse ones at 1e-4
-(doc/closing.rst, section 6). The planted faults rerun their rows at every
-corner and are not in the table; in 339f303 the square_law_width fault's
-three model runs took 12.7 core-minutes and the other faults of the whole
-circuit 0.4. Each drawn block's configuration adds its DRC, LVS and its own
-bench's runs (the core's and the restorers' three rings runs took 5.5
-core-minutes each in 339f303), and the core's and amplifier's their planted
-faults (ring_detour 5.6). Every whole-circuit session releases rst_n at
-1.5 us and raises en at 8.5 us, so its rings run only for the 3 us wake and
-the conversions.
-
-Since 339f303 the benches of one sign-off run share every session whose deck
-they have in common (tb/spice_run.py): the first bench to reach a deck runs
-it, and any other bench that reaches a deck with the same text, its includes
-written out and its comments left out, waits for that run and takes its log,
-which it keeps in its own folder under a line that names the run it took.
-The store lies in the run's folder, which signoff empties at the start of
-every run, and outside a sign-off run every session runs on its own. In
-339f303 the agree bench took its three coarse conversions from the conv
-bench at tt and its seven block sessions from the model bench at tt; the
-timing bench took the conv bench's conversion at 0 mV at ss_cold, 0 C and at
-ff_hot, 100 C, the corners' own temperatures; the conv bench took its
-+50 mV conversion from the drift bench at ss_cold, 0 C and at ff_hot, 100 C
-(there the session converts twice, as the drift bench's wake session does);
-and the supply bench, which reads the supply current from 12.5 to 14.5 us
-inside the conversion at 0 mV at tt, took that conversion from the conv
-bench. That is 15 sessions, which took 34 core-minutes in the run of 3ebe4b0.
+In those runs a drift run held three conversions side by side, with a
+second conversion in its 100 C session, a conv run three conversions, an
+agree run three coarse conversions and one fine conversion beside the
+model's block sessions, and the fine sessions ran at a raised priority. The
+15 sessions that the shared runs took from other benches took 34
+core-minutes in the run of 3ebe4b0.
 
 The wall and CPU time of `.ci/run` on a clean clone with an empty HOME on
 8 cores, as `time` reports them, are given in the following table. Every run
@@ -360,18 +376,18 @@ caught, except where noted.
 | 3853e3c | all four | 28.8 min | 192.7 core-min | small_compensation's build failed on a race of the kit's PCell library (doc/failures.rst, note 1.42) |
 | a531f70 | all four | 30.7 min | 221.0 core-min | a slot for every run |
 | 3ebe4b0 | all four | 30.5 min | 228.7 core-min | two slots a core, fine sessions at a raised priority |
-| 339f303 | all four | 24.3 min | 168.6 core-min | benches share the sessions that they have in common |
-| 4dfbad9 | all four | 22.3 min | 155.8 core-min | as 339f303; fine_timing runs the timing bench's conversion in the fine mode |
-| 8ad8493 | all four | 22.9 min | 158.3 core-min | as 4dfbad9; a shared session hands over the files of its deck's wrdata lines |
+| 339f303 | all four | 24.3 min | 168.6 core-min | shared: benches share the sessions that they have in common |
+| 4dfbad9 | all four | 22.3 min | 155.8 core-min | shared, as 339f303; fine_timing runs the timing bench's conversion in the fine mode |
+| 8ad8493 | all four | 22.9 min | 158.3 core-min | shared, as 4dfbad9; a shared session hands over the files of its deck's wrdata lines |
+| 8ba8f61 | all four | 31.7 min | 186.3 core-min | one conv bench a corner, no shared session; klaro.toml -j 6, three conv sessions at a time, blocks -j 1 |
+| 8d11a94 | all four | 26.9 min | 182.1 core-min | as 8ba8f61; klaro.toml -j 8, the model bench's block sessions together |
 
-Main 339f303, 4dfbad9 and 8ad8493 met the budget of 28 minutes and 200 core-minutes
-of architecture section 5, 4dfbad9 with 5.7 minutes and 44 core-minutes to
-spare (doc/failures.rst, note 1.41). Their benches ran at about the speed of
-3853e3c's (trim 28.1 and 26.0 against 27.3 core-minutes for the same 30
-samples). The machine's speed moved by about 20 % between the runs of
-3853e3c and 3ebe4b0 for the same work, and at 3ebe4b0's speed the work of
-339f303 would take about 200 core-minutes, so a slow run may still reach the
-limit. The
-crossings of doc/crossings.rst took 17.6 minutes and 59.5 core-minutes
+Main 8d11a94 met the budget of 28 minutes and 200 core-minutes of
+architecture section 5, with 1.1 minutes and 18 core-minutes to spare, on a
+machine about 15 % slower than for 4dfbad9 (trim 29.8 against 26.0
+core-minutes for the same 30 samples). Main 8ba8f61 did the same sessions in
+31.7 minutes (doc/failures.rst, note 1.44). The machine's speed has moved by
+up to 20 % between runs of the same work, so a slow run may still reach the
+limit. The crossings of doc/crossings.rst took 17.6 minutes and 59.5 core-minutes
 outside CI, and the fold-form study of doc/closing.rst, section 7, two trim
 runs of 30 samples.
