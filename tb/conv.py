@@ -44,13 +44,18 @@ WAKE = (DRIFT_MV, 100)
 LOGIC_UA = 80
 
 
+def conversions(ve_mv, temperature):
+    """Conversions of the session at one input and temperature: two in the wake session, else one."""
+    return 2 if (ve_mv, temperature) == WAKE else 1
+
+
 def sessions(corner_temperature):
     """(Ve in mV, temperature, conversions) of every coarse session at a corner, each input and temperature once."""
     wanted = [(ve_mv, corner_temperature) for ve_mv in INPUTS_MV.values()]
     wanted += [(DRIFT_MV, temperature) for temperature in DRIFT_TEMPERATURES]
     wanted += [(TIME_MV, temperature) for temperature in TIME_TEMPERATURES]
     unique = dict.fromkeys((ve_mv, float(temperature)) for ve_mv, temperature in wanted)
-    return [(ve_mv, temperature, 2 if (ve_mv, temperature) == WAKE else 1) for ve_mv, temperature in unique]
+    return [(ve_mv, temperature, conversions(ve_mv, temperature)) for ve_mv, temperature in unique]
 
 
 def tasks(folder, header, netlist, corner_temperature, agreement):

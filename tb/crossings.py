@@ -94,7 +94,7 @@ def run_drift(folder, head, cells, temperatures=conv.DRIFT_TEMPERATURES):
     """The conv bench's conversions at +50 mV over temperature, the hot one converting twice."""
     try:
         points = [conversion.run(folder, conversion.session_name(conv.DRIFT_MV, temperature), head, cells,
-                                 conv.DRIFT_MV, temperature, 2 if (conv.DRIFT_MV, temperature) == conv.WAKE else 1)
+                                 conv.DRIFT_MV, temperature, conv.conversions(conv.DRIFT_MV, temperature))
                   for temperature in temperatures]
     except RuntimeError as error:
         return {"count_change": f"failed: {error}"}
