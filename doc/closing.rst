@@ -376,7 +376,7 @@ with a different case: there the fine conversion at ss_cold and 100 C ended
 
 The fine conversions alone meet both bounds up to 3e-4 on the extracted core
 (0.0028 and 0.0044 count, the same times), so with every analog block drawn
-the fine sessions of the fine_timing and agree benches run at 3e-4 and every
+the fine sessions of the fine_timing and conv benches run at 3e-4 and every
 coarse session stays at 1e-4. A fine conversion then costs about a quarter
 less CPU, and the two longest single sessions of CI end earlier (doc/failures.rst,
 note 1.41).

@@ -41,7 +41,7 @@ CROSSINGS = [
     ("ss_hot_ramp",     "ss", 1.08, 100, "wcs", "wcs", "wcs", ("supply_ramp",)),
 ]
 
-# The bias's bow peaks between the drift bench's temperatures.
+# The bias's bow peaks between the conv bench's drift temperatures.
 BETWEEN = (25, 75)
 
 # A 10 us supply ramp with en tied to the supply and rst_n released 1.5 us

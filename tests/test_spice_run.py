@@ -100,8 +100,8 @@ def test_children_cpu_time_counts_a_finished_child():
 # ----------------------------------------------------------------------------
 # Iteration limit at a stop
 # ----------------------------------------------------------------------------
-# The timing bench at tt and 100 C, where gmin stepping found the operating
-# point and the first pause prints the stale iteration message.
+# A conversion at Ve = 0, tt and 100 C, where gmin stepping found the
+# operating point and the first pause prints the stale iteration message.
 STOP_LOG = (ROOT / "tests" / "cases" / "spice_log_timing_100c.txt").read_text()
 STALE = "doAnalyses: Too many iterations without convergence\n"
 
