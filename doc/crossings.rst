@@ -418,3 +418,66 @@ least). The wake_code_step conversions at 100 C read 0 counts apart at both
 drift crossings. At tt_between the codes at 25 and 75 C read 47 and 47 (ratio
 46.892 and 47.559 counts), and the 10 us supply ramp gave 47 and 47 at tt,
 27 C, and 49 and 48 at ss, 1.08 V, 100 C with wcs passives.
+
+1.6 The fine benches at every crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every crossing was run again on the code of main 8d11a94, where the
+conversions run through the conv bench's helper and each corner crossing also
+runs the fine mode's shortest benches: one fine conversion at Ve = 0 for the
+fine conversion time, and the fine bench for the fine span and drift from
+ring periods. The run (``python3 tb/crossings.py --jobs 8``) took 28.8
+minutes of wall time and 160.6 core-minutes of user CPU time, with all ten
+crossings at once. Every block is simulated from its folded extraction. The
+following table gives the fine figures. Every figure meets its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - fine conversion time at Ve = 0 (limit 48 us)
+     - fine_span_counts (limit at least 133)
+     - fine_drift_counts (limit 3)
+   * - ss_hot
+     - 40.12
+     - 175.14
+     - 1.51
+   * - ff_low_hot
+     - 27.24
+     - 155.82
+     - 1.28
+   * - ff_cold (0 C)
+     - 18.44
+     - 158.54
+     - 0.84
+   * - tt_passives_wcs
+     - 36.52
+     - 172.13
+     - 0.98
+   * - tt_passives_bcs
+     - 32.92
+     - 167.82
+     - 1.84
+   * - ss_passives_bcs
+     - 32.84
+     - 163.19
+     - 2.94
+   * - ff_passives_wcs
+     - 31.24
+     - 163.32
+     - 1.88
+
+The fine drift at ss transistors with bcs passives, 2.94 counts, lies within
+2 % of its limit of 3. This is the crossing where the bias's beta R product
+moves most, and its coarse ring-ratio spread at +50 mV, 1.498 counts, is also
+the largest of the crossings. The datasheet names this crossing in its fine
+section. No other figure of the table lies within 5 % of its
+limit, and the slowest fine conversion, 40.12 us at ss_hot, is the
+fine_conversion_time row's own case.
+
+Every other figure of this run equals that of section 1.5: the conversion
+times, phase margins, tail margins, settling times, core_dc margins, both
+drift crossings (1, 47 / 47 / 46 and 0, 46 / 46 / 46), the codes at 25 and
+75 C (47 and 47) and the supply ramps (47 and 47 at tt, 49 and 48 at ss,
+1.08 V, 100 C).
+

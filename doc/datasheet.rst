@@ -831,7 +831,10 @@ corner, from the run of section 1.
      - model
 
 The span over 40 mV gives 0.238 mV per count at tt, 0.225 mV at ss_cold and
-0.252 mV at ff_hot. The smallest step of the model at ss_cold, 0.23 count,
+0.252 mV at ff_hot. Outside the locked corners, at ss transistors with bcs
+passives, 1.08 V and 100 C, the fine drift reads 2.94 counts, within 2 % of
+its limit of 3 (doc/crossings.rst, section 1.6, extracted). Every other fine
+figure at the crossings keeps at least 5 % from its limit. The smallest step of the model at ss_cold, 0.23 count,
 is its last one, from +29.5 to +30 mV, where the mean code meets +127.
 
 The figure below gives the model's fine transfer at the three corners, with

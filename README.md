@@ -388,6 +388,7 @@ machine about 15 % slower than for 4dfbad9 (trim 29.8 against 26.0
 core-minutes for the same 30 samples). Main 8ba8f61 did the same sessions in
 31.7 minutes (doc/failures.rst, note 1.44). The machine's speed has moved by
 up to 20 % between runs of the same work, so a slow run may still reach the
-limit. The crossings of doc/crossings.rst took 17.6 minutes and 59.5 core-minutes
+limit. The crossings of doc/crossings.rst, section 1.6, with the fine
+benches at every corner crossing, took 28.8 minutes and 160.6 core-minutes
 outside CI, and the fold-form study of doc/closing.rst, section 7, two trim
 runs of 30 samples.
