@@ -293,23 +293,23 @@ Every run prints its own CPU time as `cpu_s`: a deck reads its ngspice
 process's user and system time from /proc, and a command bench sums its
 finished children. `python3 doc/bench_cpu.py build/signoff/klaro` makes the
 table from the run folders. The CPU time of each bench in the whole
-circuit's sign-off runs of `.ci/run` on clean clones of main 8ba8f61 and
-8d11a94 with an empty HOME is given in the following table. Both ran the
-same sessions and gave the same figure for every row, and every bench ran
-every session whose figure it prints.
+circuit's sign-off runs of `.ci/run` on clean clones of main 8ba8f61,
+8d11a94 and f3dcc5d with an empty HOME is given in the following table. All
+three ran the same sessions and gave the same figure for every row, and
+every bench ran every session whose figure it prints.
 
-| bench | runs | total, 8ba8f61 (core-minutes) | total, 8d11a94 | longest run, 8d11a94 |
-|---|---|---|---|---|
-| conv | 3 | 91.0 | 86.6 | 41.3 |
-| trim | 30 | 32.0 | 29.8 | 1.05 |
-| model | 3 | 8.8 | 9.1 | 3.5 |
-| fine | 3 | 8.4 | 8.5 | 3.2 |
-| fine_timing | 1 | 7.3 | 8.0 | 8.0 |
-| flow | 1 | 4.8 | 5.0 | 5.0 |
-| logic | 1 | 0.54 | 0.52 | 0.52 |
-| startup | 6 | 0.31 | 0.28 | 0.05 |
-| loop | 6 | 0.05 | 0.04 | 0.01 |
-| total | 54 | 153.3 | 147.8 | |
+| bench | runs | total, 8ba8f61 (core-minutes) | total, 8d11a94 | total, f3dcc5d | longest run, f3dcc5d |
+|---|---|---|---|---|---|
+| conv | 3 | 91.0 | 86.6 | 84.7 | 39.1 |
+| trim | 30 | 32.0 | 29.8 | 30.9 | 1.17 |
+| model | 3 | 8.8 | 9.1 | 8.0 | 3.0 |
+| fine | 3 | 8.4 | 8.5 | 7.8 | 3.0 |
+| fine_timing | 1 | 7.3 | 8.0 | 7.0 | 7.0 |
+| flow | 1 | 4.8 | 5.0 | 4.3 | 4.3 |
+| logic | 1 | 0.54 | 0.52 | 0.47 | 0.47 |
+| startup | 6 | 0.31 | 0.28 | 0.28 | 0.05 |
+| loop | 6 | 0.05 | 0.04 | 0.05 | 0.01 |
+| total | 54 | 153.3 | 147.8 | 143.4 | |
 
 A conv run converts at every input and temperature that its corner's rows
 need, one ngspice session each: 8 sessions at tt and 6 at ss_cold and
@@ -381,11 +381,13 @@ caught, except where noted.
 | 8ad8493 | all four | 22.9 min | 158.3 core-min | shared, as 4dfbad9; a shared session hands over the files of its deck's wrdata lines |
 | 8ba8f61 | all four | 31.7 min | 186.3 core-min | one conv bench a corner, no shared session; klaro.toml -j 6, three conv sessions at a time, blocks -j 1 |
 | 8d11a94 | all four | 26.9 min | 182.1 core-min | as 8ba8f61; klaro.toml -j 8, the model bench's block sessions together |
+| f3dcc5d | all four | 25.3 min | 174.0 core-min | as 8d11a94, with the wake rule of conv and the crossings in one helper |
 
-Main 8d11a94 met the budget of 28 minutes and 200 core-minutes of
-architecture section 5, with 1.1 minutes and 18 core-minutes to spare, on a
-machine about 15 % slower than for 4dfbad9 (trim 29.8 against 26.0
-core-minutes for the same 30 samples). Main 8ba8f61 did the same sessions in
+Main 8d11a94 and f3dcc5d met the budget of 28 minutes and 200 core-minutes
+of architecture section 5, f3dcc5d with 2.7 minutes and 26 core-minutes to
+spare, on a machine about 15 to 19 % slower than for 4dfbad9 (trim 29.8 and
+30.9 against 26.0 core-minutes for the same 30 samples). In f3dcc5d the
+square_law_width fault's three model runs took 10.9 core-minutes. Main 8ba8f61 did the same sessions in
 31.7 minutes (doc/failures.rst, note 1.44). The machine's speed has moved by
 up to 20 % between runs of the same work, so a slow run may still reach the
 limit. The crossings of doc/crossings.rst, section 1.6, with the fine
