@@ -58,23 +58,31 @@ def sessions(corner_temperature):
     return [(ve_mv, temperature, conversions(ve_mv, temperature)) for ve_mv, temperature in unique]
 
 
+def convert(folder, header, netlist, ve_mv, temperature):
+    """The figures of one coarse session at an input and temperature, converting twice in the wake session."""
+    return conversion.run(folder, conversion.session_name(ve_mv, temperature), header, netlist, ve_mv, temperature,
+                          conversions(ve_mv, temperature))
+
+
+def fine_name(corner_temperature):
+    return conversion.session_name(FINE_MV, corner_temperature, conversion.FINE_M)
+
+
 def tasks(folder, header, netlist, corner_temperature, agreement):
     """(name, function) of every session, the longest first, with the model's block sessions where agreement is set.
 
     A coarse task returns (Ve, temperature, figures), the fine one its
     figures, and a block session (temperature, parameters).
     """
-    def coarse(ve_mv, temperature, conversions):
-        figures = conversion.run(folder, conversion.session_name(ve_mv, temperature), header, netlist, ve_mv,
-                                 temperature, conversions)
-        return ve_mv, temperature, figures
+    def coarse(ve_mv, temperature):
+        return ve_mv, temperature, convert(folder, header, netlist, ve_mv, temperature)
 
     longest_first = sorted(sessions(corner_temperature), key=lambda session: -session[2])
-    found = [(conversion.session_name(ve_mv, temperature), functools.partial(coarse, ve_mv, temperature, count))
-             for ve_mv, temperature, count in longest_first]
+    found = [(conversion.session_name(ve_mv, temperature), functools.partial(coarse, ve_mv, temperature))
+             for ve_mv, temperature, _ in longest_first]
     if not agreement:
         return found
-    name = conversion.session_name(FINE_MV, corner_temperature, conversion.FINE_M)
+    name = fine_name(corner_temperature)
     fine = functools.partial(conversion.run, folder, name, header, netlist, FINE_MV, corner_temperature,
                              m=conversion.FINE_M)
     return [(name, fine), *found, *model_bench.block_sessions(folder, header, netlist, corner_temperature)]
@@ -189,7 +197,7 @@ def main():
     found = figures(points, corner_temperature)
 
     if agreed:
-        fine = results[conversion.session_name(FINE_MV, corner_temperature, conversion.FINE_M)]
+        fine = results[fine_name(corner_temperature)]
         blocks = [result for name, result in results.items() if name.startswith("model_")]
         vdd = float(os.environ["SIGNOFF_VDD"])
         model = klaro_model.Model(model_bench.collect(folder, header, netlist, corner_temperature, vdd, blocks))

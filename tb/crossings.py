@@ -93,9 +93,7 @@ def parse_figures(text, names, returncode=0):
 def run_drift(folder, head, cells, temperatures=conv.DRIFT_TEMPERATURES):
     """The conv bench's conversions at +50 mV over temperature, the hot one converting twice."""
     try:
-        points = [conversion.run(folder, conversion.session_name(conv.DRIFT_MV, temperature), head, cells,
-                                 conv.DRIFT_MV, temperature, conv.conversions(conv.DRIFT_MV, temperature))
-                  for temperature in temperatures]
+        points = [conv.convert(folder, head, cells, conv.DRIFT_MV, temperature) for temperature in temperatures]
     except RuntimeError as error:
         return {"count_change": f"failed: {error}"}
     codes = [point["code"] for point in points]
