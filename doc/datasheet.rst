@@ -240,9 +240,11 @@ each drawn block's configuration, all SIGNOFF PASS).
      - model and extracted
    * - supply_current, 1.2 V, 27 C
      - at most 200 uA
-     - 162.6 uA
+     - 162.6 uA during a conversion; about 226 uA while waiting for start,
+       unmet (signoff/pending)
      - tt
-     - extracted (82.6 uA) and the controller's allowance (80 uA)
+     - extracted (82.6 uA) and the controller's allowance (80 uA); waiting,
+       the controller's 143.4 uA from a gate-level power run of main a20457d
    * - bias_loop_pm, 0 and 100 C
      - at least 60 deg
      - 67.2 deg
@@ -586,17 +588,19 @@ conversions at Ve = 0 at both temperature ends.
      - 4.84 us
      - 7.32 us
 
-The bias and both rings are off while en is low, and ready returns 150 clk
-cycles (3 us) after en rises, once the 500-cycle power-on wait after rst_n is
-over. The bias settles within 0.53 us of en at every corner (bias_startup), so
-a buck controller can drop en between conversions and raise it 3 us before
-the next start. Every whole-circuit bench wakes this way, with en raised
-3 us before its first start. The conv bench's session at +50 mV and 100 C
-then starts a second conversion as soon as busy falls, and the wake_code_step
-row holds the two codes within 1 count of each other. They read 48 and 47 at
-tt, 48 and 48 at ss_cold and 44 and 44 at ff_hot. Outside CI, a 10 us supply ramp with en
-tied to the supply gave 47 and 47 at tt and 49 and 48 at ss, 1.08 V, 100 C
-(doc/crossings.rst, section 1.4, schematic).
+The bias and both rings are off while en is low, but the controller's clk
+domain keeps running, so dropping en saves only the analog blocks' current.
+ready returns 150 clk cycles (3 us) after en rises, once the 500-cycle
+power-on wait after rst_n is over. The bias settles within 0.53 us of en at
+every corner (bias_startup), so a buck controller can drop en between
+conversions and raise it 3 us before the next start. Every whole-circuit bench
+wakes this way, with en raised 3 us before its first start. The conv bench's
+session at +50 mV and 100 C then starts a second conversion as soon as busy
+falls, and the wake_code_step row holds the two codes within 1 count of each
+other. They read 48 and 47 at tt, 48 and 48 at ss_cold and 44 and 44 at
+ff_hot. Outside CI, a 10 us supply ramp with en tied to the supply gave 47 and
+47 at tt and 49 and 48 at ss, 1.08 V, 100 C (doc/crossings.rst, section 1.4,
+schematic).
 
 A conversion whose rings stop (en low, a broken ring) ends through the
 watchdog after 800 clk cycles (16 us) in the coarse mode and 3200 (64 us) in

@@ -51,10 +51,12 @@ domains read back cleared, so that a start right after valid always meets
 zeroed counters. While the rings count, most of the controller's clk domain
 is clock gated, so valid follows the last ring edge by 100 to 180 ns.
 
-The bias and both rings draw no current while en is low. A buck controller
-can therefore drop en between conversions at light load and raise it 3 us
-(150 clk cycles) before the next start, which is when ready returns. The
-500-cycle power-on wait after rst_n runs once, whatever en does.
+The bias and both rings draw no current while en is low, but the
+controller's clk domain keeps running, so dropping en saves only the analog
+blocks' current. A buck controller can drop en between conversions at light
+load and raise it 3 us (150 clk cycles) before the next start, which is when
+ready returns. The 500-cycle power-on wait after rst_n runs once, whatever en
+does.
 
 ## 2. Results
 
@@ -66,11 +68,13 @@ clone of main 8d11a94 with an empty HOME, on 2026-12-24: `signoff run` ended
 SIGNOFF PASS on signoff/klaro.toml and on each drawn block's configuration,
 and every planted fault was caught. Each figure comes from a simulation that
 its own bench ran, and every row's figure equals that of the runs of main
-3ebe4b0 to 8ad8493. `signoff/pending` lists the two parts of the
-specification that are not built yet: the hard macro, and a supply current
-within 200 uA while the controller waits for start (design review R42). The
-datasheet, `doc/datasheet.rst`, gives every figure with its source and plots
-of the transfer, the temperature behaviour and the offsets.
+3ebe4b0 to 8ad8493. `signoff/pending` lists the hard macro, which is not
+built yet, and the supply row, which fails while the controller waits for
+start: its clk domain then draws 143.4 uA (gate-level power run of main
+a20457d), so KLARO draws about 226 uA against the specification's 200 uA
+(design review R42). The datasheet, `doc/datasheet.rst`, gives every figure
+with its source and plots of the transfer, the temperature behaviour and the
+offsets.
 
 The specification's rows are given in the following table, with the worst case
 over corners, temperatures and mismatch samples.
@@ -86,7 +90,7 @@ over corners, temperatures and mismatch samples.
 | conversion_time at the balance point, 0 and 100 C | at most 12 us | 10.36 us | ss_cold, 100 C | extracted |
 | lsb_typical, count(+50 mV) - count(-60 mV) | at least 55 | 101 counts | tt | extracted |
 | lsb_corners, count(+50 mV) - count(-60 mV) | at least 36 | 95 counts | ff_hot | extracted |
-| supply_current, 1.2 V, 27 C | at most 200 uA | 162.6 uA | tt | extracted plus the controller's allowance |
+| supply_current, 1.2 V, 27 C | at most 200 uA | 162.6 uA during a conversion; about 226 uA while waiting for start, unmet (signoff/pending) | tt | extracted plus the controller's allowance; waiting, extracted plus the controller's 143.4 uA from the gate-level power run of main a20457d |
 | bias_loop_pm, 0 and 100 C | at least 60 deg | 67.2 deg | ff_hot, 0 C | extracted |
 | bias_startup, 0 and 100 C | at most 10 us | 0.60 us | ss_cold, 100 C | extracted |
 | model_monotonic, smallest step of the model over +-60 mV in 2 mV steps | at least 0 | 1.09 counts | ss_cold | model |
