@@ -432,3 +432,19 @@ its cause and its fix. Figures are from the schematic unless stated.
     model bench starts its six block sessions together, so the fault's
     reruns take 2.9 minutes: 26.9 minutes and 182.1 core-minutes.
 
+1.45 Conv bench at tt over signoff's time-out on a slower machine
+    *Seen:* ``.ci/run`` on a clean clone of main 6da7a7b, whose change from
+    397508d is in the README and datasheet only, took 53.0 minutes and 265.5
+    core-minutes and ended SIGNOFF FAIL on signoff/klaro.toml. The conv
+    bench at tt had not finished after signoff's 30-minute time-out, so
+    every row that reads conv gave no value at any corner. The four drawn
+    blocks' configurations ended SIGNOFF PASS, all six planted faults were
+    caught, and every row that was measured gave the figure of README
+    section 2 to its printed precision.
+    *Cause:* the machine ran about twice as slow as for f3dcc5d: 62.8
+    core-minutes for the same 30 trim samples against 30.9, and 5.0 to 7.7
+    seconds for one startup run at tt against about 2.8, with the machine
+    otherwise idle. The conv run at tt holds about 39 core-minutes at the
+    recorded speed in three slots, so it needs about 13 minutes there and
+    more than 26 minutes at half that speed. *Fix:* none yet. The run is to
+    be repeated on a machine near the recorded speed.

@@ -103,7 +103,7 @@ over corners, temperatures and mismatch samples.
 | flow_gate_bench, flow_gate_reset (own) | 0 | 0 | Icarus | routed netlist |
 | flow_logic_current (own), the larger of the coarse and fine modes | at most 80 uA | 78.9 uA | typical Liberty, coarse mode | routed netlist |
 | fine_lsb (own), fine span 512 (1 - f_slow/f_fast) from -20 to +20 mV | at least 133 counts | 158.83 | ff_hot | extracted |
-| fine_drift (own), fine ratio spread at +20 mV over 0, 50, 100 C | at most 3 counts | 1.52 | ss_cold | extracted |
+| fine_drift (own), fine ratio spread at +20 mV over 0, 50, 100 C | at most 3 counts | 1.51 | ss_cold | extracted |
 | fine_conversion_time (own), one fine conversion at Ve = 0 | at most 48 us | 40.12 us | ss_cold, 100 C | extracted |
 | fine_agreement (own), model against a fine conversion at +20 mV | at most 4 counts | 0.45 | tt | model and extracted |
 | model_fine_monotonic (own), smallest step of the fine model over +-30 mV | at least 0 | 0.23 counts | ss_cold | model |
@@ -386,15 +386,19 @@ caught, except where noted.
 | 8ba8f61 | all four | 31.7 min | 186.3 core-min | one conv bench a corner, no shared session; klaro.toml -j 6, three conv sessions at a time, blocks -j 1 |
 | 8d11a94 | all four | 26.9 min | 182.1 core-min | as 8ba8f61; klaro.toml -j 8, the model bench's block sessions together |
 | f3dcc5d | all four | 25.3 min | 174.0 core-min | as 8d11a94, with the wake rule of conv and the crossings in one helper |
+| 6da7a7b | all four | 53.0 min | 265.5 core-min | as f3dcc5d, on a machine about twice as slow; SIGNOFF FAIL on klaro.toml, because the conv bench at tt ran past signoff's 30-minute time-out (doc/failures.rst, note 1.45) |
 
 Main 8d11a94 and f3dcc5d met the budget of 28 minutes and 200 core-minutes
 of architecture section 5, f3dcc5d with 2.7 minutes and 26 core-minutes to
 spare, on a machine about 15 to 19 % slower than for 4dfbad9 (trim 29.8 and
 30.9 against 26.0 core-minutes for the same 30 samples). In f3dcc5d the
-square_law_width fault's three model runs took 10.9 core-minutes. Main 8ba8f61 did the same sessions in
-31.7 minutes (doc/failures.rst, note 1.44). The machine's speed has moved by
-up to 20 % between runs of the same work, so a slow run may still reach the
-limit. The crossings of doc/crossings.rst, section 1.6, with the fine
-benches at every corner crossing, took 28.8 minutes and 160.6 core-minutes
-outside CI, and the fold-form study of doc/closing.rst, section 7, two trim
-runs of 30 samples.
+square_law_width fault's three model runs took 10.9 core-minutes. Main
+8ba8f61 did the same sessions in 31.7 minutes (doc/failures.rst, note 1.44).
+The machine's speed has moved by up to 20 % between the passing runs of the
+same work, so a slow run may still reach the limit. The run of 6da7a7b,
+whose change from 397508d is in the README and datasheet only, took 62.8
+core-minutes for the 30 trim samples, about twice as long as f3dcc5d, and
+failed because its conv run at tt exceeded signoff's time-out. The crossings of doc/crossings.rst, section 1.6,
+with the fine benches at every corner crossing, took 28.8 minutes and 160.6
+core-minutes outside CI, and the fold-form study of doc/closing.rst, section
+7, two trim runs of 30 samples.
