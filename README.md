@@ -395,10 +395,7 @@ spare, on a machine about 15 to 19 % slower than for 4dfbad9 (trim 29.8 and
 square_law_width fault's three model runs took 10.9 core-minutes. Main
 8ba8f61 did the same sessions in 31.7 minutes (doc/failures.rst, note 1.44).
 The machine's speed has moved by up to 20 % between the passing runs of the
-same work, so a slow run may still reach the limit. The run of 6da7a7b,
-whose change from 397508d is in the README and datasheet only, took 62.8
-core-minutes for the 30 trim samples, about twice as long as f3dcc5d, and
-failed because its conv run at tt exceeded signoff's time-out. The crossings of doc/crossings.rst, section 1.6,
-with the fine benches at every corner crossing, took 28.8 minutes and 160.6
-core-minutes outside CI, and the fold-form study of doc/closing.rst, section
-7, two trim runs of 30 samples.
+same work, so a slow run may still reach the limit. The crossings of
+doc/crossings.rst, section 1.6, with the fine benches at every corner
+crossing, took 28.8 minutes and 160.6 core-minutes outside CI, and the
+fold-form study of doc/closing.rst, section 7, two trim runs of 30 samples.
