@@ -446,5 +446,10 @@ its cause and its fix. Figures are from the schematic unless stated.
     seconds for one startup run at tt against about 2.8, with the machine
     otherwise idle. The conv run at tt holds about 39 core-minutes at the
     recorded speed in three slots, so it needs about 13 minutes there and
-    more than 26 minutes at half that speed. *Fix:* none yet. The run is to
-    be repeated on a machine near the recorded speed.
+    more than 26 minutes at half that speed. The fine session at tt had not
+    ended after 30 minutes, while the run's schedule put up to 18 processes
+    on the 8 cores (9 conv sessions, 5 trim samples and the four drawn
+    blocks' configurations). *Fix:* the conv bench's runs may take 90
+    minutes (minutes in signoff/klaro.toml), chosen for a machine half as
+    fast and for one with 2 cores, where the conv run at tt takes its 15
+    sessions one at a time (about 39 minutes at the recorded speed).
