@@ -453,3 +453,16 @@ its cause and its fix. Figures are from the schematic unless stated.
     minutes (minutes in signoff/klaro.toml), chosen for a machine half as
     fast and for one with 2 cores, where the conv run at tt takes its 15
     sessions one at a time (about 39 minutes at the recorded speed).
+
+1.46 CI over its budget on a slower machine
+    *Seen:* ``.ci/run`` on a clean clone of main 5fd442f ended SIGNOFF PASS
+    on every configuration with all six planted faults caught, and every
+    row gave the figure of README section 2, but took 55.4 minutes and
+    376.9 core-minutes on 8 cores, against the budget of 28 minutes and 200
+    core-minutes of architecture section 5. *Cause:* the machine ran about
+    2.2 times as slow as for f3dcc5d (67.9 core-minutes for the 30 trim
+    samples against 30.9, and 186.1 for the three conv runs against 84.7),
+    with the same sessions. At that speed a machine with 2 cores would need
+    more than 188 minutes, past CI's 120. *Fix:* none yet. The whole run's
+    CPU time must come down by about half for the budget to hold on such a
+    machine, and the miss stands in signoff/pending (ci_time).

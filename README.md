@@ -69,10 +69,11 @@ SIGNOFF PASS on signoff/klaro.toml and on each drawn block's configuration,
 and every planted fault was caught. Each figure comes from a simulation that
 its own bench ran, and every row's figure equals that of the runs of main
 3ebe4b0 to 8ad8493. `signoff/pending` lists the hard macro, which is not
-built yet, and the supply row, which fails while the controller waits for
+built yet, the supply row, which fails while the controller waits for
 start: its clk domain then draws 143.4 uA (gate-level power run of main
 a20457d), so KLARO draws about 226 uA against the specification's 200 uA
-(design review R42). The datasheet, `doc/datasheet.rst`, gives every figure
+(design review R42), and CI's wall time, which is over its aim on a slower
+machine (section 6). The datasheet, `doc/datasheet.rst`, gives every figure
 with its source and plots of the transfer, the temperature behaviour and the
 offsets.
 
@@ -387,6 +388,7 @@ caught, except where noted.
 | 8d11a94 | all four | 26.9 min | 182.1 core-min | as 8ba8f61; klaro.toml -j 8, the model bench's block sessions together |
 | f3dcc5d | all four | 25.3 min | 174.0 core-min | as 8d11a94, with the wake rule of conv and the crossings in one helper |
 | 6da7a7b | all four | 53.0 min | 265.5 core-min | as f3dcc5d, on a machine about twice as slow; SIGNOFF FAIL on klaro.toml, because the conv bench at tt ran past signoff's 30-minute time-out (doc/failures.rst, note 1.45) |
+| 5fd442f | all four | 55.4 min | 376.9 core-min | as f3dcc5d, with the conv bench's runs allowed 90 minutes, on a machine about 2.2 times as slow as for f3dcc5d (doc/failures.rst, note 1.46) |
 
 Main 8d11a94 and f3dcc5d met the budget of 28 minutes and 200 core-minutes
 of architecture section 5, f3dcc5d with 2.7 minutes and 26 core-minutes to
@@ -395,7 +397,10 @@ spare, on a machine about 15 to 19 % slower than for 4dfbad9 (trim 29.8 and
 square_law_width fault's three model runs took 10.9 core-minutes. Main
 8ba8f61 did the same sessions in 31.7 minutes (doc/failures.rst, note 1.44).
 The machine's speed has moved by up to 20 % between the passing runs of the
-same work, so a slow run may still reach the limit. The crossings of
-doc/crossings.rst, section 1.6, with the fine benches at every corner
-crossing, took 28.8 minutes and 160.6 core-minutes outside CI, and the
-fold-form study of doc/closing.rst, section 7, two trim runs of 30 samples.
+same work up to f3dcc5d, so a slow run may still reach the limit. Main
+5fd442f did the same sessions on a machine about 2.2 times as slow (trim
+67.9 core-minutes, conv 186.1), over the budget (signoff/pending,
+ci_time). The crossings of doc/crossings.rst, section 1.6, with the fine
+benches at every corner crossing, took 28.8 minutes and 160.6 core-minutes
+outside CI, and the fold-form study of doc/closing.rst, section 7, two trim
+runs of 30 samples.
